@@ -1,50 +1,48 @@
 `timescale 1ns / 1ps
 
-module tester (
-    input  logic       done,
-    input  logic [4:0] code_out,
-    output logic       clk,
-    output logic       rst_n,
-    output logic       trim,
-    output logic       en,
-    output logic [4:0] code_in,
-    output logic       timeout   // done never came
+// The d_cosim bridge built by vlnggen reorders the ports of its top module, so the pins reach
+// ngspice as one input vector and one output vector, each in the order of the subcircuit's pins.
+module tester #(
+    parameter real PERIOD = 200.0,  // trim clock period in ns
+    parameter real HIGH = 100.0,    // clock high time in ns, the clock rises at PERIOD - HIGH
+    parameter real EN_TIME = 100.0, // EN rises with CODE_IN at 11000
+    parameter real SETTLE = 300.0,  // from EN to the earliest TRIM
+    parameter real EN_LOW = 60.0,   // EN low time after the search
+    parameter int RESET_CYCLES = 2, // RST_N low from time zero
+    parameter int MAX_CYCLES = 20,  // clock cycles to wait for DONE
+    parameter int BANK = 0          // held on BANK from time zero
+) (
+    input  logic [5:0]  pins_in,   // done, code_out[4:0]
+    output logic [13:0] pins_out   // clk, rst_n, trim, en, code_in[4:0], bank[3:0], timeout
 );
 
-    // TIMES IN NS
-    // Each can be overridden by a plusarg of the same name, e.g. +period=200.
-    real period = 200.0;
-    real high = 100.0;     // clock high time, the clock rises at period - high
-    real en_time = 100.0;  // EN rises with CODE_IN at 11000
-    real settle = 300.0;   // from EN to the earliest TRIM
-    real en_low = 60.0;    // EN low time after the search
-    int reset_cycles = 2;  // RST_N low from time zero
-    int max_cycles = 20;   // rising edges to wait for DONE
-
+    logic       done;
+    logic [4:0] code_out;
+    logic       clk;
+    logic       rst_n;
+    logic       trim;
+    logic       en;
+    logic [4:0] code_in;
+    logic [3:0] bank;
+    logic       timeout;  // done never came
     logic [4:0] result;
 
-    initial begin
-        void'($value$plusargs("period=%f", period));
-        void'($value$plusargs("high=%f", high));
-        void'($value$plusargs("en_time=%f", en_time));
-        void'($value$plusargs("settle=%f", settle));
-        void'($value$plusargs("en_low=%f", en_low));
-        void'($value$plusargs("reset_cycles=%d", reset_cycles));
-        void'($value$plusargs("max_cycles=%d", max_cycles));
-    end
+    assign {done, code_out} = pins_in;
+    assign pins_out = {clk, rst_n, trim, en, code_in, bank, timeout};
+    assign bank = 4'(BANK);
 
     // CLOCK
     initial begin
         clk = 1'b0;
         forever begin
-            #(period - high) clk = 1'b1;
-            #(high) clk = 1'b0;
+            #(PERIOD - HIGH) clk = 1'b1;
+            #(HIGH) clk = 1'b0;
         end
     end
 
     // PRODUCTION SEQUENCE
     // Reset and trim steps are launched on falling edges of the clock from one process,
-    // so each lands half a period before the rising edge that samples it.
+    // so each settles before the rising edge that samples it.
     initial begin
         rst_n = 1'b0;
         trim = 1'b0;
@@ -52,18 +50,18 @@ module tester (
         code_in = 5'b11000;
         timeout = 1'b0;
         fork
-            #(en_time) en = 1'b1;
+            #(EN_TIME) en = 1'b1;
         join_none
 
-        repeat (reset_cycles) @(negedge clk);
+        repeat (RESET_CYCLES) @(negedge clk);
         rst_n = 1'b1;
 
-        while ($realtime < en_time + settle) @(negedge clk);
+        while ($realtime < EN_TIME + SETTLE) @(negedge clk);
         code_in = 5'b10000;
         trim = 1'b1;
 
         // wait for done
-        for (int i = 0; i < max_cycles && !done; i++) @(negedge clk);
+        for (int i = 0; i < MAX_CYCLES && !done; i++) @(negedge clk);
 
         if (done) begin
             result = code_out;
@@ -71,11 +69,11 @@ module tester (
             $display("tester: search returned %b at %0.1f ns", result, $realtime);
         end else begin
             timeout = 1'b1;
-            $display("tester: no done after %0d cycles", max_cycles);
+            $display("tester: no done after %0d cycles", MAX_CYCLES);
         end
         trim = 1'b0;
         en = 1'b0;
-        #(en_low) en = 1'b1;
+        #(EN_LOW) en = 1'b1;
     end
 
 endmodule

@@ -13,7 +13,7 @@ aadc [%vd(CLK VSS) %vd(RST_N VSS) %vd(TRIM VSS) %vd(DECISION VSS)
 * Icarus takes the module's inputs then its outputs in port order, each vector MSB first.
 alogic [clk_d rst_n_d trim_d decision_d in4_d in3_d in2_d in1_d in0_d]
 + [out4_d out3_d out2_d out1_d out0_d done_d] joilc_logic_trim
-.model joilc_logic_trim d_cosim simulation="ivlng" sim_args=["./joilc_trim.vvp"] delay=300p
+.model joilc_logic_trim d_cosim simulation="ivlng" sim_args=["joilc_trim.vvp"] delay=300p
 
 * OUTPUT BRIDGES
 adac [out0_d out1_d out2_d out3_d out4_d done_d]

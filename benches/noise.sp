@@ -1,0 +1,71 @@
+joilc noise: Leeson estimate from .noise of the core at tail code 11000
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/ind_2n.spice
+.include $ROOT/benches/lo_load.spice
+
+* OPERATING POINT
+* Bank code 0111 is the one nearest 2.44 GHz at tt, and tail code 11000 the one the trim finds there.
+.param tail = 1
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+vhigh high 0 {vdd}
+vtail tail_on 0 {tail * vdd}
+rb0 high b0 100
+rb1 high b1 100
+rb2 high b2 100
+rb3 b3 0 100
+rsw0 sw0 0 100
+rsw1 sw1 0 100
+rsw2 sw2 0 100
+rsw3 tail_on sw3 100
+rsw4 tail_on sw4 100
+
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
+xind outp outn vdd ind_2n
+xloadp outp 0 lo_load
+xloadn outn 0 lo_load
+iprobe outp outn dc 0 ac 1
+
+.control
+* TANK ALONE
+alterparam tail = 0
+reset
+ac lin 201 2.0e9 2.9e9
+let y = 1 / (v(outn) - v(outp))
+let yim = imag(y)
+let yre = real(y)
+meas ac f0 when yim=0
+meas ac g_tank find yre when yim=0
+set resonance = "$&f0"
+set conductance = "$&g_tank"
+noise v(outp,outn) iprobe lin 1 $resonance $resonance
+let si = inoise_spectrum
+set si_tank = "$&si"
+
+* TAIL ON
+alterparam tail = 1
+reset
+noise v(outp,outn) iprobe lin 1 $resonance $resonance
+let si = inoise_spectrum
+set si_total = "$&si"
+
+* LEESON ESTIMATE
+* With the noise referred to a current at the port, L = S_i |Z(df)|^2 / A^2 and |Z(df)| = w0 L_d f0 / (2 df).
+* Vectors live in the plot of their analysis, so the results cross over as variables.
+let f0 = $resonance
+let si_tank = $si_tank
+let si_total = $si_total
+let g_tank = $conductance
+let amplitude = 0.4
+let offset = 1e6
+let inductance = 2e-9
+let w0 = 2 * 3.14159265 * f0
+let zoffset = w0 * inductance * f0 / (2 * offset)
+let pn = si_total^2 * zoffset^2 / amplitude^2
+let pn_1mhz_dbc = 10 * log10(pn)
+let noise_factor = si_total^2 / si_tank^2
+let f0_ghz = f0 / 1e9
+let rpd_tank = 1 / g_tank
+print f0_ghz rpd_tank noise_factor pn_1mhz_dbc
+.endc
+.end

@@ -1,0 +1,130 @@
+joilc tuning: the core at tail code 11000 through the 16 bank codes
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/ind_2n.spice
+.include $ROOT/benches/lo_load.spice
+
+* TIMING
+* Code 0 gets the start-up, then each code holds for one window and is judged on its last 10.5 ns.
+.param first = 60n
+.param window = 27n
+.param edge = 100p
+.param tick = 20p
+.param isigma = 0
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+
+* DIGITAL PINS
+* The bank bits count up one code a window, each through 100 ohm of source.
+vb0 b0_src 0 pulse(0 {vdd} {first + window} {edge} {edge} {window - edge} {2*window})
+vb1 b1_src 0 pulse(0 {vdd} {first + 2*window} {edge} {edge} {2*window - edge} {4*window})
+vb2 b2_src 0 pulse(0 {vdd} {first + 4*window} {edge} {edge} {4*window - edge} {8*window})
+vb3 b3_src 0 pulse(0 {vdd} {first + 8*window} {edge} {edge} {8*window - edge} {16*window})
+rb0 b0_src b0 100
+rb1 b1_src b1 100
+rb2 b2_src b2 100
+rb3 b3_src b3 100
+ven en_src 0 pwl(0 0 {edge} {vdd})
+rsw3 en_src sw3 100
+rsw4 en_src sw4 100
+rsw0 sw0 0 100
+rsw1 sw1 0 100
+rsw2 sw2 0 100
+
+* CORE, INDUCTOR AND LOAD
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
+xind outp outn vdd ind_2n
+xloadp outp 0 lo_load
+xloadn outn 0 lo_load
+
+* START AND NOISE
+* The 1 mV start is a charge of C_d times 1 mV at the enable edge, so the inductor starts with no current.
+istart outn outp pulse(0 210u 0 1p 1p 10p 1)
+iprobe outp outn dc 0 ac 1
+vunit unit 0 dc 0 trrandom(2 {tick} 0 1 0)
+bnoise outn outp i = {isigma} * v(unit)
+
+.control
+* TANK NOISE
+* The noise current is the tank's own, referred to the port with the tail off, at 2.44 GHz.
+noise v(outp,outn) iprobe lin 1 2.44e9 2.44e9
+let si = inoise_spectrum
+let sigma = si / sqrt(2 * 20e-12)
+echo "noise_pa_rthz = $&si"
+alterparam isigma = $&sigma
+reset
+destroy all
+
+save v(outp) v(outn)
+tran 5p 492n 0 10p
+let vd = v(outp) - v(outn)
+let vabs = abs(vd)
+meas tran start_swing max vabs from=0.02n to=0.15n
+meas tran swing_1ns max vabs from=0.6n to=1n
+let start_mv = start_swing * 1000
+let swing_1ns_mv = swing_1ns * 1000
+print start_mv swing_1ns_mv
+
+* BANK CODES
+let first = 60e-9
+let window = 27e-9
+let fbest = 0
+let best = -1
+let oscillating = 0
+let j = 0
+while j < 16
+  let te = first + (j + 1) * window
+  let ta = te - 10.5e-9
+  let tb = te - 4.5e-9
+  let tm = te - 6e-9
+  let t1 = -1
+  let t21 = -1
+  let high = -1
+  let low = -1
+  let higha = -1
+  let lowa = -1
+  let highb = -1
+  let lowb = -1
+  meas tran t1 when vd=0 rise=1 from=$&ta to=$&te
+  meas tran t21 when vd=0 rise=21 from=$&ta to=$&te
+  meas tran high max vd from=$&ta to=$&te
+  meas tran low min vd from=$&ta to=$&te
+  meas tran higha max vd from=$&ta to=$&tm
+  meas tran lowa min vd from=$&ta to=$&tm
+  meas tran highb max vd from=$&tb to=$&te
+  meas tran lowb min vd from=$&tb to=$&te
+  let vpp = high - low
+  let vppa = higha - lowa
+  let vppb = highb - lowb
+  let f = 0
+  if t21 > t1
+    if t1 > 0
+      let f = 20 / (t21 - t1) / 1e9
+    end
+  end
+  let runs = 0
+  if vpp >= 0.5
+    if vppb >= 0.97 * vppa
+      if f > 0
+        let runs = 1
+      end
+    end
+  end
+  echo "f_code{$&j}_ghz = $&f"
+  echo "vpp_code{$&j} = $&vpp"
+  echo "runs_code{$&j} = $&runs"
+  if runs > 0
+    let oscillating = oscillating + 1
+    if abs(f - 2.44) < abs(fbest - 2.44)
+      let fbest = f
+      let best = j
+    end
+  end
+  let j = j + 1
+end
+echo "oscillating_codes = $&oscillating"
+echo "bank_best = $&best"
+echo "f_best_ghz = $&fbest"
+.endc
+.end

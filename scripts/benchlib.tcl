@@ -1,0 +1,369 @@
+package require Tcl 8.6
+package provide benchlib 0.1
+
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable leaves {pair tail_dac bank detector comparator}
+    variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc bench::fail {message} {
+    puts stderr "bench: $message"
+    exit 1
+}
+
+# SETTINGS
+# Under signoff the corner comes from SIGNOFF_*, otherwise from the corner table below.
+proc bench::corner_table {} {
+    return {
+        tt {process tt vdd 1.8 temp 27 res nom cap nom rescap typical}
+        ss_cold {process ss vdd 1.62 temp -40 res high cap high rescap high}
+        ff_hot {process ff vdd 1.98 temp 85 res low cap low rescap low}
+    }
+}
+
+# The same sections of the kit's combined library that signoff writes into its header.
+proc bench::header_text {values} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set process [dict get $values process]
+    set rescap [dict get $values rescap]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+    foreach file [list continuous/parameters_fet_$process.spice \
+            continuous/parameters_res_[dict get $values res].spice \
+            continuous/parameters_cap_[dict get $values cap].spice \
+            continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice \
+            continuous/models_diodes.spice continuous/models_resistors.spice \
+            continuous/models_capacitors.spice corners/$process.spice \
+            corners/$process/specialized_cells.spice \
+            rescap/res_${rescap}__cap_$rescap.spice rescap/res_${rescap}__cap_${rescap}__lin.spice] {
+        set path [file join $kit $file]
+        if {![file exists $path]} {
+            fail "the kit has no $path"
+        }
+        lappend lines ".include $path"
+    }
+    lappend lines ".temp [dict get $values temp]" ".param vdd=[dict get $values vdd]"
+    return [join $lines \n]
+}
+
+proc bench::setup {corner} {
+    variable root
+    global env
+    set setup [dict create root $root]
+    if {[info exists env(SIGNOFF_HEADER)]} {
+        foreach {key name} {dir SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST
+                            corner SIGNOFF_CORNER vdd SIGNOFF_VDD} {
+            if {![info exists env($name)] || $env($name) eq ""} {
+                fail "$name is not set"
+            }
+            dict set setup $key $env($name)
+        }
+        dict set setup seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+        return $setup
+    }
+
+    # standalone run
+    set table [corner_table]
+    if {![dict exists $table $corner]} {
+        fail "unknown corner $corner, give one of [dict keys $table]"
+    }
+    set values [dict get $table $corner]
+    set dir [file join $root build run $corner]
+    file mkdir $dir
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel [header_text $values]
+    close $channel
+    set netlist [file join $dir cells.spice]
+    set channel [open $netlist w]
+    variable leaves
+    foreach leaf $leaves {
+        set path [file join $root build netlist $leaf.spice]
+        if {![file exists $path]} {
+            fail "$path is missing, run make first"
+        }
+        puts $channel ".include $path"
+    }
+    close $channel
+    dict set setup dir $dir
+    dict set setup header $header
+    dict set setup netlist $netlist
+    dict set setup corner $corner
+    dict set setup vdd [dict get $values vdd]
+    dict set setup seed ""
+    return $setup
+}
+
+# RUN FOLDER
+# ngspice lowercases the paths in d_cosim sim_args, so the compiled logic is linked in under bare names.
+proc bench::prepare {setup} {
+    set dir [dict get $setup dir]
+    set root [dict get $setup root]
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    foreach name {joilc_trim.vvp} {
+        set target [file join $root build rtl $name]
+        if {![file exists $target]} {
+            fail "$target is missing, run make first"
+        }
+        set link [file join $dir $name]
+        file delete $link
+        file link -symbolic $link $target
+    }
+    cd $dir
+}
+
+# The project's own subcircuits and the kit's standard cells, for decks written here.
+proc bench::includes {setup files} {
+    set root [dict get $setup root]
+    set lines [list ".include [dict get $setup header]" ".include [dict get $setup netlist]"]
+    lappend lines ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
+    foreach file $files {
+        lappend lines ".include [file join $root $file]"
+    }
+    return [join $lines \n]
+}
+
+# NGSPICE
+proc bench::ngspice {setup name text} {
+    set dir [dict get $setup dir]
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set start [clock milliseconds]
+    set status [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set text [read_file $log]
+    if {$status != 0 && ![string match "*child process exited abnormally*" $message]} {
+        fail "ngspice on $deck did not run: $message"
+    }
+    if {$status != 0} {
+        fail "ngspice on $deck exited with an error, see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^(Error|ERROR)} $line] || [string match "*simulation(s) aborted*" $line]
+            || [string match "*Timestep too small*" $line]} {
+            fail "ngspice on $deck: [string trim $line] (see $log)"
+        }
+    }
+    return [dict create log $log text $text seconds $seconds]
+}
+
+proc bench::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Figures printed by echo as "name = number". A name that is missing is an error.
+proc bench::figures {run names} {
+    variable numberPattern
+    set found [dict create]
+    foreach line [split [dict get $run text] \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} [string trim $line] -> name value]} {
+            dict set found $name $value
+        }
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "[dict get $run log] prints no $name"
+        }
+        set value [dict get $found $name]
+        if {![regexp $numberPattern $value]} {
+            fail "[dict get $run log] prints $name = $value, not a number"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    return $result
+}
+
+# Writes columns as a sweep file that the extraction scripts read.
+proc bench::write_sweep {path comment names rows} {
+    set channel [open $path w]
+    puts $channel "# $comment"
+    puts $channel [join $names "  "]
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format %.9e $value}] "  "]
+    }
+    close $channel
+}
+
+# Reads an ngspice wrdata file: each vector brings its own sweep column.
+proc bench::read_wrdata {path count} {
+    if {![file exists $path]} {
+        fail "ngspice wrote no $path"
+    }
+    set rows {}
+    foreach line [split [read_file $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2 * $count} {
+            fail "$path: a row holds [llength $fields] fields, not [expr {2 * $count}]"
+        }
+        set row [list [lindex $fields 0]]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend row [lindex $fields [expr {2 * $i + 1}]]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 10} {
+        fail "$path holds [llength $rows] rows"
+    }
+    return $rows
+}
+
+# Runs the extraction script and returns its figures.
+proc bench::extract {setup arguments} {
+    set root [dict get $setup root]
+    set log [file join [dict get $setup dir] extract.log]
+    if {[catch {exec tclsh [file join $root scripts extract.tcl] {*}$arguments 2>@1} output]} {
+        fail "extraction failed: $output"
+    }
+    set channel [open $log w]
+    puts $channel $output
+    close $channel
+    return [figures [dict create log $log text $output] {g0 rpd q rl m f0_ghz}]
+}
+
+proc bench::report {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# BINARY CODES
+proc bench::bits {code width} {
+    set bits {}
+    for {set i 0} {$i < $width} {incr i} {
+        lappend bits [expr {($code >> $i) & 1}]
+    }
+    return $bits
+}
+
+# SOURCES
+# A digital pin driven through 100 ohm of source, with 100 ps edges, from a list of
+# {time_ns level} steps that starts at time zero.
+proc bench::pin {name node steps} {
+    set points {}
+    set previous ""
+    foreach {time level} $steps {
+        set value [expr {$level ? "{vdd}" : "0"}]
+        if {$previous eq ""} {
+            lappend points "0 $value"
+        } else {
+            lappend points "${time}n $previous" "[expr {$time + 0.1}]n $value"
+        }
+        set previous $value
+    }
+    return "v$name ${name}_source 0 pwl([join $points { }])\nr$name ${name}_source $node 100"
+}
+
+proc bench::level_pin {name node level} {
+    return [pin $name $node [list 0 $level]]
+}
+
+# BAND CHOICE AND TANK NOISE
+# The tester's frequency reading is taken here from an AC sweep of the loaded tank with the pair
+# biased at tail code 11000, where Im(Y) = 0. The tank noise is referred to a current at the port
+# with the tail off, at the chosen code, and sizes the transient's noise source.
+proc bench::band_choice {setup tick} {
+    set lines [list "joilc band choice and tank noise" \
+        [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
+    lappend lines {
+.param b0 = 0
+.param b1 = 0
+.param b2 = 0
+.param b3 = 0
+.param tail = 1
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+vb0 b0 0 {b0 * vdd}
+vb1 b1 0 {b1 * vdd}
+vb2 b2 0 {b2 * vdd}
+vb3 b3 0 {b3 * vdd}
+vtail sw4 0 {tail * vdd}
+vsw3 sw3 0 {tail * vdd}
+vsw2 sw2 0 0
+vsw1 sw1 0 0
+vsw0 sw0 0 0
+venable enable 0 {vdd}
+vref vref 0 {vdd + 0.3}
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
+xind outp outn vdd ind_2n
+xdetector outp outn vref iref enable det ref vdd 0 detector
+xloadp outp 0 lo_load
+xloadn outn 0 lo_load
+iprobe outn outp dc 0 ac 1
+.control
+set best = -1
+set fbest = 0}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend lines [format {* code %d} $code]
+        foreach bit [bits $code 4] index {0 1 2 3} {
+            lappend lines "alterparam b$index = $bit"
+        }
+        lappend lines "reset" "ac lin 241 1.8e9 3.2e9" \
+            "let yim = imag(1 / (v(outp) - v(outn)))" \
+            "let f0 = 0" \
+            "meas ac f0 when yim=0" \
+            "let f0_ghz = f0 / 1e9" \
+            "echo \"band_f_code$code = \$&f0_ghz\"" \
+            "if abs(f0_ghz - 2.44) < abs(\$fbest - 2.44)" \
+            "  set fbest = \"\$&f0_ghz\"" \
+            "  set best = $code" \
+            "end"
+    }
+    lappend lines {echo "bank_code = $best"
+echo "band_f_ghz = $fbest"
+.endc
+.end}
+    set run [ngspice $setup band [join $lines \n]]
+    set band [figures $run {bank_code band_f_ghz}]
+    set code [expr {int([dict get $band bank_code])}]
+    if {$code < 0} {
+        fail "no bank code has a resonance between 1.8 and 3.2 GHz"
+    }
+
+    # tank noise at the chosen code, tail off
+    set lines [list "joilc tank noise" \
+        [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
+    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u"
+    foreach bit [bits $code 4] index {0 1 2 3} {
+        lappend lines "vb$index b$index 0 [expr {$bit ? {{vdd}} : 0}]"
+    }
+    lappend lines {vsw4 sw4 0 0
+vsw3 sw3 0 0
+vsw2 sw2 0 0
+vsw1 sw1 0 0
+vsw0 sw0 0 0
+venable enable 0 {vdd}
+vref vref 0 {vdd + 0.3}
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
+xind outp outn vdd ind_2n
+xdetector outp outn vref iref enable det ref vdd 0 detector
+xloadp outp 0 lo_load
+xloadn outn 0 lo_load
+iprobe outn outp dc 0 ac 1
+.control}
+    lappend lines "noise v(outp,outn) iprobe lin 1 [dict get $band band_f_ghz]e9 [dict get $band band_f_ghz]e9" \
+        "let si = inoise_spectrum" \
+        "let sigma = si / sqrt(2 * $tick)" \
+        {echo "noise_current = $&si"} {echo "noise_sigma = $&sigma"} ".endc" ".end"
+    set run [ngspice $setup tank_noise [join $lines \n]]
+    set noise [figures $run {noise_current noise_sigma}]
+    return [dict create bank_code $code band_f_ghz [dict get $band band_f_ghz] \
+        noise_sigma [dict get $noise noise_sigma] noise_current [dict get $noise noise_current]]
+}

@@ -1,0 +1,148 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [file normalize [info script]]] benchlib.tcl]
+
+set corner tt
+set voff 0
+foreach {option value} $argv {
+    switch -- $option {
+        --corner { set corner $value }
+        default { bench::fail "unknown option $option" }
+    }
+}
+set setup [bench::setup $corner]
+bench::prepare $setup
+set started [clock milliseconds]
+
+# TIMING IN NS
+# The logic is reset and loaded with 10000 before the enable edge, so the tank starts from
+# the edge with its tail on. TRIM rises 100 ns after EN, and an 80 ns bit is strobed 70 ns in.
+set enable 6.0
+set trim [expr {$enable + 100.0}]
+set first_edge 110.0
+set bit 80.0
+set high 70.0
+set settle 45.0
+set window 20.0
+set last_edge [expr {$first_edge + 5 * $bit}]
+set stop [expr {$last_edge + $settle + $window}]
+set tick 20e-12
+
+# threshold half a step above 0.8 Vpp, from the detector trip bench at tt
+set vref_offset 0.0
+
+# BAND CHOICE
+set band [bench::band_choice $setup $tick]
+set bank [dict get $band bank_code]
+
+# SEARCH
+set clock_steps {0 0 3 1 73 0}
+for {set k 0} {$k < 6} {incr k} {
+    set rise [expr {$first_edge + $k * $bit}]
+    lappend clock_steps $rise 1 [expr {$rise + $high}] 0
+}
+set lines [list "joilc trim search" \
+    [bench::includes $setup {spice/core.spice spice/ind_2n.spice spice/joilc.spice spice/joilc_logic.spice benches/lo_load.spice}]]
+lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" "vref vref 0 {vdd + $vref_offset}"
+lappend lines [bench::pin clk clk $clock_steps]
+lappend lines [bench::pin rst_n rst_n {0 0 1 1}]
+lappend lines [bench::pin trim trim [list 0 0 $trim 1]]
+lappend lines [bench::pin en en [list 0 0 $enable 1]]
+foreach level {0 0 0 0 1} index {0 1 2 3 4} {
+    lappend lines [bench::level_pin code_in$index code_in$index $level]
+}
+foreach level [bench::bits $bank 4] index {0 1 2 3} {
+    lappend lines [bench::level_pin bank$index bank$index $level]
+}
+lappend lines {xjoilc outp outn en bank0 bank1 bank2 bank3 iref vref clk rst_n trim
++ code_in0 code_in1 code_in2 code_in3 code_in4 code_out0 code_out1 code_out2 code_out3 code_out4
++ done vdd 0 joilc
+xloadp outp 0 lo_load
+xloadn outn 0 lo_load}
+lappend lines "* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current."
+lappend lines "istart outn outp pulse(0 210u ${enable}n 1p 1p 10p 1)"
+lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 0 1 0)"
+lappend lines "bnoise outn outp i = [dict get $band noise_sigma] * v(unit)"
+lappend lines ".save v(outp) v(outn) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(done)"
+lappend lines ".control" "tran 5p ${stop}n 0 10p" \
+    "let vd = v(outp) - v(outn)" "let vabs = abs(vd)" \
+    "meas tran start_swing max vabs from=[expr {$enable + 0.02}]n to=[expr {$enable + 0.15}]n" \
+    "meas tran swing_1ns max vabs from=[expr {$enable + 0.6}]n to=[expr {$enable + 1.0}]n" \
+    "meas tran high max vd from=[expr {$stop - $window}]n to=${stop}n" \
+    "meas tran low min vd from=[expr {$stop - $window}]n to=${stop}n" \
+    "meas tran t1 when vd=0 rise=1 from=[expr {$stop - $window}]n" \
+    "meas tran t21 when vd=0 rise=21 from=[expr {$stop - $window}]n" \
+    "let vpp_diff = high - low" "let f_ghz = 20 / (t21 - t1) / 1e9" \
+    "let start_mv = start_swing * 1000" "let swing_1ns_mv = swing_1ns * 1000"
+foreach name {vpp_diff f_ghz start_mv swing_1ns_mv} {
+    lappend lines "echo \"$name = \$&$name\""
+}
+foreach index {0 1 2 3 4} {
+    lappend lines "meas tran code_out$index find v(code_out$index) at=[expr {$stop - 1}]n" \
+        "echo \"code_out$index = \$&code_out$index\""
+}
+lappend lines "meas tran done_level find v(done) at=[expr {$stop - 1}]n" \
+    {echo "done_level = $&done_level"} ".endc" ".end"
+set search [bench::ngspice $setup search [join $lines \n]]
+set result [bench::figures $search {vpp_diff f_ghz start_mv swing_1ns_mv code_out0 code_out1 code_out2 code_out3 code_out4 done_level}]
+set vdd [dict get $setup vdd]
+if {[dict get $result done_level] < $vdd / 2} {
+    bench::fail "DONE did not rise by the end of the search"
+}
+set code 0
+foreach index {0 1 2 3 4} {
+    set level [dict get $result code_out$index]
+    if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
+        bench::fail "CODE_OUT$index sits at $level V, between the rails"
+    }
+    if {$level > $vdd / 2} {
+        incr code [expr {1 << $index}]
+    }
+}
+
+# PAIR I-V AND PORT ADMITTANCE
+# The core is the first instance of every deck, so its mismatch draw is the one of the search.
+set switches [bench::bits $code 5]
+set common [list [bench::includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}] \
+    "vdd vdd 0 {vdd}" "iref vdd iref 50u"]
+foreach level [bench::bits $bank 4] index {0 1 2 3} {
+    lappend common "vb$index b$index 0 [expr {$level ? {{vdd}} : 0}]"
+}
+foreach level $switches index {0 1 2 3 4} {
+    lappend common "vsw$index sw$index 0 [expr {$level ? {{vdd}} : 0}]"
+}
+set core "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core"
+
+set lines [list "joilc pair I-V" $core {*}$common]
+lappend lines "vdiff d 0 dc 0" "ep outp vdd d 0 0.5" "en vdd outn d 0 0.5" \
+    ".control" "dc vdiff -0.3 0.3 0.002" \
+    "let id = -(ep#branch + en#branch) / 2" "wrdata [file join [dict get $setup dir] iv.data] id" \
+    ".endc" ".end"
+bench::ngspice $setup iv [join $lines \n]
+
+set lines [list "joilc port admittance" $core {*}$common]
+lappend lines "venable enable 0 {vdd}" "vref vref 0 {vdd + $vref_offset}" \
+    "xind outp outn vdd ind_2n" \
+    "xdetector outp outn vref iref enable det ref vdd 0 detector" \
+    "xloadp outp 0 lo_load" "xloadn outn 0 lo_load" \
+    "iprobe outn outp dc 0 ac 1" \
+    ".control" "ac lin 281 1.6e9 3.4e9" \
+    "let y = 1 / (v(outp) - v(outn))" "let yre = real(y)" "let yim = imag(y)" \
+    "wrdata [file join [dict get $setup dir] ac.data] yre yim" ".endc" ".end"
+bench::ngspice $setup ac [join $lines \n]
+
+set dir [dict get $setup dir]
+bench::write_sweep [file join $dir iv.txt] "pair I-V at tail code $code, bank code $bank" {vd id} \
+    [bench::read_wrdata [file join $dir iv.data] 1]
+bench::write_sweep [file join $dir ac.txt] "port admittance at tail code $code, bank code $bank" \
+    {frequency yre yim} [lmap row [bench::read_wrdata [file join $dir ac.data] 2] {
+        list [lindex $row 0] [lindex $row 1] [lindex $row 2]}]
+set tank [bench::extract $setup [list --iv [file join $dir iv.txt] --ac [file join $dir ac.txt] --add-back]]
+
+# REPORT
+bench::report [dict create bank_code $bank tail_code $code vpp_diff [dict get $result vpp_diff] \
+    f_ghz [dict get $result f_ghz] start_mv [dict get $result start_mv] \
+    swing_1ns_mv [dict get $result swing_1ns_mv] m [dict get $tank m] \
+    g0_ma_v [expr {[dict get $tank g0] * 1e3}] q [dict get $tank q] rpd [dict get $tank rpd] \
+    rl [dict get $tank rl] search_cpu_s [dict get $search seconds] \
+    wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
