@@ -1,27 +1,29 @@
-joilc noise: Leeson estimate from .noise of the core at tail code 11000
+joilc noise: Leeson estimate from .noise of the core at tail code 10111
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ind_2n.spice
 .include $ROOT/benches/lo_load.spice
 
 * OPERATING POINT
-* Bank code 0111 is the one nearest 2.44 GHz at tt, and tail code 11000 the one the trim finds there.
+* Bank code 0110 is the one nearest 2.44 GHz at tt, and tail code 10111 the one the trim finds there.
 .param tail = 1
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 vhigh high 0 {vdd}
 vtail tail_on 0 {tail * vdd}
-rb0 high b0 100
+rb0 b0 0 100
 rb1 high b1 100
 rb2 high b2 100
 rb3 b3 0 100
-rsw0 sw0 0 100
-rsw1 sw1 0 100
-rsw2 sw2 0 100
-rsw3 tail_on sw3 100
+rsw0 tail_on sw0 100
+rsw1 tail_on sw1 100
+rsw2 tail_on sw2 100
+rsw3 sw3 0 100
 rsw4 tail_on sw4 100
+vref vref 0 {vdd + 0.08}
 
 xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
 xind outp outn vdd ind_2n
+xdetector outp outn vref iref high det ref vdd 0 detector
 xloadp outp 0 lo_load
 xloadn outn 0 lo_load
 iprobe outp outn dc 0 ac 1

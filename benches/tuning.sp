@@ -8,7 +8,7 @@ joilc tuning: the core at tail code 11000 through the 16 bank codes
 .param first = 60n
 .param window = 27n
 .param edge = 100p
-.param tick = 20p
+.param tick = 100p
 .param isigma = 0
 
 * SUPPLY AND REFERENCE
@@ -32,9 +32,11 @@ rsw0 sw0 0 100
 rsw1 sw1 0 100
 rsw2 sw2 0 100
 
-* CORE, INDUCTOR AND LOAD
+* CORE, INDUCTOR, DETECTOR AND LOAD
 xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
 xind outp outn vdd ind_2n
+vref vref 0 {vdd + 0.08}
+xdetector outp outn vref iref sw4 det ref vdd 0 detector
 xloadp outp 0 lo_load
 xloadn outn 0 lo_load
 
@@ -42,15 +44,18 @@ xloadn outn 0 lo_load
 * The 1 mV start is a charge of C_d times 1 mV at the enable edge, so the inductor starts with no current.
 istart outn outp pulse(0 210u 0 1p 1p 10p 1)
 iprobe outp outn dc 0 ac 1
-vunit unit 0 dc 0 trrandom(2 {tick} 0 1 0)
+* The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run.
+vunit unit 0 dc 0 trrandom(2 {tick} 7.3p 1 0)
 bnoise outn outp i = {isigma} * v(unit)
 
 .control
 * TANK NOISE
 * The noise current is the tank's own, referred to the port with the tail off, at 2.44 GHz.
+* The source holds each value for one tick, so its density at f0 is 2 sigma^2 tick sinc^2(pi f0 tick).
 noise v(outp,outn) iprobe lin 1 2.44e9 2.44e9
 let si = inoise_spectrum
-let sigma = si / sqrt(2 * 20e-12)
+let hold = pi * 2.44e9 * 100e-12
+let sigma = si / sqrt(2 * 100e-12) / (sin(hold) / hold)
 echo "noise_pa_rthz = $&si"
 alterparam isigma = $&sigma
 reset

@@ -52,7 +52,7 @@ proc bench::header_text {values} {
     return [join $lines \n]
 }
 
-proc bench::setup {corner} {
+proc bench::setup {name corner} {
     variable root
     global env
     set setup [dict create root $root]
@@ -74,7 +74,7 @@ proc bench::setup {corner} {
         fail "unknown corner $corner, give one of [dict keys $table]"
     }
     set values [dict get $table $corner]
-    set dir [file join $root build run $corner]
+    set dir [file join $root build run $name $corner]
     file mkdir $dir
     set header [file join $dir header.spice]
     set channel [open $header w]
@@ -272,13 +272,15 @@ proc bench::pin {name node steps} {
 }
 
 proc bench::level_pin {name node level} {
-    return [pin $name $node [list 0 $level]]
+    set value [expr {$level ? "{vdd}" : "0"}]
+    return "v$name ${name}_source 0 $value\nr$name ${name}_source $node 100"
 }
 
 # BAND CHOICE AND TANK NOISE
 # The tester's frequency reading is taken here from an AC sweep of the loaded tank with the pair
 # biased at tail code 11000, where Im(Y) = 0. The tank noise is referred to a current at the port
-# with the tail off, at the chosen code, and sizes the transient's noise source.
+# with the tail off, at the chosen code, and sizes the transient's noise source. That source holds
+# each random value for one tick, so its density at f0 is 2 sigma^2 tick sinc^2(pi f0 tick).
 proc bench::band_choice {setup tick} {
     set lines [list "joilc band choice and tank noise" \
         [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
@@ -360,7 +362,8 @@ iprobe outn outp dc 0 ac 1
 .control}
     lappend lines "noise v(outp,outn) iprobe lin 1 [dict get $band band_f_ghz]e9 [dict get $band band_f_ghz]e9" \
         "let si = inoise_spectrum" \
-        "let sigma = si / sqrt(2 * $tick)" \
+        "let hold = pi * [dict get $band band_f_ghz]e9 * $tick" \
+        "let sigma = si / sqrt(2 * $tick) / (sin(hold) / hold)" \
         {echo "noise_current = $&si"} {echo "noise_sigma = $&sigma"} ".endc" ".end"
     set run [ngspice $setup tank_noise [join $lines \n]]
     set noise [figures $run {noise_current noise_sigma}]

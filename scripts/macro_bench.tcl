@@ -9,7 +9,7 @@ foreach {option value} $argv {
         default { bench::fail "unknown option $option" }
     }
 }
-set setup [bench::setup $corner]
+set setup [bench::setup macro $corner]
 bench::prepare $setup
 set dir [dict get $setup dir]
 set started [clock milliseconds]
@@ -26,8 +26,8 @@ set enable_low 60.0
 set after_power_up 150.0
 set window 20.0
 set stop 1810.0
-set tick 20e-12
-set vref_offset 0.0
+set tick 100e-12
+set vref_offset 0.080
 
 # BAND CHOICE
 set band [bench::band_choice $setup $tick]
@@ -40,12 +40,12 @@ file delete $source [file join $dir tester.so]
 file link -symbolic $source [file join [dict get $setup root] benches tester.sv]
 set settings [list -GPERIOD=$period -GHIGH=$high -GEN_TIME=$enable -GSETTLE=$settle \
     -GEN_LOW=$enable_low -GRESET_CYCLES=1 -GBANK=$bank]
-if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -- vlnggen --timing $settings tester.v" \
-        > [file join $dir tester_build.log] 2>@1 < /dev/null} message]} {
+set build_log [file join $dir tester_build.log]
+if {[catch {exec sh -c "cd '$dir' && ngspice -- vlnggen --timing $settings tester.v > '$build_log' 2>&1 < /dev/null"} message]} {
     bench::fail "the tester did not build: $message"
 }
 if {![file exists [file join $dir tester.so]]} {
-    bench::fail "the tester did not build, see [file join $dir tester_build.log]"
+    bench::fail "the tester did not build, see $build_log"
 }
 
 # SEQUENCE
@@ -62,7 +62,8 @@ xloadp outp 0 lo_load
 xloadn outn 0 lo_load}
 lappend lines "* Each rising EN edge puts a charge of C_d times 1 mV on the tank, with no inductor current."
 lappend lines "bstart outn outp i = 2.1e-15 / {vdd} * max(ddt(v(en)), 0)"
-lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 0 1 0)"
+lappend lines "* The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run."
+lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 7.3p 1 0)"
 lappend lines "bnoise outn outp i = [dict get $band noise_sigma] * v(unit)"
 set tail "@m.xjoilc.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8\[id\] @m.xjoilc.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8\[id\]"
 lappend lines ".save v(outp) v(outn) v(en) v(done) v(timeout) i(vdd) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) $tail"
@@ -71,7 +72,7 @@ lappend lines ".control" "tran 5p ${stop}n 0 10p" \
     "let itail = @m.xjoilc.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8\[id\] + @m.xjoilc.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8\[id\]" \
     "let idd = -i(vdd)" \
     "meas tran first_enable when v(en)=\$&vdd/2 rise=1" \
-    "meas tran start_swing max vabs from=first_enable+20p to=first_enable+150p" \
+    "meas tran start_swing max vabs from=first_enable+100p to=first_enable+250p" \
     "meas tran swing_1ns max vabs from=first_enable+600p to=first_enable+1n" \
     "meas tran enable_low when v(en)=\$&vdd/2 fall=1" \
     "meas tran power_up when v(en)=\$&vdd/2 rise=2" \

@@ -10,7 +10,7 @@ foreach {option value} $argv {
         default { bench::fail "unknown option $option" }
     }
 }
-set setup [bench::setup $corner]
+set setup [bench::setup trim $corner]
 bench::prepare $setup
 set started [clock milliseconds]
 
@@ -26,10 +26,10 @@ set settle 45.0
 set window 20.0
 set last_edge [expr {$first_edge + 5 * $bit}]
 set stop [expr {$last_edge + $settle + $window}]
-set tick 20e-12
+set tick 100e-12
 
-# threshold half a step above 0.8 Vpp, from the detector trip bench at tt
-set vref_offset 0.0
+# threshold about half a step above 0.8 Vpp at tt, from the detector trip bench
+set vref_offset 0.080
 
 # BAND CHOICE
 set band [bench::band_choice $setup $tick]
@@ -61,7 +61,8 @@ xloadp outp 0 lo_load
 xloadn outn 0 lo_load}
 lappend lines "* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current."
 lappend lines "istart outn outp pulse(0 210u ${enable}n 1p 1p 10p 1)"
-lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 0 1 0)"
+lappend lines "* The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run."
+lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 7.3p 1 0)"
 lappend lines "bnoise outn outp i = [dict get $band noise_sigma] * v(unit)"
 lappend lines ".save v(outp) v(outn) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(done)"
 lappend lines ".control" "tran 5p ${stop}n 0 10p" \
