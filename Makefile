@@ -40,7 +40,7 @@ signoff: all
 	done
 
 trim: all
-	tclsh scripts/production_trim.tcl --corner tt
+	tclsh scripts/macro_bench.tcl --corner tt
 
 clean:
 	rm -rf build

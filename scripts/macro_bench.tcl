@@ -23,7 +23,6 @@ set high 100.0
 set enable 290.0
 set settle 100.0
 set enable_low 60.0
-set after_power_up 150.0
 set window 20.0
 set stop 1810.0
 set tick 100e-12
@@ -71,11 +70,10 @@ lappend lines ".control" "tran 5p ${stop}n 0 10p" \
     "let vd = v(outp) - v(outn)" "let vabs = abs(vd)" \
     "let itail = @m.xjoilc.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8\[id\] + @m.xjoilc.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8\[id\]" \
     "let idd = -i(vdd)" \
-    "meas tran first_enable when v(en)=\$&vdd/2 rise=1" \
-    "meas tran start_swing max vabs from=first_enable+100p to=first_enable+250p" \
-    "meas tran swing_1ns max vabs from=first_enable+600p to=first_enable+1n" \
     "meas tran enable_low when v(en)=\$&vdd/2 fall=1" \
     "meas tran power_up when v(en)=\$&vdd/2 rise=2" \
+    "meas tran start_swing max vabs from=power_up+100p to=power_up+250p" \
+    "meas tran swing_1ns max vabs from=power_up+600p to=power_up+1n" \
     "meas tran high max vd from=[expr {$stop - $window}]n to=${stop}n" \
     "meas tran low min vd from=[expr {$stop - $window}]n to=${stop}n" \
     "meas tran t1 when vd=0 rise=1 from=[expr {$stop - $window}]n" \
