@@ -22,7 +22,7 @@ set trim [expr {$enable + 100.0}]
 set first_edge 110.0
 set bit 80.0
 set high 70.0
-set settle 35.0
+set settle 45.0
 set window 20.0
 set last_edge [expr {$first_edge + 5 * $bit}]
 set stop [expr {$last_edge + $settle + $window}]

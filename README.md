@@ -36,7 +36,24 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from ``signoff run signoff/joilc.toml`` on this design (signoff 1.6c), with every block as schematic transistors and estimated wiring. No block is drawn yet, so rows that the specification judges on the extracted core stand on the schematic.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_tt, amplitude after production trim | 0.68 to 0.92 V | 0.817 V | | | met on the schematic |
+| function, amplitude after production trim | 0.68 to 0.92 V | 0.817 V | 0.760 V | 0.828 V | met on the schematic |
+| frequency, code nearest 2.44 GHz | 2.40 to 2.48 GHz | 2.429 GHz | 2.436 GHz | 2.448 GHz | met on the schematic |
+| margin, m at the trimmed code | 1.3 to 3 | 2.00 | 2.15 | 1.80 | met on the schematic |
+| startup_time, t90 from EN | at most 200 ns | 8.0 ns | 8.4 ns | 8.9 ns | met on the schematic |
+| amplitude, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.783 to 0.842 V | 0.748 to 0.804 V | 0.793 to 0.865 V | met on the schematic |
+| mismatch_margin, 40 samples | at least 1.15 | | 2.12 to 2.22 | | met on the schematic |
+| supply_current, programmed code | at most 5 mA | 2.53 mA | | | met on the schematic |
+| phase_noise (stretch), Leeson estimate | at most -105 dBc/Hz | -116.8 | -118.3 | -115.6 | met on the schematic |
+| detector_trip, trip against balance | within 1 mV | 0.004 mV | | | met on the schematic |
+| detector_ripple | at most 1.2 mV | 0.29 mV | 0.27 mV | 0.33 mV | met on the schematic |
+| model_agreement, logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | | | | not built, in signoff/pending |
+
+The search ends on tail code 23 at tt (bank code 6), 20 at ss_cold (bank code 1) and 25 at ff_hot (bank code 12). The design notes are in doc/design_review.rst and doc/failures.rst.
 
 ## Commands
 
