@@ -56,7 +56,7 @@ noise v(outp,outn) iprobe lin 1 2.44e9 2.44e9
 let si = inoise_spectrum
 let hold = pi * 2.44e9 * 100e-12
 let sigma = si / sqrt(2 * 100e-12) / (sin(hold) / hold)
-echo "noise_pa_rthz = $&si"
+echo "noise_a_rthz = $&si"
 alterparam isigma = $&sigma
 reset
 destroy all

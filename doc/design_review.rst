@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here the findings of the plan's design review (R1 to R16) and the cases of its second review (C1), with the fix we carry and the test or run that covers each. Figures come from ``signoff run signoff/joilc.toml`` on this design (signoff 1.6c, all rows on the schematic), unless a row names another run.
+We keep here the findings of the plan's design review (R1 to R16) and the cases of its second review (C1), with the fix we carry and the test or run that covers each. Figures come from the CI run of this design (``signoff run signoff/joilc.toml``, signoff 1.6c, all rows on the schematic), unless a row names another run.
 
 Findings
 --------
@@ -137,7 +137,7 @@ The mean is 0.806 V and the spread 0.783 to 0.842 V, against 0.68 to 0.92 V. The
 R3: CPU record
 --------------
 
-Wall time of ``signoff run signoff/joilc.toml`` on 8 cores was 13 min 18 s (97 CPU minutes). Each run is one ngspice thread. Bench times are the mean of that run's wall times for one run, read from the commands' own figures (trim, macro) and from the run folders' file times (decks).
+The CI run (``.ci/run`` on a clean clone, 8 cores, an empty HOME) took 786 s of wall time, of which ``signoff run signoff/joilc.toml`` spent 760 s on its spec check. Each run is one ngspice thread. Bench times are wall times of one run in that CI run, read from the commands' own figures (trim, macro) and from the run folders' file times (decks).
 
 .. list-table::
    :header-rows: 1
@@ -150,27 +150,27 @@ Wall time of ``signoff run signoff/joilc.toml`` on 8 cores was 13 min 18 s (97 C
    * - trim
      - 63
      - 75 s
-     - 86 s (71 to 118 s), of which the search is 83 s
-     - 5,440 s
+     - 82 s mean (71 to 95 s), of which the search is 79 s
+     - 5,160 s
    * - macro
      - 3
      - 300 s
-     - 263 s
-     - 790 s
+     - 260 s
+     - 780 s
    * - tuning
      - 3
      - 75 s
-     - 15 s
-     - 46 s
+     - 14 s
+     - 43 s
    * - noise
      - 3
      - 20 s
      - about 1 s
-     - about 3 s
+     - about 2 s
    * - detector_trip
      - 3
      - none
-     - 12 s
-     - 37 s
+     - 13 s
+     - 40 s
 
-The trim bench runs about 15% over its budget when eight runs share the machine, and at 77 s when it runs alone at tt. Its search is held by the timestep that the tank needs, not by the noise source any more.
+The trim bench runs about 10% over its budget when eight runs share the machine, and at 77 s when it runs alone at tt. Its search is held by the timestep that the tank needs (about 7.6 ps on average), not by the noise source any more.

@@ -36,7 +36,7 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
 
 ## Results
 
-All figures below are from ``signoff run signoff/joilc.toml`` on this design (signoff 1.6c), with every block as schematic transistors and estimated wiring. No block is drawn yet, so rows that the specification judges on the extracted core stand on the schematic.
+All figures below are from the CI run of this design (``signoff run signoff/joilc.toml`` within ``.ci/run``, signoff 1.6c), with every block as schematic transistors and estimated wiring. No block is drawn yet, so rows that the specification judges on the extracted core stand on the schematic.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
