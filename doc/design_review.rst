@@ -137,7 +137,7 @@ The mean is 0.806 V and the spread 0.783 to 0.842 V, against 0.68 to 0.92 V. The
 R3: CPU record
 --------------
 
-The CI run (``.ci/run`` on a clean clone, 8 cores, an empty HOME) took 786 s of wall time, of which ``signoff run signoff/joilc.toml`` spent 760 s on its spec check. Each run is one ngspice thread. Bench times are wall times of one run in that CI run, read from the commands' own figures (trim, macro) and from the run folders' file times (decks).
+The CI run (``.ci/run`` on a clean clone, 8 cores, an empty HOME) took 786 s of wall time, of which ``signoff run signoff/joilc.toml`` spent 760 s on its spec check. Each run is one ngspice thread, so its wall time stands for its CPU time. Bench times are those of one run in that CI run, read from the commands' own figures (trim, macro) and from the run folders' file times (decks).
 
 .. list-table::
    :header-rows: 1
