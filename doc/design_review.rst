@@ -137,7 +137,7 @@ The mean is 0.806 V and the spread 0.783 to 0.842 V, against 0.68 to 0.92 V. The
 R3: CPU record
 --------------
 
-The CI run (``.ci/run`` on a clean clone, 8 cores, an empty HOME) took 786 s of wall time, of which ``signoff run signoff/joilc.toml`` spent 760 s on its spec check. Each run is one ngspice thread, so its wall time stands for its CPU time. Bench times are those of one run in that CI run, read from the commands' own figures (trim, macro) and from the run folders' file times (decks).
+We ran ``.ci/run`` twice on a clean clone of this design (8 cores, an empty HOME), at commits 950bc2f and 81af607, which differ in documents and the pending list only. The whole run took 786 s and 914 s of wall time, of which ``signoff run signoff/joilc.toml`` spent 760 s and 893 s on its spec check. Each run is one ngspice thread, so its wall time stands for its CPU time. Bench times are those of one run, read from the commands' own figures (trim, macro) and from the run folders' file times (decks), first run then second.
 
 .. list-table::
    :header-rows: 1
@@ -150,18 +150,18 @@ The CI run (``.ci/run`` on a clean clone, 8 cores, an empty HOME) took 786 s of 
    * - trim
      - 63
      - 75 s
-     - 82 s mean (71 to 95 s), of which the search is 79 s
-     - 5,160 s
+     - 82 s mean (71 to 95 s), then 97 s mean (80 to 134 s)
+     - 5,160 s, then 6,120 s
    * - macro
      - 3
      - 300 s
-     - 260 s
-     - 780 s
+     - 260 s, then 283 s
+     - 780 s, then 850 s
    * - tuning
      - 3
      - 75 s
-     - 14 s
-     - 43 s
+     - 14 s, then 14 s
+     - 43 s, then 43 s
    * - noise
      - 3
      - 20 s
@@ -170,7 +170,7 @@ The CI run (``.ci/run`` on a clean clone, 8 cores, an empty HOME) took 786 s of 
    * - detector_trip
      - 3
      - none
-     - 13 s
-     - 40 s
+     - 13 s, then 14 s
+     - 40 s, then 41 s
 
-The trim bench runs about 10% over its budget when eight runs share the machine, and at 77 s when it runs alone at tt. Its search is held by the timestep that the tank needs (about 7.6 ps on average), not by the noise source any more.
+The trim bench runs 10 to 30% over its budget when eight runs share the machine, and at 77 s when it runs alone at tt. Its search is held by the timestep that the tank needs (about 7.6 ps on average), not by the noise source any more. Figures other than times were the same in both runs.
