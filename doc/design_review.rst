@@ -137,7 +137,7 @@ The mean is 0.806 V and the spread 0.783 to 0.842 V, against 0.68 to 0.92 V. The
 R3: CPU record
 --------------
 
-We ran ``.ci/run`` twice on a clean clone of this design (8 cores, an empty HOME), at commits 950bc2f and 81af607, which differ in documents and the pending list only. The whole run took 786 s and 914 s of wall time, of which ``signoff run signoff/joilc.toml`` spent 760 s and 893 s on its spec check. Each run is one ngspice thread, so its wall time stands for its CPU time. Bench times are those of one run, read from the commands' own figures (trim, macro) and from the run folders' file times (decks), first run then second.
+We ran ``.ci/run`` twice on a clean clone of this design (8 cores, an empty HOME), at commits 950bc2f and 81af607, which differ in documents, a comment, the pending list and the name of one figure that the tuning bench prints. The whole run took 786 s and 914 s of wall time, of which ``signoff run signoff/joilc.toml`` spent 760 s and 893 s on its spec check. Each run is one ngspice thread, so its wall time stands for its CPU time. Bench times are those of one run, read from the commands' own figures (trim, macro) and from the run folders' file times (decks), first run then second.
 
 .. list-table::
    :header-rows: 1
