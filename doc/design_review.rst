@@ -19,7 +19,7 @@ Findings
      - StrongARM kickback on a filtered detector node against a stiff reference sets the trip point
      - serious
      - The reference side is a matched replica of the whole detector path (followers, sink, EN switch, res_high_po and MIM), so kickback is common-mode
-     - Row detector_trip (benches/detector_trip.sp, tt): trip point 0.004 mV from the balancing VREF, limit 1 mV
+     - Row detector_trip (benches/detector_trip.sp, tt): trip point 0.004 mV from the balancing VREF, limit 1 mV. The staircase starts half a step below the balance, so the figure reads near 0 when the trip lies within 0.5 mV of the balance and near 1 mV for a trip 0.5 to 1.5 mV away. The reading of 0.004 mV places the trip within 0.5 mV
    * - R2
      - The search rounds down, so the trimmed amplitude sits up to a step under 0.8 Vpp
      - serious

@@ -22,7 +22,7 @@ proc bench::corner_table {} {
     }
 }
 
-# The same sections of the kit's combined library that signoff writes into its header.
+# The same sections of the kit's combined library and the same seed that signoff writes into its header.
 proc bench::header_text {values} {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set process [dict get $values process]
@@ -48,8 +48,20 @@ proc bench::header_text {values} {
         }
         lappend lines ".include $path"
     }
-    lappend lines ".temp [dict get $values temp]" ".param vdd=[dict get $values vdd]"
+    lappend lines ".option seed=1" ".temp [dict get $values temp]" ".param vdd=[dict get $values vdd]"
     return [join $lines \n]
+}
+
+# The corner of a standalone run, from --corner, tt by default.
+proc bench::corner_option {arguments} {
+    set corner tt
+    foreach {option value} $arguments {
+        switch -- $option {
+            --corner { set corner $value }
+            default { fail "unknown option $option" }
+        }
+    }
+    return $corner
 }
 
 proc bench::setup {name corner} {
@@ -276,6 +288,18 @@ proc bench::level_pin {name node level} {
     return "v$name ${name}_source 0 $value\nr$name ${name}_source $node 100"
 }
 
+# The core with every load the tank sees, an AC port across it and the detector enabled.
+proc bench::loaded_tank {} {
+    return {venable enable 0 {vdd}
+vref vref 0 {vdd + 0.3}
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
+xind outp outn vdd ind_2n
+xdetector outp outn vref iref enable det ref vdd 0 detector
+xloadp outp 0 lo_load
+xloadn outn 0 lo_load
+iprobe outn outp dc 0 ac 1}
+}
+
 # BAND CHOICE AND TANK NOISE
 # The tester's frequency reading is taken here from an AC sweep of the loaded tank with the pair
 # biased at tail code 11000, where Im(Y) = 0. The tank noise is referred to a current at the port
@@ -300,16 +324,8 @@ vtail sw4 0 {tail * vdd}
 vsw3 sw3 0 {tail * vdd}
 vsw2 sw2 0 0
 vsw1 sw1 0 0
-vsw0 sw0 0 0
-venable enable 0 {vdd}
-vref vref 0 {vdd + 0.3}
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
-xind outp outn vdd ind_2n
-xdetector outp outn vref iref enable det ref vdd 0 detector
-xloadp outp 0 lo_load
-xloadn outn 0 lo_load
-iprobe outn outp dc 0 ac 1
-.control
+vsw0 sw0 0 0}
+    lappend lines [loaded_tank] {.control
 set best = -1
 set fbest = 0}
     for {set code 0} {$code < 16} {incr code} {
@@ -350,16 +366,8 @@ echo "band_f_ghz = $fbest"
 vsw3 sw3 0 0
 vsw2 sw2 0 0
 vsw1 sw1 0 0
-vsw0 sw0 0 0
-venable enable 0 {vdd}
-vref vref 0 {vdd + 0.3}
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
-xind outp outn vdd ind_2n
-xdetector outp outn vref iref enable det ref vdd 0 detector
-xloadp outp 0 lo_load
-xloadn outn 0 lo_load
-iprobe outn outp dc 0 ac 1
-.control}
+vsw0 sw0 0 0}
+    lappend lines [loaded_tank] .control
     lappend lines "noise v(outp,outn) iprobe lin 1 [dict get $band band_f_ghz]e9 [dict get $band band_f_ghz]e9" \
         "let si = inoise_spectrum" \
         "let hold = pi * [dict get $band band_f_ghz]e9 * $tick" \

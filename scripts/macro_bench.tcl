@@ -2,13 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] benchlib.tcl]
 
-set corner tt
-foreach {option value} $argv {
-    switch -- $option {
-        --corner { set corner $value }
-        default { bench::fail "unknown option $option" }
-    }
-}
+set corner [bench::corner_option $argv]
 set setup [bench::setup macro $corner]
 bench::prepare $setup
 set dir [dict get $setup dir]

@@ -2,14 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] benchlib.tcl]
 
-set corner tt
-set voff 0
-foreach {option value} $argv {
-    switch -- $option {
-        --corner { set corner $value }
-        default { bench::fail "unknown option $option" }
-    }
-}
+set corner [bench::corner_option $argv]
 set setup [bench::setup trim $corner]
 bench::prepare $setup
 set started [clock milliseconds]
