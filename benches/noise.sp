@@ -1,25 +1,34 @@
-joilc noise: Leeson estimate from .noise of the core at tail code 10111
+joilc noise: Leeson estimate from .noise of the core at its band and tail code 10111
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/ind_2n.spice
 .include $ROOT/benches/lo_load.spice
 
 * OPERATING POINT
-* Bank code 0110 is the one nearest 2.44 GHz at tt, and tail code 10111 the one the trim finds there.
+* The noise bench sets the bank bits to its own band choice at each corner. Tail code 10111 is
+* the one the trim finds at tt, and is held at every corner.
 .param tail = 1
+.param bank0 = 0
+.param bank1 = 1
+.param bank2 = 1
+.param bank3 = 0
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 vhigh high 0 {vdd}
 vtail tail_on 0 {tail * vdd}
-rb0 b0 0 100
-rb1 high b1 100
-rb2 high b2 100
-rb3 b3 0 100
+vb0 b0_source 0 {bank0 * vdd}
+vb1 b1_source 0 {bank1 * vdd}
+vb2 b2_source 0 {bank2 * vdd}
+vb3 b3_source 0 {bank3 * vdd}
+rb0 b0_source b0 100
+rb1 b1_source b1 100
+rb2 b2_source b2 100
+rb3 b3_source b3 100
 rsw0 tail_on sw0 100
 rsw1 tail_on sw1 100
 rsw2 tail_on sw2 100
 rsw3 sw3 0 100
 rsw4 tail_on sw4 100
-vref vref 0 {vdd + 0.08}
+vref vref 0 {vdd + 0.078}
 
 xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
 xind outp outn vdd ind_2n

@@ -67,6 +67,7 @@ module tester #(
             result = code_out;
             code_in = result;
             $display("tester: search returned %b at %0.1f ns", result, $realtime);
+            $fflush;
         end else begin
             timeout = 1'b1;
             $display("tester: no done after %0d cycles", MAX_CYCLES);
@@ -74,6 +75,8 @@ module tester #(
         trim = 1'b0;
         en = 1'b0;
         #(EN_LOW) en = 1'b1;
+        $display("tester: power-up at %0.1f ns", $realtime);
+        $fflush;
     end
 
 endmodule

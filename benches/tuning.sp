@@ -35,7 +35,7 @@ rsw2 sw2 0 100
 * CORE, INDUCTOR, DETECTOR AND LOAD
 xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
 xind outp outn vdd ind_2n
-vref vref 0 {vdd + 0.08}
+vref vref 0 {vdd + 0.078}
 xdetector outp outn vref iref sw4 det ref vdd 0 detector
 xloadp outp 0 lo_load
 xloadn outn 0 lo_load

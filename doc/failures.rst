@@ -58,3 +58,17 @@ Two Icarus simulations in one run
 - Failure: the tester and the trim logic could not both run on Icarus through d_cosim. A second instance stops with "This VVP simulation has already run and can not be reused".
 - Cause: ngspice 45 holds one Icarus simulation per run, and a second copy of the library shares its globals.
 - Fix: the logic stays on Icarus, and the tester is built by vlnggen with Verilator, its settings given as parameters at build time. Its pins are one input and one output vector, because the bridge reorders ports.
+
+Strobe measures out of interval
+-------------------------------
+
+- Failure: the trim bench's measures of the trial code at each strobe stopped the run with "find(AT) : out of interval".
+- Cause: the final measures are named code_out0 to code_out4, like the nodes, and a measure's result replaces the node's vector of the same name, so later measures found a single value.
+- Fix: the strobe measures run before the final ones.
+
+Trimmed amplitude above the threshold of the trip bench
+-------------------------------------------------------
+
+- Failure: in the whole macro at tt the comparator balanced near 0.830 Vpp with VREF at VDD + 80 mV, against the 0.816 Vpp that the trip bench's ideal tone gave, so the trimmed amplitude sat in the upper half of its step.
+- Cause: the trip bench drives the detector from ideal sine sources, while in the macro the tank's waveform, the detector load on the tank and the strobe's timing differ.
+- Fix: the trim bench prints the balance at each strobe and the threshold it gives (threshold_vpp), and VREF is set from that figure to VDD + 78 mV.

@@ -4,7 +4,13 @@ package provide benchlib 0.1
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable leaves {pair tail_dac bank detector comparator}
+    variable drawn {pair tail_dac bank}
     variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # VREF sets the amplitude threshold half a step above 0.8 Vpp at tt. In the whole macro on
+    # the schematic the trim bench read threshold_vpp = 0.8305 Vpp at 80 mV, DET - REF moves
+    # 0.141 V a volt of swing and the replica passes 0.88 of VREF, so 78 mV puts it near 0.818 Vpp.
+    variable vrefOffset 0.078
 }
 
 proc bench::fail {message} {
@@ -95,8 +101,13 @@ proc bench::setup {name corner} {
     set netlist [file join $dir cells.spice]
     set channel [open $netlist w]
     variable leaves
+    variable drawn
     foreach leaf $leaves {
-        set path [file join $root build netlist $leaf.spice]
+        if {$leaf in $drawn} {
+            set path [file join $root build merged $leaf.spice]
+        } else {
+            set path [file join $root build netlist $leaf.spice]
+        }
         if {![file exists $path]} {
             fail "$path is missing, run make first"
         }
@@ -144,7 +155,8 @@ proc bench::includes {setup files} {
 }
 
 # NGSPICE
-proc bench::ngspice {setup name text} {
+# Lines of the run that match watch are printed as they come, with the time since the start.
+proc bench::ngspice {setup name text {watch ""}} {
     set dir [dict get $setup dir]
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -152,14 +164,23 @@ proc bench::ngspice {setup name text} {
     puts $channel $text
     close $channel
     set start [clock milliseconds]
-    set status [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
+    if {[catch {open [list |ngspice -b $deck 2>@1] r} pipe]} {
+        fail "ngspice on $deck did not run: $pipe"
+    }
+    set output [open $log w]
+    while {[gets $pipe line] >= 0} {
+        puts $output $line
+        if {$watch ne "" && [regexp $watch $line]} {
+            puts [format "%s (%.0f s)" $line [expr {([clock milliseconds] - $start) / 1000.0}]]
+            flush stdout
+        }
+    }
+    close $output
+    set status [catch {close $pipe} message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set text [read_file $log]
-    if {$status != 0 && ![string match "*child process exited abnormally*" $message]} {
-        fail "ngspice on $deck did not run: $message"
-    }
     if {$status != 0} {
-        fail "ngspice on $deck exited with an error, see $log"
+        fail "ngspice on $deck exited with an error ($message), see $log"
     }
     foreach line [split $text \n] {
         if {[regexp {^(Error|ERROR)} $line] || [string match "*simulation(s) aborted*" $line]
@@ -300,60 +321,28 @@ xloadn outn 0 lo_load
 iprobe outn outp dc 0 ac 1}
 }
 
+# A deck of benches/ run from a command bench: the header and cells go in after its title line.
+proc bench::deck_text {setup path} {
+    set root [dict get $setup root]
+    set lines [split [string map [list {$ROOT} $root] [read_file [file join $root $path]]] \n]
+    return [join [linsert $lines 1 [includes $setup {}]] \n]
+}
+
 # BAND CHOICE AND TANK NOISE
-# The tester's frequency reading is taken here from an AC sweep of the loaded tank with the pair
-# biased at tail code 11000, where Im(Y) = 0. The tank noise is referred to a current at the port
-# with the tail off, at the chosen code, and sizes the transient's noise source. That source holds
-# each random value for one tick, so its density at f0 is 2 sigma^2 tick sinc^2(pi f0 tick).
+# The tester reads the oscillation with its counter while it steps BANK at tail code 11000,
+# which is the tuning bench's own transient, and takes the code nearest 2.44 GHz. The small-signal
+# resonance sits 9 to 22 MHz below the oscillation and would pick a code too high. The tank noise
+# is referred to a current at the port with the tail off, at the chosen code, and sizes the
+# transient's noise source. That source holds each random value for one tick, so its density at
+# f0 is 2 sigma^2 tick sinc^2(pi f0 tick).
 proc bench::band_choice {setup tick} {
-    set lines [list "joilc band choice and tank noise" \
-        [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
-    lappend lines {
-.param b0 = 0
-.param b1 = 0
-.param b2 = 0
-.param b3 = 0
-.param tail = 1
-vdd vdd 0 {vdd}
-iref vdd iref 50u
-vb0 b0 0 {b0 * vdd}
-vb1 b1 0 {b1 * vdd}
-vb2 b2 0 {b2 * vdd}
-vb3 b3 0 {b3 * vdd}
-vtail sw4 0 {tail * vdd}
-vsw3 sw3 0 {tail * vdd}
-vsw2 sw2 0 0
-vsw1 sw1 0 0
-vsw0 sw0 0 0}
-    lappend lines [loaded_tank] {.control
-set best = -1
-set fbest = 0}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend lines [format {* code %d} $code]
-        foreach bit [bits $code 4] index {0 1 2 3} {
-            lappend lines "alterparam b$index = $bit"
-        }
-        lappend lines "reset" "ac lin 241 1.8e9 3.2e9" \
-            "let yim = imag(1 / (v(outp) - v(outn)))" \
-            "let f0 = 0" \
-            "meas ac f0 when yim=0" \
-            "let f0_ghz = f0 / 1e9" \
-            "echo \"band_f_code$code = \$&f0_ghz\"" \
-            "if abs(f0_ghz - 2.44) < abs(\$fbest - 2.44)" \
-            "  set fbest = \"\$&f0_ghz\"" \
-            "  set best = $code" \
-            "end"
-    }
-    lappend lines {echo "bank_code = $best"
-echo "band_f_ghz = $fbest"
-.endc
-.end}
-    set run [ngspice $setup band [join $lines \n]]
-    set band [figures $run {bank_code band_f_ghz}]
-    set code [expr {int([dict get $band bank_code])}]
+    set run [ngspice $setup band [deck_text $setup benches/tuning.sp]]
+    set band [figures $run {bank_best f_best_ghz oscillating_codes}]
+    set code [expr {int([dict get $band bank_best])}]
     if {$code < 0} {
-        fail "no bank code has a resonance between 1.8 and 3.2 GHz"
+        fail "no bank code oscillates at tail code 11000"
     }
+    set seconds [dict get $run seconds]
 
     # tank noise at the chosen code, tail off
     set lines [list "joilc tank noise" \
@@ -367,14 +356,16 @@ vsw3 sw3 0 0
 vsw2 sw2 0 0
 vsw1 sw1 0 0
 vsw0 sw0 0 0}
+    set frequency [dict get $band f_best_ghz]e9
     lappend lines [loaded_tank] .control
-    lappend lines "noise v(outp,outn) iprobe lin 1 [dict get $band band_f_ghz]e9 [dict get $band band_f_ghz]e9" \
+    lappend lines "noise v(outp,outn) iprobe lin 1 $frequency $frequency" \
         "let si = inoise_spectrum" \
-        "let hold = pi * [dict get $band band_f_ghz]e9 * $tick" \
+        "let hold = pi * $frequency * $tick" \
         "let sigma = si / sqrt(2 * $tick) / (sin(hold) / hold)" \
         {echo "noise_current = $&si"} {echo "noise_sigma = $&sigma"} ".endc" ".end"
     set run [ngspice $setup tank_noise [join $lines \n]]
     set noise [figures $run {noise_current noise_sigma}]
-    return [dict create bank_code $code band_f_ghz [dict get $band band_f_ghz] \
-        noise_sigma [dict get $noise noise_sigma] noise_current [dict get $noise noise_current]]
+    return [dict create bank_code $code band_f_ghz [dict get $band f_best_ghz] \
+        noise_sigma [dict get $noise noise_sigma] noise_current [dict get $noise noise_current] \
+        seconds $seconds]
 }

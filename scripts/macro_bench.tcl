@@ -20,9 +20,11 @@ set enable_low 60.0
 set window 20.0
 set stop 1810.0
 set tick 100e-12
-set vref_offset 0.080
+set vref_offset $bench::vrefOffset
 
 # BAND CHOICE
+puts "macro: band choice at tail code 11000"
+flush stdout
 set band [bench::band_choice $setup $tick]
 set bank [dict get $band bank_code]
 
@@ -42,6 +44,9 @@ if {![file exists [file join $dir tester.so]]} {
 }
 
 # SEQUENCE
+puts [format "macro: production sequence at bank code %d (%.0f s)" $bank \
+    [expr {([clock milliseconds] - $started) / 1000.0}]]
+flush stdout
 set lines [list "joilc production sequence" \
     [bench::includes $setup {spice/core.spice spice/ind_2n.spice spice/joilc.spice
         spice/joilc_logic.spice spice/tester.spice benches/lo_load.spice}]]
@@ -58,11 +63,13 @@ lappend lines "bstart outn outp i = 2.1e-15 / {vdd} * max(ddt(v(en)), 0)"
 lappend lines "* The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run."
 lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 7.3p 1 0)"
 lappend lines "bnoise outn outp i = [dict get $band noise_sigma] * v(unit)"
-set tail "@m.xjoilc.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8\[id\] @m.xjoilc.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8\[id\]"
+# The tail current is read in the two inductor halves, whose sum carries the pair's current
+# and no swing, because the pair's devices lose their names once the pair is extracted.
+set tail "@r.xjoilc.xind.rp\[i\] @r.xjoilc.xind.rn\[i\]"
 lappend lines ".save v(outp) v(outn) v(en) v(done) v(timeout) i(vdd) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) $tail"
 lappend lines ".control" "tran 5p ${stop}n 0 10p" \
     "let vd = v(outp) - v(outn)" "let vabs = abs(vd)" \
-    "let itail = @m.xjoilc.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8\[id\] + @m.xjoilc.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8\[id\]" \
+    "let itail = -(@r.xjoilc.xind.rp\[i\] + @r.xjoilc.xind.rn\[i\])" \
     "let idd = -i(vdd)" \
     "meas tran enable_low when v(en)=\$&vdd/2 fall=1" \
     "meas tran power_up when v(en)=\$&vdd/2 rise=2" \
@@ -98,7 +105,7 @@ lappend lines "meas tran timeout_level find v(timeout) at=[expr {$stop - 1}]n" \
     {echo "timeout_level = $&timeout_level"} ".endc" ".end"
 # vdd is a deck parameter, so the control block reads it from the supply node.
 set text [string map [list "\$&vdd/2" [expr {[dict get $setup vdd] / 2.0}]] [join $lines \n]]
-set run [bench::ngspice $setup sequence $text]
+set run [bench::ngspice $setup sequence $text {^tester: }]
 set names {vpp_diff f_ghz idd_ma tail_ma t90_ns tail_ns enable_low_ns start_mv swing_1ns_mv timeout_level}
 set result [bench::figures $run [concat $names {code_out0 code_out1 code_out2 code_out3 code_out4}]]
 set vdd [dict get $setup vdd]

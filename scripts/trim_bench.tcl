@@ -21,8 +21,7 @@ set last_edge [expr {$first_edge + 5 * $bit}]
 set stop [expr {$last_edge + $settle + $window}]
 set tick 100e-12
 
-# threshold about half a step above 0.8 Vpp at tt, from the detector trip bench
-set vref_offset 0.080
+set vref_offset $bench::vrefOffset
 
 # BAND CHOICE
 set band [bench::band_choice $setup $tick]
@@ -57,7 +56,7 @@ lappend lines "istart outn outp pulse(0 210u ${enable}n 1p 1p 10p 1)"
 lappend lines "* The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run."
 lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 7.3p 1 0)"
 lappend lines "bnoise outn outp i = [dict get $band noise_sigma] * v(unit)"
-lappend lines ".save v(outp) v(outn) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(done)"
+lappend lines ".save v(outp) v(outn) v(xjoilc.det) v(xjoilc.ref) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(done)"
 lappend lines ".control" "tran 5p ${stop}n 0 10p" \
     "let vd = v(outp) - v(outn)" "let vabs = abs(vd)" \
     "meas tran start_swing max vabs from=[expr {$enable + 0.02}]n to=[expr {$enable + 0.15}]n" \
@@ -71,15 +70,64 @@ lappend lines ".control" "tran 5p ${stop}n 0 10p" \
 foreach name {vpp_diff f_ghz start_mv swing_1ns_mv} {
     lappend lines "echo \"$name = \$&$name\""
 }
+# BALANCE AT EACH STROBE
+# DET minus REF just before each falling CLK edge, with the trial code and the swing of the
+# 20 ns before it, so the amplitude at which the comparator balances in the whole macro can be read.
+# These come before the final codes, whose measures take the names of the code nodes.
+lappend lines "let balance = v(xjoilc.det) - v(xjoilc.ref)"
+for {set k 0} {$k < 5} {incr k} {
+    set strobe [expr {$first_edge + $k * $bit + $high - 0.3}]
+    lappend lines "meas tran strobe${k}_balance find balance at=${strobe}n" \
+        "meas tran strobe${k}_high max vd from=[expr {$strobe - 20}]n to=${strobe}n" \
+        "meas tran strobe${k}_low min vd from=[expr {$strobe - 20}]n to=${strobe}n" \
+        "let strobe${k}_vpp = strobe${k}_high - strobe${k}_low" \
+        "echo \"strobe${k}_balance = \$&strobe${k}_balance\"" \
+        "echo \"strobe${k}_vpp = \$&strobe${k}_vpp\""
+    foreach index {0 1 2 3 4} {
+        lappend lines "meas tran strobe${k}_bit$index find v(code_out$index) at=${strobe}n" \
+            "echo \"strobe${k}_bit$index = \$&strobe${k}_bit$index\""
+    }
+}
 foreach index {0 1 2 3 4} {
     lappend lines "meas tran code_out$index find v(code_out$index) at=[expr {$stop - 1}]n" \
         "echo \"code_out$index = \$&code_out$index\""
 }
+
 lappend lines "meas tran done_level find v(done) at=[expr {$stop - 1}]n" \
     {echo "done_level = $&done_level"} ".endc" ".end"
 set search [bench::ngspice $setup search [join $lines \n]]
 set result [bench::figures $search {vpp_diff f_ghz start_mv swing_1ns_mv code_out0 code_out1 code_out2 code_out3 code_out4 done_level}]
 set vdd [dict get $setup vdd]
+
+# THRESHOLD IN THE MACRO
+# The threshold is read between the two trials of nearest swing whose balances have opposite signs.
+set trials {}
+for {set k 0} {$k < 5} {incr k} {
+    set names [list strobe${k}_balance strobe${k}_vpp]
+    foreach index {0 1 2 3 4} {
+        lappend names strobe${k}_bit$index
+    }
+    set strobe [bench::figures $search $names]
+    set trial 0
+    foreach index {0 1 2 3 4} {
+        if {[dict get $strobe strobe${k}_bit$index] > $vdd / 2} {
+            incr trial [expr {1 << $index}]
+        }
+    }
+    lappend trials [list [dict get $strobe strobe${k}_vpp] [dict get $strobe strobe${k}_balance] $trial]
+    puts [format "trim: strobe %d at tail code %d, %.4f Vpp, DET - REF %.2f mV" $k $trial \
+        [dict get $strobe strobe${k}_vpp] [expr {1e3 * [dict get $strobe strobe${k}_balance]}]]
+}
+set threshold ""
+set trials [lsort -real -index 0 $trials]
+for {set k 1} {$k < [llength $trials]} {incr k} {
+    lassign [lindex $trials [expr {$k - 1}]] low_vpp low_balance
+    lassign [lindex $trials $k] high_vpp high_balance
+    if {$low_balance < 0 && $high_balance >= 0 && $high_vpp > $low_vpp} {
+        set threshold [expr {$low_vpp - $low_balance * ($high_vpp - $low_vpp) / ($high_balance - $low_balance)}]
+        set balance_gain [expr {($high_balance - $low_balance) / ($high_vpp - $low_vpp)}]
+    }
+}
 if {[dict get $result done_level] < $vdd / 2} {
     bench::fail "DONE did not rise by the end of the search"
 }
@@ -135,9 +183,14 @@ bench::write_sweep [file join $dir ac.txt] "port admittance at tail code $code, 
 set tank [bench::extract $setup [list --iv [file join $dir iv.txt] --ac [file join $dir ac.txt] --add-back]]
 
 # REPORT
+if {$threshold eq ""} {
+    puts "trim: threshold_vpp is not printed, no two trials balance on opposite sides"
+} else {
+    bench::report [dict create threshold_vpp $threshold balance_gain $balance_gain]
+}
 bench::report [dict create bank_code $bank tail_code $code vpp_diff [dict get $result vpp_diff] \
-    f_ghz [dict get $result f_ghz] start_mv [dict get $result start_mv] \
+    band_f_ghz [dict get $band band_f_ghz] f_ghz [dict get $result f_ghz] start_mv [dict get $result start_mv] \
     swing_1ns_mv [dict get $result swing_1ns_mv] m [dict get $tank m] \
     g0_ma_v [expr {[dict get $tank g0] * 1e3}] q [dict get $tank q] rpd [dict get $tank rpd] \
-    rl [dict get $tank rl] search_cpu_s [dict get $search seconds] \
+    rl [dict get $tank rl] band_cpu_s [dict get $band seconds] search_cpu_s [dict get $search seconds] \
     wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
