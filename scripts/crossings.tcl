@@ -18,7 +18,7 @@ set benches {tuning trim detector_trip}
 set macro_crossings {slow_hot fast_hot_low}
 
 set views {schematic extracted}
-set run 1
+set run ""
 foreach {option value} $argv {
     switch -- $option {
         --views { set views $value }
@@ -32,6 +32,14 @@ proc read_file {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+proc commit {} {
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
 }
 
 proc write_file {path text} {
@@ -106,11 +114,12 @@ proc run_view {view crossings benches macro_crossings} {
     set flag [expr {$view eq "schematic" ? "--schematic" : ""}]
     set short "signoff sim build/crossings/crossings.toml $benches $flag --samples 0 -j 6 --out $dir/short > $dir/short.log 2>&1"
     set macro "signoff sim build/crossings/crossings.toml macro $flag --samples 0 -j 2 --corner [join $macro_crossings ,] --out $dir/macro > $dir/macro.log 2>&1"
+    write_file $dir/commit "[commit]\n"
     exec sh -c "$short & short=\$!; $macro & macro=\$!; wait \$short; echo short \$? > $dir/status; wait \$macro; echo macro \$? >> $dir/status"
     return [failures $view]
 }
 
-# With --run 0 the document is written again from the logs of the last run.
+# A view left out of --run keeps the logs and the commit of its last run.
 proc failures {view} {
     set failed {}
     foreach line [split [string trim [read_file [file join build crossings $view status]]] \n] {
@@ -178,7 +187,8 @@ proc view_section {view crossings benches macro_crossings failed} {
     set result [results $view [concat $benches macro]]
     set names [dict keys $crossings]
     set title [expr {$view eq "schematic" ? "Schematic" : "Extracted core"}]
-    set lines [list $title [string repeat - [string length $title]] ""]
+    set lines [list $title [string repeat - [string length $title]] "" \
+        "Run at commit [string trim [read_file [file join build crossings $view commit]]]." ""]
     if {[llength $failed] > 0} {
         lappend lines "signoff sim exited with an error for the [join $failed { and }] benches. The logs are in build/crossings/$view/." ""
     }
@@ -227,13 +237,14 @@ proc view_section {view crossings benches macro_crossings failed} {
 }
 
 # DOCUMENT
-set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
+if {$run eq ""} {
+    set run $views
+}
 set sections {}
 foreach view $views {
     puts "crossings: $view view"
     flush stdout
-    if {$run} {
+    if {$view in $run} {
         set failed [run_view $view $crossings $benches $macro_crossings]
     } else {
         set failed [failures $view]
@@ -247,7 +258,7 @@ dict for {name values} $crossings {
         "[dict get $values temp] C" [dict get $values res]]
 }
 set text [join [list "Corner crossings" "================" "" \
-    "This file is written by \`make crossings\` (scripts/crossings.tcl) from its own runs, at commit $commit$dirty. Each bench runs once a crossing through \`signoff sim\` with no mismatch samples, and signoff judges the specification's rows at every crossing, whatever corners the rows name. The trim, tuning and detector_trip benches run at all five crossings, the macro bench at slow_hot and fast_hot_low. The schematic view simulates every leaf as a schematic with its estimated wiring, the extracted view takes the drawn leaves' extracted netlists." "" \
+    "This file is written by \`make crossings\` (scripts/crossings.tcl) from its own runs. Each bench runs once a crossing through \`signoff sim\` with no mismatch samples, and signoff judges the specification's rows at every crossing, whatever corners the rows name. The trim, tuning and detector_trip benches run at all five crossings, the macro bench at slow_hot and fast_hot_low. The schematic view simulates every leaf as a schematic with its estimated wiring, the extracted view takes the drawn leaves' extracted netlists." "" \
     [table {crossing process supply temperature "res and cap"} $body] "" \
     {*}$sections] \n]
 write_file doc/crossings.rst "$text\n"
