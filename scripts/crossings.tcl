@@ -49,7 +49,7 @@ proc write_file {path text} {
 }
 
 # CONFIGURATIONS
-# The project's library, spice settings and benches, with the specification's rows freed of
+# The project's library, drawn cells, spice settings and benches, with the specification's rows freed of
 # their corners and samples, so that signoff judges every row once at each crossing.
 proc blocks {text} {
     set blocks {}
@@ -78,7 +78,7 @@ proc configuration {name corners benches crossings} {
         foreach block [blocks [read_file $file]] {
             set head [lindex [split $block \n] 0]
             switch -- $head {
-                {[library]} - {[spice]} {
+                {[library]} - {[spice]} - {[[cell]]} {
                     if {$file eq "signoff/joilc.toml"} {
                         lappend lines $block
                     }
@@ -258,7 +258,7 @@ dict for {name values} $crossings {
         "[dict get $values temp] C" [dict get $values res]]
 }
 set text [join [list "Corner crossings" "================" "" \
-    "This file is written by \`make crossings\` (scripts/crossings.tcl) from its own runs. Each bench runs once a crossing through \`signoff sim\` with no mismatch samples, and signoff judges the specification's rows at every crossing, whatever corners the rows name. The trim, tuning and detector_trip benches run at all five crossings, the macro bench at slow_hot and fast_hot_low. The schematic view simulates every leaf as a schematic with its estimated wiring, the extracted view takes the drawn leaves' extracted netlists." "" \
+    "This file is written by \`make crossings\` (scripts/crossings.tcl) from its own runs. Each bench runs once a crossing through \`signoff sim\` with no mismatch samples, and signoff judges the specification's rows at every crossing, whatever corners the rows name. The trim, tuning and detector_trip benches run at all five crossings, the macro bench at slow_hot and fast_hot_low. The schematic view simulates every leaf as a schematic, with the wiring estimates that spice/core.spice held at its commit. The extracted view takes the drawn leaves' extracted netlists, as signoff/joilc.toml gives them." "" \
     [table {crossing process supply temperature "res and cap"} $body] "" \
     {*}$sections] \n]
 write_file doc/crossings.rst "$text\n"
