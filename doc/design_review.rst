@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here the findings of the plan's design review (R1 to R16) and the cases of its second review (C1), with the fix we carry and the test or run that covers each. Figures come from the CI run of this design (``signoff run signoff/joilc.toml``, signoff 1.6c, all rows on the schematic), unless a row names another run.
+We keep here the findings of the plan's design review (R1 to R16), the case C1 and the findings of its second review (D1 to D16), with the fix we carry and the test or run that covers each. Unless a row names another run, figures come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c, 8 cores), which differ only in signoff/core.toml. In the first, pair, tail_dac and bank are simulated as extracted by the project's own extraction (``make merged``), and the detector and comparator as schematics.
 
 Findings
 --------
@@ -23,43 +23,43 @@ Findings
    * - R2
      - The search rounds down, so the trimmed amplitude sits up to a step under 0.8 Vpp
      - serious
-     - VREF is VDD + 80 mV. The trip bench balances at 77.5 mV for 0.8 Vpp and at 80.7 mV for 0.82 Vpp at tt (the second from ``signoff sim signoff/joilc.toml detector_trip --corner tt --at amp=0.205``), so 80 mV sets the threshold near 0.816 Vpp, about half a step above 0.8 Vpp at the trimmed code of 23 (a step is about 4.3%). The 100 uA unit keeps the trimmed code at 18 or more (20 at ss_cold, 23 at tt, 25 at ff_hot)
-     - Row amplitude, 10 mismatch samples a corner, tt samples below. The logic bench's amplitude ramp is not built yet (pending)
+     - VREF is VDD + 78 mV, set from the balance in the whole macro. The trim bench prints DET minus REF at each strobe and the amplitude where it crosses zero (threshold_vpp). With VREF at VDD + 80 mV that was 0.8305 Vpp at tt on the schematic (standalone trim bench), against the 0.816 Vpp that the trip bench's ideal tone gave. At 78 mV it read 0.818 Vpp on the schematic and 0.817 Vpp on the extracted core (``signoff sim`` of trim at tt, before the fixed caps went to 19.1 um), and 0.816 Vpp in the recorded run, about half a step above 0.8 Vpp at code 23. The 100 uA unit keeps the trimmed code at 18 or more (20 at ss_cold, 23 at tt, 25 at ff_hot)
+     - Row amplitude, 10 mismatch samples a corner, with the statistics below. The logic bench's amplitude ramp is not built yet (pending)
    * - R3
      - The CPU estimate of CI was about 2.5 times low
      - serious
      - Trim search with an 80 ns bit strobed 70 ns in, and a 100 ps noise step (see Design failures)
-     - CPU record below
+     - CPU record below, with the band choice that D15 added
    * - R4
      - EN restarting the mirror gate from 0 V costs 16 ns a picofarad
      - minor
      - IREF and the mirror gate stay biased, and EN reaches the unit switches through kit and2 gates
-     - Macro bench prints tail_ns, EN to 90% of the tail current: 0.31 ns at tt, 0.49 ns at ss_cold, 0.25 ns at ff_hot. The slow-hot crossing is not run yet (pending)
+     - Macro bench prints tail_ns, EN to 90% of the tail current, read in the inductor halves: 0.38 ns at tt, 0.58 ns at ss_cold, 0.30 ns at ff_hot. At the slow-hot and fast-hot-low crossings t90 is in doc/crossings.rst
    * - R5
      - Band choice at code 10000 leaves low bands below start-up at cap high
      - minor
      - Band choice holds the tail at 11000 in the tuning bench and in the production sequence
-     - Tuning bench prints each code's amplitude and runs flag, and counts only codes that oscillate. All 16 codes oscillate at tt, ss_cold and ff_hot. The crossing is not run yet (pending)
+     - Tuning bench prints each code's amplitude and runs flag, and counts only codes that oscillate. All 16 codes oscillate at tt, ss_cold and ff_hot. At the slow_hot crossing bank code 15 does not count on the extracted core (codes 14 and 15 on the schematic), nor code 15 at fast_passives_high on the schematic: their swing stays under 0.5 Vpp at tail code 11000. These bands sit near 2.12 to 2.13 GHz, far from 2.44 GHz, so the band choice is not affected (doc/crossings.rst)
    * - R6
      - An .ic of 1 mV through the operating point starts the tank near 10 mV
      - minor
      - The 1 mV start is a charge of C_d times 1 mV put on the tank at the enable edge with no inductor current
-     - Tuning, trim and macro print start_mv and swing_1ns_mv (trim at tt: 1.10 and 1.11 mV; macro power-up at tt: 0.83 and 1.37 mV)
+     - Tuning, trim and macro print start_mv and swing_1ns_mv (macro power-up at tt: 0.79 and 1.25 mV)
    * - R7
      - The lowest m is hot, not at ss_cold
      - minor
      - The m budget names ff_hot as the low end
-     - Row margin: m is 1.80 at ff_hot, 2.00 at tt, 2.15 at ss_cold. The slow-hot crossing is not run yet (pending)
+     - Row margin: m is 1.81 at ff_hot, 2.01 at tt, 2.16 at ss_cold. The crossings are in doc/crossings.rst
    * - R8
      - The MIM moves more than 11% at the cap corners
      - minor
-     - The fixed MIM was cut to 39.5 x 39.5 um so that both cap corners still reach 2.44 GHz
-     - Row frequency: 2.429 GHz at tt, 2.436 GHz at ss_cold, 2.448 GHz at ff_hot. The crossings are not run yet (pending)
+     - The fixed MIM is 2 x 2 units of 19.1 um a side, so that both cap corners still reach 2.44 GHz on the extracted core
+     - Row frequency on the extracted core: 2.436 GHz at tt, 2.450 GHz at ss_cold, 2.430 GHz at ff_hot. The passive crossings are in doc/crossings.rst
    * - R9
      - Detector ripple at ff_hot above its share of the budget
      - minor
      - Filter time constant near 4 ns (4.0 ns at tt, 3.2 ns at ff_hot in the kit's models)
-     - Row detector_ripple at every corner, limit 1.2 mV: 0.29 mV at tt, 0.27 mV at ss_cold, 0.33 mV at ff_hot
+     - Row detector_ripple at every corner, limit 1.2 mV: 0.29 mV at tt, 0.27 mV at ss_cold, 0.33 mV at ff_hot. At most 0.49 mV at the crossings (fast_cold_high)
    * - R10
      - The offset line needs stated device areas
      - minor
@@ -69,7 +69,7 @@ Findings
      - The start-up budget and the restart time disagreed
      - minor
      - Budget of 10 ns switch edge, 25 ns growth and 40 ns settling
-     - Row startup_time: t90 is 8.0 ns at tt, 8.4 ns at ss_cold, 8.9 ns at ff_hot
+     - Row startup_time: t90 is 7.9 ns at tt, 8.5 ns at ss_cold, 8.7 ns at ff_hot
    * - R12
      - The production sequence never reset the logic
      - minor
@@ -89,7 +89,7 @@ Findings
      - A tank that never starts gives a t90 near zero
      - minor
      - The macro bench prints t90_ns only where the final amplitude is at least 0.5 Vpp, so the row fails for lack of a figure
-     - The planted fault that stops the tank is not built yet (pending)
+     - No planted fault aims at startup_time, because a fault reruns its row at every corner and the macro bench is the longest. The planted fault circuit_dac_bit_order stops the tank and is caught by the row frequency
    * - R16
      - A short EN low time lets t90 start from a leftover swing
      - minor
@@ -98,46 +98,273 @@ Findings
    * - C1
      - Frequency and amplitude rows are judged on schematics and can lose all wire loads once a leaf is extracted
      - serious
-     - When the layout exists, tuning and trim take the netlists of pair, tail_dac and bank extracted in the same CI run, fail when one is missing, and keep the estimated wiring between leaves (subcircuit wires_between in spice/core.spice, which stays when a leaf's own wiring goes)
-     - Not built yet: no leaf is drawn, so both rows stand on schematics with the estimated wiring of every leaf. Pending row extracted_rows
+     - Every bench of signoff/joilc.toml takes pair, tail_dac and bank extracted in the same CI run (``make merged``, which ``make test`` builds), and the estimated wiring between the leaves (subcircuit wires_between in spice/core.spice). The leaves' own wire estimates are deleted. A missing or portless extraction stops the build
+     - Frequency and amplitude rows on the extracted core, above
+   * - D1
+     - A configuration of kind analog with no locked limits file was thought to fail the lock
+     - serious
+     - signoff/core.toml includes the locked signoff/core.limits.toml, which holds the three corners of the macro, so the drawn leaves are checked where the rest is
+     - ``signoff run signoff/core.toml`` passes its lock check (the recorded run, at commit 1088609)
+   * - D2
+     - model_agreement cannot fail, so a fault aimed at it is never caught
+     - serious
+     - The project's row model_law and a fault between the leaves (DET and REF exchanged at the comparator)
+     - Not built yet: the model, its bench and the fault stand in signoff/pending (model, fault_circuit_model)
+   * - D3
+     - The logic bench checked a rule that the RTL does not follow
+     - serious
+     - The bench checks the largest code below the threshold, and the outputs after EN or TRIM is lowered mid-search
+     - Not built yet: the logic bench stands in signoff/pending (logic)
+   * - D4
+     - Magic extracts one device a finger, which would slow every bench of the macro
+     - serious
+     - The macro's benches simulate the project's own extraction (scripts/extract_layout.tcl, ``make merged``), made by Magic with parallel fingers merged and all of its capacitance kept. A merged device is written as one device of M fingers with summed width, areas and perimeters, so its mismatch is that of its whole gate, as in the schematic. The drawn core's own rows in signoff/core.toml take the sign-off's extraction
+     - Timed trim and macro runs at tt below, and the CPU record
+   * - D5
+     - The pair row A B B A A B B A cannot be mirrored onto itself with A and B swapped
+     - minor
+     - The pair is drawn A B B A B A A B with a dummy finger at each end. The straps run along the row, so the symmetry that maps OUTP onto OUTN is a half turn with A and B swapped, which this order allows
+     - LVS of pair in signoff/core.toml. The extracted pair has 33.2 fF on OUTP and on OUTN
+   * - D6
+     - An 8 x 8 array has no centre cell
+     - minor
+     - The reference takes one of the four centre cells and the centre dummy the cell diagonally opposite
+     - Row dac_monotonic (signoff/core.toml), 10 mismatch samples at each corner
+   * - D7
+     - The bank's one-unit LSB cannot be centrosymmetric in a 4 x 4 array, and the MIM needs space to unrelated metal 3
+     - minor
+     - The LSB sits at a centre cell with the dummy opposite, plates 1.5 um apart
+     - DRC of bank, and rows bank_step_min and bank_step_max
+   * - D8
+     - The fixed MIM exceeds the generator's 30 um limit
+     - minor
+     - The fixed cap is 2 x 2 units a side. The units are 19.1 um, not 19.75 um, to centre the band on the extracted core (see Design failures)
+     - Row frequency on the extracted core
+   * - D9
+     - The tank table's g0 at m = 1.8 was 7.5 mA/V
+     - minor
+     - The plan's table
+     - Row pair_g0 holds g0 at a 2.3 mA bench tail between 4.7 and 10.3 mA/V
+   * - D10
+     - The search can try code 11111
+     - minor
+     - The pair's OUTP, OUTN and TAIL straps are metal 2 under metal 3, rated near 5.7 to 6.7 mA by the working rule of 1 mA a um of metal 1 with metal 3 counted at its thickness. The DAC's TAIL bus is 2 um of metal 3
+     - Layout scripts (no electromigration check is run)
+   * - D11
+     - The two passive crossings match no locked corner
+     - minor
+     - A case that breaks there is listed until the lock gains that corner
+     - ``make crossings`` (doc/crossings.rst): every row is met at all five crossings on the schematic and on the extracted core, so no case is listed
+   * - D12
+     - Crossings run on the schematic never see the extracted core
+     - minor
+     - ``make crossings`` runs every crossing on the schematic and on the extracted core
+     - doc/crossings.rst. On the extracted core the band choice at the crossings lands within 2.433 to 2.450 GHz, and the amplitude closest to a limit is 0.852 V at slow_hot
+   * - D13
+     - The cubic's V0 for a current-limited pair moves with the span of the fit
+     - minor
+     - The span is to be stated with the model
+     - Not built yet (pending model)
+   * - D14
+     - A frequency step measured on the bank alone misses the pair, detector and load
+     - minor
+     - The bank's own rows are its capacitance steps in units of its LSB step
+     - Rows bank_step_min and bank_step_max
+   * - D15
+     - The production band choice read the small-signal resonance, 9 to 22 MHz below the oscillation
+     - serious
+     - The tester reads the oscillation at tail code 11000 through the 16 bank codes (the tuning bench's own transient) and takes the code nearest 2.44 GHz
+     - Row production_frequency at every corner, and the table below
+   * - D16
+     - The noise bench held tt's bank and tail codes at every corner
+     - minor
+     - The noise bench makes its own band choice at each corner and prints the codes it used. Tail code 10111 is still held at every corner
+     - Row phase_noise (stretch)
 
-R2: amplitude samples at tt
----------------------------
+Amplitude and m with mismatch
+-----------------------------
 
-The ten mismatch samples of the amplitude row at tt, each the die's own search with its own detector and comparator offsets.
+The amplitude row runs the die's own search with its own detector and comparator offsets, 10 mismatch samples at each corner, and mismatch_margin runs 40 at ss_cold. The trim bench prints m for every sample, so the m figures below come from the same runs. The distances are from the specification's limits (0.68 and 0.92 V, m from 1.3 to 3 and 1.15 with mismatch at ss_cold).
 
 .. list-table::
    :header-rows: 1
 
-   * - Sample
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - 8
-     - 9
+   * - Figure
+     - Corner
+     - Samples
+     - Mean
+     - Sigma
+     - Worst sample
+     - Mean - 3 sigma, above the lower limit
+     - Mean + 3 sigma, below the upper limit
+   * - Amplitude (V)
+     - tt
      - 10
-   * - Vpp (V)
-     - 0.816
-     - 0.786
-     - 0.788
-     - 0.808
-     - 0.826
-     - 0.798
-     - 0.805
-     - 0.808
-     - 0.783
-     - 0.842
+     - 0.8015
+     - 0.0210
+     - 0.761
+     - 0.739, 0.059
+     - 0.865, 0.056
+   * - Amplitude (V)
+     - ss_cold
+     - 10
+     - 0.7675
+     - 0.0130
+     - 0.747
+     - 0.729, 0.049
+     - 0.806, 0.114
+   * - Amplitude (V)
+     - ff_hot
+     - 10
+     - 0.8342
+     - 0.0230
+     - 0.866
+     - 0.765, 0.085
+     - 0.903, 0.017
+   * - m
+     - tt
+     - 10
+     - 1.988
+     - 0.031
+     - 1.929
+     - 1.896, 0.596
+     - 2.080, 0.920
+   * - m
+     - ss_cold
+     - 40
+     - 2.156
+     - 0.029
+     - 2.096
+     - 2.069, 0.919 above 1.15
+     - 2.242, 0.758
+   * - m
+     - ff_hot
+     - 10
+     - 1.818
+     - 0.028
+     - 1.784
+     - 1.735, 0.435
+     - 1.901, 1.099
 
-The mean is 0.806 V and the spread 0.783 to 0.842 V, against 0.68 to 0.92 V. The mean at ss_cold is 0.770 V and at ff_hot 0.828 V, because VREF is one setting for every corner and the detector's balance moves with the corner (77.5 mV at tt, 83.3 mV at ss_cold and 74.2 mV at ff_hot for 0.8 Vpp).
+The ten amplitudes at tt are 0.818, 0.798, 0.832, 0.780, 0.798, 0.810, 0.761, 0.788, 0.817 and 0.814 V. The ss_cold amplitudes of the 40 mismatch_margin samples run from 0.725 to 0.794 V with a mean of 0.761 V. The means move with the corner, 0.768 V at ss_cold and 0.834 V at ff_hot, because VREF is one setting and the detector's balance moves with the corner (the trim bench's threshold_vpp is 0.780 Vpp at ss_cold, 0.816 Vpp at tt and 0.837 Vpp at ff_hot). The upper end at ff_hot, 17 mV inside the limit at three sigma, is the tightest.
+
+D15: band choice from the oscillation
+-------------------------------------
+
+The macro bench runs the tuning bench's own transient at tail code 11000 and takes the code nearest 2.44 GHz, as a tester with a counter would. The tuning bench's choice and the macro's end frequency after the production sequence, side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tuning, code nearest 2.44 GHz
+     - Tuning, its frequency
+     - Macro, chosen code
+     - Macro, trimmed tail code
+     - Macro, final frequency
+   * - tt
+     - 6
+     - 2.4358 GHz
+     - 6
+     - 23
+     - 2.4361 GHz
+   * - ss_cold
+     - 1
+     - 2.4496 GHz
+     - 1
+     - 20
+     - 2.4468 GHz
+   * - ff_hot
+     - 12
+     - 2.4296 GHz
+     - 12
+     - 25
+     - 2.4310 GHz
+
+The final frequency lies within 3 MHz of the oscillation that the tester read at code 11000, so the choice holds after the trim.
+
+D4: extraction and run time
+---------------------------
+
+One trim and one macro run at tt, timed as soon as the leaves extracted (``signoff sim signoff/joilc.toml trim`` and ``macro``, one thread a run, up to six runs sharing 8 cores). The extracted runs had the fixed caps at 19.75 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Schematic leaves
+     - Sign-off's extraction, one device a finger
+     - Project's extraction, fingers merged
+   * - trim, band choice
+     - 16.5 s
+     - 79.9 s
+     - 19.2 s
+   * - trim, search
+     - 96.9 s
+     - 222.4 s
+     - 102.5 s
+   * - trim, whole run
+     - 114.7 s
+     - 306.1 s (2.67 times)
+     - 123.2 s (1.07 times)
+   * - macro, sequence
+     - 307.1 s
+     - 665.7 s
+     - 317.1 s
+   * - macro, whole run
+     - 334.7 s
+     - 757.9 s (2.26 times)
+     - 348.0 s (1.04 times)
+
+The sign-off's extraction runs more than 1.3 times slower, so signoff/joilc.toml simulates the project's own extraction (the ``extracted`` key). Both extractions give the same capacitance, 62.6 fF in the pair for instance. The drawn core's own rows in signoff/core.toml take the sign-off's extraction, one device a finger, so their mismatch samples draw each finger apart.
+
+Schematic to extracted core
+---------------------------
+
+The first cut's CI run (commit 7dcd75a, leaves as schematics with estimated wiring, fixed MIM of 39.5 um a side, band chosen from the small-signal resonance) against the recorded run (extracted core, fixed MIM of 2 x 2 units of 19.1 um, band chosen from the oscillation). Band frequencies are the tuning bench's, at tail code 11000; those of commit 7dcd75a come from ``signoff sim signoff/joilc.toml tuning --samples 0`` at that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic, 7dcd75a
+     - Extracted core
+   * - Code 0, code 7, code 15 (GHz)
+     - tt
+     - 2.627, 2.429, 2.249
+     - 2.607, 2.412, 2.240
+   * - Code 0, code 7, code 15 (GHz)
+     - ss_cold
+     - 2.496, 2.301, 2.125
+     - 2.480, 2.287, 2.118
+   * - Code 0, code 7, code 15 (GHz)
+     - ff_hot
+     - 2.770, 2.569, 2.385
+     - 2.744, 2.547, 2.372
+   * - Trimmed amplitude, function (V)
+     - tt, ss_cold, ff_hot
+     - 0.817, 0.760, 0.828
+     - 0.816, 0.762, 0.824
+   * - m at the trimmed code
+     - tt, ss_cold, ff_hot
+     - 2.00, 2.15, 1.80
+     - 2.01, 2.16, 1.81
+   * - t90 (ns)
+     - tt, ss_cold, ff_hot
+     - 8.0, 8.4, 8.9
+     - 7.9, 8.5, 8.7
+   * - Supply current (mA)
+     - tt
+     - 2.53
+     - 2.53
+
+The bands moved down by 0.3 to 0.9%: the drawn wiring came out near its estimates, Magic adds each MIM's plate-to-plate capacitance a second time, and the fixed caps went from one 39.5 um square to four 19.1 um units (see Design failures). The trimmed amplitude, m and t90 moved by at most 2%, because the search absorbs the change in the tank.
 
 R3: CPU record
 --------------
 
-We ran ``.ci/run`` twice on a clean clone of this design (8 cores, an empty HOME), at commits 950bc2f and 81af607, which differ in documents, a comment, the pending list and the name of one figure that the tuning bench prints. The whole run took 786 s and 914 s of wall time, of which ``signoff run signoff/joilc.toml`` spent 760 s and 893 s on its spec check. Each run is one ngspice thread, so its wall time stands for its CPU time. Bench times are those of one run, read from the commands' own figures (trim, macro) and from the run folders' file times (decks), first run then second.
+Times of the recorded run of signoff/joilc.toml on 8 cores. Each run is one ngspice thread, so its wall time stands for its CPU time. Bench times come from the commands' own figures (trim, macro) and from the run folders' file times (decks, noise). The spec check took 1,330 s of wall time and the fault 19 s. The first cut's figures are those of its two CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -145,32 +372,38 @@ We ran ``.ci/run`` twice on a clean clone of this design (8 cores, an empty HOME
    * - Bench
      - Runs
      - Plan, one run
-     - Measured, one run
-     - Measured, total
+     - First cut, one run
+     - Now, one run
+     - Now, total
    * - trim
      - 63
-     - 75 s
-     - 82 s mean (71 to 95 s), then 97 s mean (80 to 134 s)
-     - 5,160 s, then 6,120 s
+     - 90 s
+     - 82 s and 97 s mean
+     - 146 s mean (126 to 188 s), of which the band choice takes 19 to 32 s
+     - 9,180 s
    * - macro
      - 3
-     - 300 s
-     - 260 s, then 283 s
-     - 780 s, then 850 s
+     - 280 s
+     - 260 s and 283 s
+     - 360 to 390 s
+     - 1,130 s
    * - tuning
      - 3
-     - 75 s
-     - 14 s, then 14 s
-     - 43 s, then 43 s
+     - 15 s
+     - 14 s
+     - 30 to 34 s
+     - 97 s
    * - noise
      - 3
-     - 20 s
+     - 15 s
      - about 1 s
-     - about 2 s
+     - 22 to 26 s, of which the band choice takes about 20 s
+     - 71 s
    * - detector_trip
      - 3
-     - none
-     - 13 s, then 14 s
-     - 40 s, then 41 s
+     - 15 s
+     - 13 s and 14 s
+     - 15 to 16 s
+     - 46 s
 
-The trim bench runs 10 to 30% over its budget when eight runs share the machine, and at 77 s when it runs alone at tt. Its search is held by the timestep that the tank needs (about 7.6 ps on average), not by the noise source any more. Figures other than times were the same in both runs.
+The trim bench runs 60% over the plan's figure. About 25 s of that is the band choice, which is now the tuning bench's transient in place of an AC sweep (D15), and the rest is load: eight runs shared the machine with the drawn core's configuration and a timing run. The recorded run of signoff/joilc.toml took 22.5 minutes of wall time, so with the drawn core's configuration (about 1 minute) and the build and tests, CI goes past 25 minutes on 8 cores.

@@ -72,3 +72,87 @@ Trimmed amplitude above the threshold of the trip bench
 - Failure: in the whole macro at tt the comparator balanced near 0.830 Vpp with VREF at VDD + 80 mV, against the 0.816 Vpp that the trip bench's ideal tone gave, so the trimmed amplitude sat in the upper half of its step.
 - Cause: the trip bench drives the detector from ideal sine sources, while in the macro the tank's waveform, the detector load on the tank and the strobe's timing differ.
 - Fix: the trim bench prints the balance at each strobe and the threshold it gives (threshold_vpp), and VREF is set from that figure to VDD + 78 mV.
+
+Band too low on the extracted core
+----------------------------------
+
+- Failure: with the fixed caps drawn as 2 x 2 units of 19.75 um, the top bank code at ss_cold oscillated at 2.409 GHz on the extracted core, 9 MHz inside the band's lower edge, and the band choice at tt moved from code 7 to code 3.
+- Cause: Magic's extraction of the kit's cap_mim_m3_1 adds each MIM's plate-to-plate capacitance again as a wiring capacitor (35.0 fF for a lone 19.75 um unit, 4.4 fF for a 6.6 um unit), on top of the device model that already holds it. That puts about 140 fF a side on OUTP and OUTN to VSS and 65 fF to the switch nodes. The drawn wiring itself came out near the estimates (about 71 fF a side in the bank and 33 fF in the pair).
+- Fix: the fixed units are 19.1 um, which puts the top code at ss_cold at 2.480 GHz on the extracted core. We keep all of Magic's capacitance, so the bands on silicon should sit about 1.6% above the extracted figures, which the 16 codes still cover at every corner.
+
+Every bench of the macro 2.3 to 2.7 times slower on the extracted core
+------------------------------------------------------------------------
+
+- Failure: with the sign-off's extraction, one device a finger, the trim bench at tt took 306 s against 115 s on the schematic and the macro bench 758 s against 335 s.
+- Cause: the drawn core extracts as 251 devices (pair 34, tail_dac 131, bank 86) against 33 on the schematic, most of them fingers in parallel and dummies.
+- Fix: the macro's benches simulate the project's own extraction (scripts/extract_layout.tcl), which flattens each leaf, merges parallel fingers and keeps all of Magic's capacitance. The trim bench then took 123 s and the macro bench 348 s.
+
+Merged fingers sharing one mismatch draw
+----------------------------------------
+
+- Failure: Magic writes merged fingers as one instance with M copies, and copies made with M share one mismatch draw, so an 80 um device would vary like one 5 um finger.
+- Cause: ngspice applies the kit's mismatch once to the instance and copies it.
+- Fix: the extraction script writes a merged MOS as one device of M fingers with its width, areas and perimeters summed, as the schematic draws it.
+
+Extracted subcircuit without ports
+----------------------------------
+
+- Failure: the extraction of tail_dac came out as a subcircuit with no ports.
+- Cause: its layout labels name the nets but are not Magic ports, and flattening drops port marks.
+- Fix: the extraction script writes the schematic's port list on the subcircuit and stops when a port names no net of the layout.
+
+Kit cell named like the bank
+----------------------------
+
+- Failure: the bank's GDS came out holding cells of the kit's SRAM macros.
+- Cause: the kit's SRAM macros hold a cell named bank on Magic's search path, and ``load bank`` read it.
+- Fix: the layout script creates the cell before loading it.
+
+Gate contacts on alternate ends of the fingers
+----------------------------------------------
+
+- Failure: gate wiring of the pair and the DAC switches missed half the fingers.
+- Cause: at L = 0.15 um the kit's nfet generator places gate contacts on alternate ends of the fingers and ignores its top and bottom contact options.
+- Fix: a poly bar (pair) or a metal 1 line on each side (DAC switches) joins all fingers of a device.
+
+Metal 1 below minimum area
+--------------------------
+
+- Failure: Magic and KLayout flagged met1.6 on unused gate contact pads of the pair and the bank's pull-downs (0.067 um2).
+- Cause: the generator's pads are under the 0.083 um2 minimum once no wire lands on them.
+- Fix: the pads are grown to the minimum.
+
+Via 4 on a MIM contact
+----------------------
+
+- Failure: Magic's DRC refused the via 4 cuts on the bank's MIM top plates.
+- Cause: the cuts stood on the generator's top-plate contact.
+- Fix: the caps are generated with partial contact coverage, and the via 4 cuts sit on the contact-free strip.
+
+Fixed caps joined through a long VSS rail
+-----------------------------------------
+
+- Failure: a private resistance extraction of the first bank layout gave 1.8 mS of loss at code 0, a Q near 11 for the fixed caps alone.
+- Cause: the fixed caps of the two sides sat at the two ends of the block and met only through a 160 um VSS rail, which carried the tank's current.
+- Fix: the fixed caps sit above the arrays on one metal 3 sheet that spans the axis, which brought the loss to 0.11 mS.
+
+Bank step from code 7 to 8 too large
+------------------------------------
+
+- Failure: the first extracted bank stepped 1.27 LSB from code 7 to code 8.
+- Cause: the switch nodes of bits 0 and 1 had more capacitance to ground a unit than bit 3, because the VSS bus ran beside them.
+- Fix: the VSS bus runs beside bit 3's, bit 0's slice sits by its only track, and bit 3 sits mid-column. The step is now at most 1.22 LSB.
+
+IREF off every mirror gate
+--------------------------
+
+- Failure: the first LVS of tail_dac found IREF on none of the mirror gates.
+- Cause: a list of two coordinates was expanded into a rectangle call that takes four, which shifted its arguments, so the IREF label landed inside the array and a stray metal 3 square was painted.
+- Fix: the call takes both corners explicitly.
+
+One-finger switch off the finger pitch
+--------------------------------------
+
+- Failure: the via pads of the DAC's one-finger switch missed its source and drain strips.
+- Cause: the generator places a one-finger L = 0.15 um device's strips 17.5 nm further in than its multi-finger pitch.
+- Fix: the 0.32 um via pads cover both positions.
