@@ -406,4 +406,4 @@ Times of the recorded run of signoff/joilc.toml on 8 cores. Each run is one ngsp
      - 15 to 16 s
      - 46 s
 
-The trim bench runs 60% over the plan's figure. About 25 s of that is the band choice, which is now the tuning bench's transient in place of an AC sweep (D15), and the rest is load: eight runs shared the machine with the drawn core's configuration and a timing run. The recorded run of signoff/joilc.toml took 22.5 minutes of wall time, so with the drawn core's configuration (about 1 minute) and the build and tests, CI goes past 25 minutes on 8 cores.
+The trim bench runs 60% over the plan's figure. About 25 s of that is the band choice, which is now the tuning bench's transient in place of an AC sweep (D15), and the rest is load: eight runs shared the machine with the drawn core's configuration and a timing run. The recorded run of signoff/joilc.toml took 22.5 minutes of wall time. ``.ci/run`` on a clean clone of commit eac13d8 took 1,391 s (23.2 minutes) on 8 cores, of which 1,321 s went to the spec check of signoff/joilc.toml, and printed the same value for each of the 94 row figures as the recorded run.

@@ -40,7 +40,7 @@ Pictures of the three layouts are in doc/ (layout_pair.png, layout_tail_dac.png,
 
 ## Results
 
-The figures below come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c), which differ only in signoff/core.toml. doc/design_review.rst records the same run. In signoff/joilc.toml every bench simulates pair, tail_dac and bank as extracted from their layouts by the project's own extraction (parallel fingers merged, all of Magic's capacitance kept), with the detector, comparator and drivers as schematics. signoff labels these rows "met on the schematic", and its notes say that the detector and comparator are simulated from their SPICE netlists with no layout. Rows of signoff/core.toml simulate each drawn leaf alone as the sign-off extracts it, one device a finger.
+The figures below come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c), which differ only in signoff/core.toml. doc/design_review.rst records the same run, and CI's run of commit eac13d8 (``.ci/run`` on a clean clone) printed the same value for every row figure. In signoff/joilc.toml every bench simulates pair, tail_dac and bank as extracted from their layouts by the project's own extraction (parallel fingers merged, all of Magic's capacitance kept), with the detector, comparator and drivers as schematics. signoff labels these rows "met on the schematic", and its notes say that the detector and comparator are simulated from their SPICE netlists with no layout. Rows of signoff/core.toml simulate each drawn leaf alone as the sign-off extracts it, one device a finger.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
