@@ -156,3 +156,10 @@ One-finger switch off the finger pitch
 - Failure: the via pads of the DAC's one-finger switch missed its source and drain strips.
 - Cause: the generator places a one-finger L = 0.15 um device's strips 17.5 nm further in than its multi-finger pitch.
 - Fix: the 0.32 um via pads cover both positions.
+
+Extracted crossings that simulated schematics
+---------------------------------------------
+
+- Failure: the first extracted run of ``make crossings`` put the top band of the cap-low crossings near 2.89 GHz, about 5% above the ff_hot corner of the sign-off run.
+- Cause: the crossings' configuration took the library, spice settings and benches of signoff/joilc.toml but not its drawn cells, so every leaf ran as a schematic, now without the deleted wire estimates.
+- Fix: the configuration carries the drawn cells too, and the extracted view was run again. doc/crossings.rst holds only the second run.
