@@ -369,3 +369,56 @@ vsw0 sw0 0 0}
         noise_sigma [dict get $noise noise_sigma] noise_current [dict get $noise noise_current] \
         seconds $seconds]
 }
+
+# TRIM SEARCH
+# The logic is reset and loaded with 10000 before the enable edge, so the tank starts from
+# the edge with its tail on. TRIM rises 100 ns after EN, and an 80 ns bit is strobed 70 ns in.
+# Times in ns.
+proc bench::search_timing {} {
+    set enable 6.0
+    set first_edge 110.0
+    set bit 80.0
+    set settle 45.0
+    set window 20.0
+    set last_edge [expr {$first_edge + 5 * $bit}]
+    return [dict create enable $enable trim [expr {$enable + 100.0}] first_edge $first_edge \
+        bit $bit high 70.0 settle $settle window $window last_edge $last_edge \
+        stop [expr {$last_edge + $settle + $window}] tick 100e-12]
+}
+
+# The whole macro through one search at the band's bank code, up to its .save line.
+proc bench::search_lines {setup band} {
+    variable vrefOffset
+    set timing [search_timing]
+    dict with timing {}
+    set clock_steps {0 0 3 1 73 0}
+    for {set k 0} {$k < 6} {incr k} {
+        set rise [expr {$first_edge + $k * $bit}]
+        lappend clock_steps $rise 1 [expr {$rise + $high}] 0
+    }
+    set lines [list "joilc trim search" \
+        [includes $setup {spice/core.spice spice/ind_2n.spice spice/joilc.spice spice/joilc_logic.spice benches/lo_load.spice}]]
+    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" "vref vref 0 {vdd + $vrefOffset}"
+    lappend lines [pin clk clk $clock_steps]
+    lappend lines [pin rst_n rst_n {0 0 1 1}]
+    lappend lines [pin trim trim [list 0 0 $trim 1]]
+    lappend lines [pin en en [list 0 0 $enable 1]]
+    foreach level {0 0 0 0 1} index {0 1 2 3 4} {
+        lappend lines [level_pin code_in$index code_in$index $level]
+    }
+    foreach level [bits [dict get $band bank_code] 4] index {0 1 2 3} {
+        lappend lines [level_pin bank$index bank$index $level]
+    }
+    lappend lines {xjoilc outp outn en bank0 bank1 bank2 bank3 iref vref clk rst_n trim
++ code_in0 code_in1 code_in2 code_in3 code_in4 code_out0 code_out1 code_out2 code_out3 code_out4
++ done vdd 0 joilc
+xloadp outp 0 lo_load
+xloadn outn 0 lo_load}
+    lappend lines "* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current."
+    lappend lines "istart outn outp pulse(0 210u ${enable}n 1p 1p 10p 1)"
+    lappend lines "* The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run."
+    lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 7.3p 1 0)"
+    lappend lines "bnoise outn outp i = [dict get $band noise_sigma] * v(unit)"
+    lappend lines ".save v(outp) v(outn) v(xjoilc.det) v(xjoilc.ref) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(done)"
+    return $lines
+}

@@ -1,0 +1,71 @@
+// Trim search of the real-number model with the timing of the transistor trim bench.
+`timescale 1ns / 1ps
+
+module model_search;
+
+    // TIMING IN NS
+    // As the transistor bench: reset, 10000 loaded before EN, TRIM 100 ns after EN, 80 ns bits
+    // strobed 70 ns in.
+    localparam real ENABLE = 6.0;
+    localparam real TRIM = ENABLE + 100.0;
+    localparam real FIRST_EDGE = 110.0;
+    localparam real BIT = 80.0;
+    localparam real HIGH = 70.0;
+    localparam real STOP = FIRST_EDGE + 5 * BIT + 65.0;
+
+    logic       en = 1'b0;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       trim = 1'b0;
+    logic [4:0] code_in = 5'b10000;
+    logic [4:0] code_out;
+    logic       done;
+    logic       decision;
+
+    string parameters;
+    int law_code;
+
+    joilc_model model (.*);
+
+    // STIMULUS
+    initial begin
+        if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "model_search: give +parameters=FILE");
+        if (!$value$plusargs("law_code=%d", law_code)) $fatal(1, "model_search: give +law_code=N");
+        if (law_code < 0 || law_code > 31) $fatal(1, "model_search: law_code %0d is not a tail code", law_code);
+        model.load(parameters);
+        #1 rst_n = 1'b1;
+        #2 clk = 1'b1;
+        #70 clk = 1'b0;
+    end
+
+    initial #(ENABLE) en = 1'b1;
+    initial #(TRIM) trim = 1'b1;
+
+    initial begin
+        #(FIRST_EDGE);
+        repeat (6) begin
+            clk = 1'b1;
+            #(HIGH) clk = 1'b0;
+            #(BIT - HIGH);
+        end
+    end
+
+    // REPORT
+    initial begin
+        #(STOP);
+        if (!done) $fatal(1, "model_search: DONE did not rise by the end of the search");
+        if ($isunknown(code_out)) $fatal(1, "model_search: CODE_OUT is unknown at the end");
+        $display("code = %0d", code_out);
+        $display("vpp = %.6f", model.vpp);
+        $display("steady_vpp = %.6f", model.steady_vpp(code_out));
+        $display("m = %.6f", model.margin(code_out));
+        $display("startup_ns = %.6f", model.startup_time(code_out));
+        $display("threshold_vpp = %.6f", model.threshold_vpp());
+        $display("vpp_code16 = %.6f", model.steady_vpp(16));
+        $display("m_code16 = %.6f", model.margin(16));
+        $display("law_vpp = %.6f", model.steady_vpp(law_code));
+        $display("law_m = %.6f", model.margin(law_code));
+        $finish;
+    end
+
+endmodule
