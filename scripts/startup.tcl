@@ -1,10 +1,12 @@
 package require Tcl 8.6
+package require math::linearalgebra
 package provide startup 0.1
 
 namespace eval startup {
     variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable minimumWindowSide 7
     variable minimumCrossingSide 5
+    variable rankTolerance 1e-10
 }
 
 proc startup::fail {where message} {
@@ -126,9 +128,11 @@ proc startup::read_sweep {path names} {
 
 # LINEAR LEAST SQUARES
 
-# Solves rows * x = right in the least-squares sense by Householder QR after
+# Solves rows * x = right in the least-squares sense by tcllib's SVD after
 # scaling every column to unit norm.
 proc startup::least_squares {rows right} {
+    variable rankTolerance
+
     set rowCount [llength $rows]
     set unknowns [llength [lindex $rows 0]]
     if {$rowCount < $unknowns} {
@@ -136,73 +140,32 @@ proc startup::least_squares {rows right} {
     }
 
     # column scaling
+    set matrix $rows
     set scales {}
     for {set j 0} {$j < $unknowns} {incr j} {
-        set sum 0.0
-        foreach row $rows {
-            set sum [expr {$sum + [lindex $row $j] ** 2}]
-        }
-        if {$sum == 0.0} {
+        set column [math::linearalgebra::getcol $rows $j]
+        set scale [math::linearalgebra::norm_two $column]
+        if {$scale == 0.0} {
             error "least squares column $j is zero"
         }
-        lappend scales [expr {sqrt($sum)}]
-    }
-    set matrix {}
-    foreach row $rows {
-        set scaled {}
-        foreach value $row scale $scales {
-            lappend scaled [expr {$value / $scale}]
-        }
-        lappend matrix $scaled
-    }
-    set vector $right
-
-    # Householder reflections
-    for {set k 0} {$k < $unknowns} {incr k} {
-        set norm 0.0
-        for {set i $k} {$i < $rowCount} {incr i} {
-            set norm [expr {$norm + [lindex $matrix $i $k] ** 2}]
-        }
-        set norm [expr {sqrt($norm)}]
-        if {$norm == 0.0} {
-            error "least squares matrix is rank deficient"
-        }
-        set pivot [lindex $matrix $k $k]
-        set alpha [expr {$pivot > 0 ? -$norm : $norm}]
-        set reflector [lrepeat $rowCount 0.0]
-        lset reflector $k [expr {$pivot - $alpha}]
-        for {set i [expr {$k + 1}]} {$i < $rowCount} {incr i} {
-            lset reflector $i [lindex $matrix $i $k]
-        }
-        set reflectorNorm [expr {2.0 * $norm * ($norm + abs($pivot))}]
-        for {set j $k} {$j < $unknowns} {incr j} {
-            set dot 0.0
-            for {set i $k} {$i < $rowCount} {incr i} {
-                set dot [expr {$dot + [lindex $reflector $i] * [lindex $matrix $i $j]}]
-            }
-            set factor [expr {2.0 * $dot / $reflectorNorm}]
-            for {set i $k} {$i < $rowCount} {incr i} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $reflector $i]}]
-            }
-        }
-        set dot 0.0
-        for {set i $k} {$i < $rowCount} {incr i} {
-            set dot [expr {$dot + [lindex $reflector $i] * [lindex $vector $i]}]
-        }
-        set factor [expr {2.0 * $dot / $reflectorNorm}]
-        for {set i $k} {$i < $rowCount} {incr i} {
-            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $reflector $i]}]
-        }
+        math::linearalgebra::setcol matrix $j [math::linearalgebra::scale [expr {1.0 / $scale}] $column]
+        lappend scales $scale
     }
 
-    # back substitution
+    # tcllib's leastSquaresSVD divides by every singular value above zero and
+    # returns one of the many solutions of a singular matrix without a word,
+    # so we take the decomposition ourselves and refuse a near-singular matrix.
+    lassign [math::linearalgebra::determineSVD $matrix] leftVectors singular rightVectors
+    if {[tcl::mathfunc::min {*}$singular] <= $rankTolerance * [tcl::mathfunc::max {*}$singular]} {
+        error "least squares matrix is rank deficient"
+    }
+
+    # solution from the decomposition
     set solution [lrepeat $unknowns 0.0]
-    for {set k [expr {$unknowns - 1}]} {$k >= 0} {incr k -1} {
-        set sum [lindex $vector $k]
-        for {set j [expr {$k + 1}]} {$j < $unknowns} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $k $j] * [lindex $solution $j]}]
-        }
-        lset solution $k [expr {$sum / [lindex $matrix $k $k]}]
+    for {set j 0} {$j < $unknowns} {incr j} {
+        set weight [expr {[math::linearalgebra::dotproduct [math::linearalgebra::getcol $leftVectors $j] $right]
+            / [lindex $singular $j]}]
+        set solution [math::linearalgebra::axpy $weight [math::linearalgebra::getcol $rightVectors $j] $solution]
     }
     set result {}
     foreach value $solution scale $scales {
