@@ -8,8 +8,10 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
+PLOT_ENV := build/plot-env
+PLOT_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout merged pictures test signoff trim crossings clean
+.PHONY: all netlists rtl layout merged pictures plots flow model-sweeps test signoff trim crossings clean
 
 all: netlists rtl layout merged
 
@@ -55,15 +57,48 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice scripts/extract_l
 pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py doc $(LAYOUTS)
 
+# PLOTS
+# The datasheet's plots in doc/, from the tuning runs, a start-up run and the model's sweeps.
+# The start-up run goes first, then the tuning runs two at a time. signoff sim also exits 1
+# when the frequency row is not met, so an out-of-band corner stops the plots as well.
+plots: all model-sweeps $(PLOT_ENV)/installed
+	@mkdir -p build/plots
+	tclsh scripts/startup_wave.tcl
+	printf '%s\n' $(PLOT_CORNERS) | xargs -P 2 -I CORNER sh -c 'signoff sim signoff/joilc.toml tuning \
+		--corner CORNER --samples 0 --out build/plots/tuning_CORNER > build/plots/tuning_CORNER.log 2>&1 \
+		|| { echo "signoff sim tuning failed at CORNER, see build/plots/tuning_CORNER.log"; exit 1; }'
+	$(PLOT_ENV)/bin/python scripts/plots.py
+
+# The machine has no matplotlib, so it comes from PyPI into a venv under build/, once.
+$(PLOT_ENV)/installed:
+	rm -rf $(PLOT_ENV)
+	python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install --quiet matplotlib
+	touch $@
+
 # LOGIC
 build/rtl/joilc_trim.vvp: rtl/joilc_trim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s joilc_trim $<
 
+# MODEL
+# Outside CI. Amplitude, m and start-up time of the model at every tail and bank code.
+MODEL_CORNERS := tt ss_cold ff_hot
+model-sweeps: $(MODEL_CORNERS:%=build/model/sweeps_%.txt)
+
+build/model/sweeps_%.txt: model/joilc_model.sv benches/model_sweep.sv scripts/model_sweeps.tcl scripts/modellib.tcl | all
+	tclsh scripts/model_sweeps.tcl --corner $*
+
+# Stock OpenROAD flow, into build/flow/
+flow:
+	tclsh flow/run_flow.tcl
+
 # TESTS
 test: all
 	sh tests/run_trim_test.sh
 	tclsh tests/test_extract.tcl
+	tclsh tests/test_flow_reports.tcl
+	sh tests/run_logic_mutants.sh
 	sh tests/run_cosim_test.sh
 
 signoff: all
