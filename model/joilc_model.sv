@@ -14,7 +14,7 @@ module joilc_model (
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real START = 1e-3;       // differential start at the enable edge, V
-    localparam real STEP = 10e-12;      // envelope time step, s
+    localparam real STEP = 20e-12;      // envelope time step, s
 
     // PARAMETERS FROM THE BLOCK BENCHES
     real g0 [0:31];             // slope at the origin of the pair's I-V, A/V
