@@ -278,6 +278,23 @@ proc bench::report {figures} {
 }
 
 # BINARY CODES
+# The code a search ended on, from DONE and the five CODE_OUT levels, LSB first.
+proc bench::search_code {vdd done levels} {
+    if {$done < $vdd / 2} {
+        fail "DONE did not rise by the end of the search"
+    }
+    set code 0
+    foreach level $levels index {0 1 2 3 4} {
+        if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
+            fail "CODE_OUT$index sits at $level V, between the rails"
+        }
+        if {$level > $vdd / 2} {
+            incr code [expr {1 << $index}]
+        }
+    }
+    return $code
+}
+
 proc bench::bits {code width} {
     set bits {}
     for {set i 0} {$i < $width} {incr i} {

@@ -35,19 +35,8 @@ lappend lines "meas tran done_level find v(done) at=[expr {$stop - 1}]n" \
     {echo "done_level = $&done_level"} ".endc" ".end"
 set search [bench::ngspice $setup search [join $lines \n]]
 set transistors [bench::figures $search {vpp vpp_code16 final_bit0 final_bit1 final_bit2 final_bit3 final_bit4 done_level}]
-if {[dict get $transistors done_level] < $vdd / 2} {
-    bench::fail "DONE did not rise by the end of the transistor search"
-}
-set code 0
-foreach index {0 1 2 3 4} {
-    set level [dict get $transistors final_bit$index]
-    if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
-        bench::fail "CODE_OUT$index sits at $level V, between the rails"
-    }
-    if {$level > $vdd / 2} {
-        incr code [expr {1 << $index}]
-    }
-}
+set code [bench::search_code $vdd [dict get $transistors done_level] \
+    [lmap index {0 1 2 3 4} {dict get $transistors final_bit$index}]]
 
 # BLOCK BENCHES
 set pair [model::pair $setup]

@@ -88,19 +88,8 @@ for {set k 1} {$k < [llength $trials]} {incr k} {
         set balance_gain [expr {($high_balance - $low_balance) / ($high_vpp - $low_vpp)}]
     }
 }
-if {[dict get $result done_level] < $vdd / 2} {
-    bench::fail "DONE did not rise by the end of the search"
-}
-set code 0
-foreach index {0 1 2 3 4} {
-    set level [dict get $result code_out$index]
-    if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
-        bench::fail "CODE_OUT$index sits at $level V, between the rails"
-    }
-    if {$level > $vdd / 2} {
-        incr code [expr {1 << $index}]
-    }
-}
+set code [bench::search_code $vdd [dict get $result done_level] \
+    [lmap index {0 1 2 3 4} {dict get $result code_out$index}]]
 
 # PAIR I-V AND PORT ADMITTANCE
 # The core is the first instance of every deck, so its mismatch draw is the one of the search.
