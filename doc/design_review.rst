@@ -24,7 +24,7 @@ Findings
      - The search rounds down, so the trimmed amplitude sits up to a step under 0.8 Vpp
      - serious
      - VREF is VDD + 78 mV, set from the balance in the whole macro. The trim bench prints DET minus REF at each strobe and the amplitude where it crosses zero (threshold_vpp). With VREF at VDD + 80 mV that was 0.8305 Vpp at tt on the schematic (standalone trim bench), against the 0.816 Vpp that the trip bench's ideal tone gave. At 78 mV it read 0.818 Vpp on the schematic and 0.817 Vpp on the extracted core (``signoff sim`` of trim at tt, before the fixed caps went to 19.1 um), and 0.816 Vpp in the recorded run, about half a step above 0.8 Vpp at code 23. The 100 uA unit keeps the trimmed code at 18 or more (20 at ss_cold, 23 at tt, 25 at ff_hot)
-     - Row amplitude, 10 mismatch samples a corner, with the statistics below. The logic bench's amplitude ramp is not built yet (pending)
+     - Row amplitude, 10 mismatch samples a corner, with the statistics below. The logic bench (row logic_bench) checks the rule the RTL and VREF are built on, the largest code below the threshold, with thresholds at 0.1, 0.5 and 0.9 of a step (D3)
    * - R3
      - The CPU estimate of CI was about 2.5 times low
      - serious
@@ -78,8 +78,8 @@ Findings
    * - R13
      - model_agreement cannot see a wrong amplitude law
      - minor
-     - The model bench prints model and transistor amplitude at code 10000
-     - Not built yet (pending model)
+     - The model bench prints model and transistor amplitude at code 10000, and the project's row model_law holds the model at the transistors' trimmed code (D2)
+     - Model bench in the CI run of commit 48ddcd0. At code 10000 the transistors give 0.525, 0.591 and 0.443 Vpp at tt, ss_cold and ff_hot, and the model 0.640, 0.699 and 0.554 Vpp, 22%, 18% and 25% high. At the transistors' trimmed codes (23, 20 and 25) the law is 4.1%, 0.5% and 4.3% off
    * - R14
      - Raising TRIM with EN strobes before the tank has settled
      - minor
@@ -108,13 +108,13 @@ Findings
    * - D2
      - model_agreement cannot fail, so a fault aimed at it is never caught
      - serious
-     - The project's row model_law and a fault between the leaves (DET and REF exchanged at the comparator)
-     - Not built yet: the model, its bench and the fault stand in signoff/pending (model, fault_circuit_model)
+     - The project's row model_law holds the model's amplitude at the transistors' trimmed code within 10%. The planted fault circuit_model_det_ref exchanges DET and REF at the comparator in spice/joilc.spice, where no block bench of the model looks
+     - CI run of commit 48ddcd0. The clean copy gives model_agreement 2.29%, 0.48% and 0.20% and model_law 4.09%, 0.48% and 4.33% at tt, ss_cold and ff_hot. With the fault the transistors' search ends on code 0 at every corner with about 0.2 mV of swing, while the model still trims to codes 24, 20 and 27 at 0.798, 0.766 and 0.823 Vpp, so model_agreement reads 3.6e5%, 3.9e5% and 3.3e5% and fails at every corner
    * - D3
      - The logic bench checked a rule that the RTL does not follow
      - serious
-     - The bench checks the largest code below the threshold, and the outputs after EN or TRIM is lowered mid-search
-     - Not built yet: the logic bench stands in signoff/pending (logic)
+     - benches/logic_bench.sv checks the largest code below the threshold over 8 amplitude ramps and 109 thresholds at 0.1, 0.5 and 0.9 of a step, with codes below start-up that ring down and restart. After EN or TRIM lowered mid-search, a held clock or a reset, it checks that every output stays known and that a new TRIM cycle returns the right code. benches/reset_test.sv counts unknown outputs from reset through a production sequence
+     - ``make test`` (tests/run_logic_mutants.sh) in the CI run of commit 48ddcd0: 0 failures and 0 unknown outputs on rtl/joilc_trim.sv, 63 failures on a copy that keeps the last trial bit whatever its decision (so an even result c comes back as c + 1, the nearest code where the threshold lies over half a step above c), and 380 on a copy that does not clear DONE while TRIM is low (so a new TRIM cycle runs no search). Rows logic_bench and logic_reset read 0. The planted fault logic_trial_bit gives 127 failures
    * - D4
      - Magic extracts one device a finger, which would slow every bench of the macro
      - serious
@@ -163,8 +163,8 @@ Findings
    * - D13
      - The cubic's V0 for a current-limited pair moves with the span of the fit
      - minor
-     - The span is to be stated with the model
-     - Not built yet (pending model)
+     - V0 comes from a cubic fitted over +-0.35 V, and g0 from the extraction's own +-50 mV window (scripts/modellib.tcl). At +-0.40 V, the peak swing at 0.8 Vpp, the law came out 11% high at ss_cold (see Design failures), while +-0.35 V put it within 5% at all three corners in the same fits. The span is therefore a fitted constant of the model, and model_law shows whether it holds
+     - Row model_law in the CI run of commit 48ddcd0: 4.09%, 0.48% and 4.33%. Away from the trimmed code the law's error grows, to 18 to 25% at code 10000 (R13)
    * - D14
      - A frequency step measured on the bank alone misses the pair, detector and load
      - minor
@@ -364,7 +364,7 @@ The bands moved down by 0.3 to 0.9%: the drawn wiring came out near its estimate
 R3: CPU record
 --------------
 
-Times of the recorded run of signoff/joilc.toml on 8 cores. Each run is one ngspice thread, so its wall time stands for its CPU time. Bench times come from the commands' own figures (trim, macro) and from the run folders' file times (decks, noise). The spec check took 1,330 s of wall time and the fault 19 s. The first cut's figures are those of its two CI runs.
+Times of the CI run of commit 48ddcd0 (``.ci/run`` on a clean clone, 8 cores). Each run is one ngspice, Icarus or OpenROAD job, so its wall time stands for its CPU time, except the flow's, which takes two cores. Bench times come from the commands' own figures (trim, macro, model) and from the run folders' file times (the others). The first cut's figures are those of its two CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -379,31 +379,57 @@ Times of the recorded run of signoff/joilc.toml on 8 cores. Each run is one ngsp
      - 63
      - 90 s
      - 82 s and 97 s mean
-     - 146 s mean (126 to 188 s), of which the band choice takes 19 to 32 s
-     - 9,180 s
+     - 136 s mean (124 to 153 s), of which the band choice takes about 25 s
+     - 8,595 s
    * - macro
      - 3
      - 280 s
      - 260 s and 283 s
-     - 360 to 390 s
-     - 1,130 s
+     - 371 to 386 s
+     - 1,129 s
+   * - model
+     - 3
+     - 110 s
+     -
+     - 182 to 190 s, of which the transistor search takes 114 to 117 s and the detector decks 35 to 39 s
+     - 560 s
    * - tuning
      - 3
      - 15 s
      - 14 s
-     - 30 to 34 s
-     - 97 s
+     - 24 to 27 s
+     - 74 s
    * - noise
      - 3
      - 15 s
      - about 1 s
-     - 22 to 26 s, of which the band choice takes about 20 s
-     - 71 s
+     - 24 to 25 s, of which the band choice takes about 20 s
+     - 74 s
    * - detector_trip
      - 3
      - 15 s
      - 13 s and 14 s
-     - 15 to 16 s
-     - 46 s
+     - 15 to 19 s
+     - 51 s
+   * - logic
+     - 1
+     - 400 s with the flow
+     -
+     - 71 s
+     - 71 s
+   * - flow
+     - 1
+     - 400 s with the logic
+     -
+     - 69 s on two cores
+     - 69 s
+   * - faults
+     - 3
+     - 600 s
+     -
+     - circuit_dac_bit_order, logic_trial_bit and circuit_model_det_ref one after another
+     - 315 s of wall time
 
-The trim bench runs 60% over the plan's figure. About 25 s of that is the band choice, which is now the tuning bench's transient in place of an AC sweep (D15), and the rest is load: eight runs shared the machine with the drawn core's configuration and a timing run. The recorded run of signoff/joilc.toml took 22.5 minutes of wall time. ``.ci/run`` on a clean clone of commit eac13d8 took 1,391 s (23.2 minutes) on 8 cores, of which 1,321 s went to the spec check of signoff/joilc.toml, and printed the same value for each of the 94 row figures as the recorded run.
+The run took 1,833 s (30.5 minutes) of wall time: about 112 s for the build and ``make test``, about 10 s for signoff/core.toml, 1,394 s for the spec check of signoff/joilc.toml and 315 s for its faults. It printed the same value for each of the 94 row figures that the recorded run has, and met the eleven new ones (model, logic and flow).
+
+After that run the model's envelope step went from 10 ps to 20 ps, which halves the logic bench and its mutant test in ``make test`` (32 s for the three runs side by side, against 69 s) and leaves the model's trimmed results unchanged (the model's search at tt printed the same figures from the same parameter file). The trim bench still runs 50% over the plan's figure, mostly the band choice (D15), and the model bench 70% over, mostly its transistor search.

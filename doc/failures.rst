@@ -163,3 +163,31 @@ Extracted crossings that simulated schematics
 - Failure: the first extracted run of ``make crossings`` put the top band of the cap-low crossings near 2.89 GHz, about 5% above the ff_hot corner of the sign-off run.
 - Cause: the crossings' configuration took the library, spice settings and benches of signoff/joilc.toml but not its drawn cells, so every leaf ran as a schematic, now without the deleted wire estimates.
 - Fix: the configuration carries the drawn cells too, and the extracted view was run again. doc/crossings.rst holds only the second run.
+
+Cubic span at the full peak swing
+---------------------------------
+
+- Failure: with V0 fitted over +-0.40 V, the peak differential swing at 0.8 Vpp, the model's amplitude at the transistors' trimmed code was 11% high at ss_cold (0.848 against 0.762 Vpp at code 20). It was 6% high at tt and 3% high at ff_hot.
+- Cause: a current-limited pair is no cubic, and the fitted V0 grows with the span. The same I-V fits gave 0.786, 0.766 and about 0.79 Vpp at +-0.35 V.
+- Fix: the model fits V0 over +-0.35 V and states that span in scripts/modellib.tcl. The row model_law holds the law at the trimmed code at every corner, and the bench prints both amplitudes at code 10000, where the law stays 18 to 25% high.
+
+Model stuck after an unknown tail code
+--------------------------------------
+
+- Failure: a bench that loaded the model's parameters while EN was high and CODE_OUT was still unknown saw the amplitude turn to NaN for good, and every decision after it was low.
+- Cause: an unknown index reads g0, q, rL and C_d as zero, so the envelope equation divided by zero, and the noise-floor clamp does not catch a NaN.
+- Fix: the model treats an unknown CODE_OUT like EN low, as code 0, whose tail is off.
+
+Sweep record stopped at the first dead code
+-------------------------------------------
+
+- Failure: the first ``make model-sweeps`` stopped at every corner on the first tail code that does not start.
+- Cause: the model marks such a code with a start-up time of -1, and the script wrote it as nan through a Tcl expression, which Tcl refuses as a result.
+- Fix: the script writes nan outside the expression. The record now lists every code, with nan where the tank does not start.
+
+Detector bench over its CPU share
+---------------------------------
+
+- Failure: the model bench's detector and comparator decks took 58 s at tt, half of the plan's 110 s for the whole model bench, on top of a 115 s transistor search.
+- Cause: each tone was held for two clock periods and the comparator's staircase had 11 steps of one period each.
+- Fix: one period a tone (over 20 filter time constants) and a staircase of 9 steps of 0.25%, centred through the ratio of the swing at the detector to the source's level. The decks then took 33 to 44 s.

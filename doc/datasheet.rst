@@ -1,0 +1,305 @@
+joilc datasheet
+===============
+
+joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator of a low-power transceiver. An NMOS cross-coupled pair (nfet_01v8) drives a 2 nH differential inductor with a Q of 10. A 4-bit binary MIM bank picks the band, and a 5-bit binary tail DAC of 100 uA units sets the pair's negative conductance. At test, a successive-approximation search trims the tail code until a peak detector and a StrongARM comparator see the target amplitude. Because the steady amplitude of the pair follows sqrt(1 - 1/m), trimming the amplitude also trims the start-up margin m, so the tail gives the conductance that start-up needs and little more.
+
+.. code-block:: text
+
+                     VDD
+                      |
+                +-- ind_2n --+            2 x (1 nH + 1.53 ohm), centre tap on VDD
+                |            |
+       OUTP ----+------------+---- OUTN ----> LO buffer
+                |   bank     |            BANK[3:0], 4-bit MIM bank
+                |   pair     |            cross-coupled nfet_01v8
+                +---- TAIL --+
+                       |
+                   tail_dac  <---- IREF 50 uA, switches = CODE_OUT AND EN
+                       |
+       OUTP, OUTN --> detector --> DET, REF --> comparator --> decision
+                       ^ VREF                     ^ CLK inverted
+                                                  |
+       CLK, RST_N, TRIM, CODE_IN[4:0] --> joilc_trim --> CODE_OUT[4:0], DONE
+
+The pair, the tail DAC and the bank form the drawn core (Magic layout, extracted with its capacitance). The detector, the comparator and the kit's standard-cell drivers are schematics, and the inductor is a lumped model outside the core.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function, level and timing
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - OUTP, OUTN
+     - output
+     - Tank nodes, at VDD in DC, about 0.8 Vpp differential after trim. Load of the benches: one LO buffer input (two nfet_01v8 gates) and 20 fF of wire on each side
+   * - EN
+     - input
+     - High enables the tail through the unit switches and the detector. IREF and the mirror gate stay biased while EN is low, so the tail returns within the switch edge (0.3 to 0.6 ns to 90% of its current)
+   * - BANK[3:0]
+     - input
+     - Band code, 0 is the highest band. Static in operation
+   * - IREF
+     - input
+     - 50 uA into the pin, the reference of the tail DAC and of the detector's sinks
+   * - VREF
+     - input
+     - Gate of the detector's replica followers at VDD + 78 mV, which sets the amplitude threshold near 0.82 Vpp at tt. Used only during trim
+   * - CLK
+     - input
+     - Trim clock, 5 MHz, 50% duty. A trial code is applied on the rising edge and the comparator is strobed on the falling edge. With TRIM low, each rising edge loads CODE_IN into CODE_OUT
+   * - RST_N
+     - input
+     - Asynchronous reset of the trim logic, active low. It clears CODE_OUT to 00000 and DONE
+   * - TRIM
+     - input
+     - High runs the search from 10000. Change it on a falling edge of CLK
+   * - CODE_IN[4:0]
+     - input
+     - Programmed tail code, loaded on each rising edge of CLK while TRIM is low
+   * - CODE_OUT[4:0]
+     - output
+     - Tail code in use, valid within 10 ns of the rising edge of CLK
+   * - DONE
+     - output
+     - Rises on the sixth rising edge of CLK that sees TRIM high, and falls on the first rising edge that sees TRIM low
+
+Every digital input is a 1.8 V CMOS level that reaches the analog blocks through the kit's sky130_fd_sc_hd buffers and and2 gates. The benches drive each one through 100 ohm with 100 ps edges.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Process corners of the sign-off
+     - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low)
+   * - Reference current
+     - 50 uA
+   * - Trim clock
+     - 5 MHz
+
+Results
+-------
+
+Figures from the CI run of commit 48ddcd0 (``.ci/run`` on a clean clone, ``signoff run signoff/joilc.toml``), which printed the same values as the recorded run of doc/design_review.rst for every row that both hold. The source column says what was simulated: "extracted core" means the pair, tail DAC and bank as extracted from their layouts (capacitance only) with the detector, comparator and drivers as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Amplitude after the production trim, OUTP - OUTN
+     - 0.68 to 0.92 Vpp
+     - 0.816
+     - 0.762
+     - 0.824
+     - extracted core, macro bench
+   * - Amplitude after trim, 10 mismatch samples a corner
+     - 0.68 to 0.92 Vpp
+     - 0.761 to 0.832
+     - 0.747 to 0.786
+     - 0.806 to 0.866
+     - extracted core, trim bench
+   * - Band nearest 2.44 GHz at tail code 11000
+     - 2.40 to 2.48 GHz
+     - 2.436
+     - 2.450
+     - 2.430
+     - extracted core, tuning bench
+   * - Frequency after the production sequence
+     - 2.40 to 2.48 GHz
+     - 2.436
+     - 2.447
+     - 2.431
+     - extracted core, macro bench
+   * - Bank code chosen, trimmed tail code
+     -
+     - 6, 23
+     - 1, 20
+     - 12, 25
+     - extracted core, trim bench
+   * - Start-up margin m at the trimmed code
+     - 1.3 to 3
+     - 2.01
+     - 2.16
+     - 1.81
+     - extracted core, trim bench
+   * - m over 40 mismatch samples
+     - at least 1.15
+     -
+     - 2.10 to 2.21
+     -
+     - extracted core, trim bench
+   * - Start-up time, EN to 90% of final amplitude
+     - at most 200 ns
+     - 7.9 ns
+     - 8.5 ns
+     - 8.7 ns
+     - extracted core, macro bench
+   * - Supply current at the programmed code, IREF included
+     - at most 5 mA
+     - 2.53 mA
+     -
+     -
+     - extracted core, macro bench
+   * - Phase noise at 1 MHz offset (stretch), Leeson estimate from .noise
+     - below -105 dBc/Hz
+     - -116.8
+     - -117.5
+     - -116.4
+     - extracted core, noise bench
+   * - Comparator trip against the balancing VREF
+     - within 1 mV
+     - 0.004 mV
+     -
+     -
+     - schematic, detector_trip bench
+   * - Detector ripple at 2f0 before the strobe
+     - at most 1.2 mV
+     - 0.29 mV
+     - 0.27 mV
+     - 0.33 mV
+     - schematic, detector_trip bench
+   * - Model against transistors, trimmed amplitude
+     - within 10%
+     - 2.29%
+     - 0.48%
+     - 0.20%
+     - model against extracted core, model bench
+   * - Model law at the transistors' trimmed code
+     - within 10%
+     - 4.09%
+     - 0.48%
+     - 4.33%
+     - model against extracted core, model bench
+   * - Model's trimmed code and amplitude
+     -
+     - 24, 0.798 Vpp
+     - 20, 0.766 Vpp
+     - 27, 0.823 Vpp
+     - model, model bench
+   * - Model's m and t90 at its trimmed code
+     -
+     - 2.07, 7.6 ns
+     - 2.16, 7.3 ns
+     - 1.90, 8.7 ns
+     - model, model bench
+   * - Logic bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - RTL around the model in Icarus, logic bench
+   * - Trim logic in the stock flow: route violations, worst setup and hold slack at the slow and fast Liberty with a 5% derate
+     - 0, at least 0, at least 0
+     - 0, 8.01 ns, 0.27 ns
+     -
+     -
+     - OpenROAD flow on sky130hd, flow bench
+
+The drawn core passes its own configuration (signoff/core.toml): no DRC error, an LVS match for the pair, tail DAC and bank, and one row on each block alone, in the same CI run.
+
+Records of the model
+~~~~~~~~~~~~~~~~~~~~
+
+``make model-sweeps`` runs the model at every tail and bank code at each corner from block benches on the extracted core. We ran it at commit 70cc1b7, and its files are in build/model/. In each corner's chosen band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band
+     - First code that starts
+     - m at code 16 and 31
+     - Vpp at code 16 and 31
+     - t90 at the trimmed code
+   * - tt, 6
+     - 9
+     - 1.56, 2.43
+     - 0.640, 0.884
+     - 8.1 ns at 23
+   * - ss_cold, 1
+     - 7
+     - 1.86, 2.82
+     - 0.699, 0.883
+     - 7.3 ns at 20
+   * - ff_hot, 12
+     - 11
+     - 1.33, 2.07
+     - 0.554, 0.883
+     - 9.7 ns at 25
+
+Over all 16 bands m at code 31 runs from 1.96 (bank 15 at ss_cold and ff_hot) to 2.92 (bank 0 at ss_cold). The record also shows where the 200 ns start-up limit fails. Of the 512 band and tail codes at each corner, 5 at tt and 6 at ss_cold and ff_hot start but take longer, from 232 ns to 15 us, and each is the first code above start-up in its band (572 ns at code 9 in tt's band, 15 us at code 7 in ss_cold's band and 2.5 us at code 11 in ff_hot's band). No trimmed or programmed code comes near them, because the search's result lies 13 or more codes higher at every corner.
+
+
+Curves
+------
+
+We made these plots with ``make plots`` at commit 70cc1b7.
+
+.. figure:: plot_frequency.png
+
+   Oscillation frequency against bank code at tail code 11000, the band choice of the production sequence. Extracted core, ``signoff sim signoff/joilc.toml tuning --samples 0`` at each corner, made by ``make plots``.
+
+.. figure:: plot_amplitude.png
+
+   Steady amplitude and m against tail code in each corner's chosen band. Real-number model, ``make model-sweeps``, made by ``make plots``.
+
+.. figure:: plot_startup.png
+
+   Start-up from the enable edge at tt, tail code 23, bank code 6. Extracted core, standalone transistor run of scripts/startup_wave.tcl, made by ``make plots``.
+
+.. figure:: layout_tail_dac.png
+
+   Layout of the tail DAC, an 8 x 8 common-centroid array in a ring of dummies. The pair and the bank are in layout_pair.png and layout_bank.png. Made by ``make pictures`` from the built GDS.
+
+Production trim
+---------------
+
+The tester trims each die once and programs the result. The times below are those of the macro bench, which runs the whole sequence on the transistors at 5 MHz.
+
+#. Power up with RST_N low, EN low, CODE_IN at 11000 and the clock running. Release RST_N on a falling edge of CLK.
+#. Raise EN. With TRIM low, the next rising edge loads 11000.
+#. Band choice. Step BANK through the 16 codes and read the oscillation with the tester's counter, then keep the code nearest 2.44 GHz. Read the oscillation, not the small-signal resonance, which lies 9 to 22 MHz lower. The higher tail code keeps the lowest bands above start-up at cap high.
+#. Set CODE_IN to 10000 and, at the first falling edge at least 100 ns after the last change of EN or BANK, raise TRIM. The tank then settles before the first strobe.
+#. The search takes six rising edges (1.2 us at 5 MHz). DONE rises with the last one.
+#. On the falling edge after DONE rises, read CODE_OUT, write it to CODE_IN (and to the die's trim storage), and lower TRIM and EN. CODE_OUT keeps the result, and the next rising edge loads the same code from CODE_IN.
+#. Hold EN low for at least 50 ns (the bench uses 60 ns) and raise it again. The tank starts from the enable edge at the programmed code, with t90 under 9 ns at every corner.
+
+In the macro bench the whole sequence, band choice aside, takes 1.8 us of simulated time.
+
+Mission mode
+------------
+
+- CODE_IN must hold the programmed code and TRIM must stay low.
+- CODE_OUT follows CODE_IN only on a rising edge of CLK, and RST_N clears it to 00000. After every reset, at least one rising edge of CLK must arrive with the programmed code on CODE_IN, or the tail stays off and the tank does not start.
+- EN must be high before TRIM is raised, and for at least 100 ns, because the comparator's first strobe must see a settled tank.
+- VREF matters only during the search.
+
+Limits of the figures
+---------------------
+
+- Phase noise is a Leeson estimate from a .noise run of the core at each corner's own band with tail code 10111, because ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch figure and gates nothing.
+- The detector, comparator and standard-cell drivers are simulated as schematics with no layout parasitics. The extracted core carries capacitance only, with no wire resistance.
+- Magic counts each MIM's plate-to-plate capacitance a second time, and we keep it in the extracted figures. The bands on silicon should sit about 1.6% higher. We have not measured this.
+- The model's cubic law does not follow the current-limited pair far from the trimmed code. At code 10000 it is 22%, 18% and 25% above the transistors at tt, ss_cold and ff_hot (0.640 against 0.525, 0.699 against 0.591 and 0.554 against 0.443 Vpp), while at the transistors' trimmed code it is within 4.3%. Amplitudes of the model's records away from the trimmed codes carry that error, and they read high.
+- The model's start-up time is the envelope's growth from 1 mV with the small-signal m, so it leaves out the tail switch edge (0.3 to 0.6 ns in the macro bench).
+- Mismatch figures come from 10 fixed-seed samples a corner (40 for m at ss_cold), not from a yield estimate.
+- The crossings of the corners (slow_hot, fast_hot_low, fast_cold_high and the two passive crossings) run outside CI, and doc/crossings.rst records them.

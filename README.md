@@ -34,13 +34,14 @@ The drawn core is the pair, the tail DAC and the bank, each laid out by one Magi
 | core | SPICE, leaves and the estimated wiring between them | spice/core.spice | |
 | ind_2n | SPICE inductor model | spice/ind_2n.spice | |
 | joilc | SPICE top with kit standard-cell drivers | spice/joilc.spice | |
-| joilc_trim | SystemVerilog trim logic, run in ngspice by d_cosim and Icarus | rtl/joilc_trim.sv, spice/joilc_logic.spice | |
+| joilc_trim | SystemVerilog trim logic, run in ngspice by d_cosim and Icarus | rtl/joilc_trim.sv, spice/joilc_logic.spice | flow/run_flow.tcl, stock OpenROAD flow on sky130hd |
+| joilc_model | real-number SystemVerilog model around joilc_trim | model/joilc_model.sv | |
 
 Pictures of the three layouts are in doc/ (layout_pair.png, layout_tail_dac.png, layout_bank.png).
 
 ## Results
 
-The figures below come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c), which differ only in signoff/core.toml. doc/design_review.rst records the same run, and CI's run of commit eac13d8 (``.ci/run`` on a clean clone) printed the same value for every row figure. In signoff/joilc.toml every bench simulates pair, tail_dac and bank as extracted from their layouts by the project's own extraction (parallel fingers merged, all of Magic's capacitance kept), with the detector, comparator and drivers as schematics. signoff labels these rows "met on the schematic", and its notes say that the detector and comparator are simulated from their SPICE netlists with no layout. Rows of signoff/core.toml simulate each drawn leaf alone as the sign-off extracts it, one device a finger.
+The datasheet (doc/datasheet.rst) describes the pins, the production trim procedure and the limits of the figures, with the plots of its main curves. The figures below come from the CI run of commit 48ddcd0 (``.ci/run`` on a clean clone, 8 cores, signoff 1.6c), which ended SIGNOFF PASS on signoff/core.toml and on signoff/joilc.toml and printed the same value for every row figure as the recorded run of doc/design_review.rst. In signoff/joilc.toml every bench simulates pair, tail_dac and bank as extracted from their layouts by the project's own extraction (parallel fingers merged, all of Magic's capacitance kept), with the detector, comparator and drivers as schematics. signoff labels these rows "met on the schematic", and its notes say that the detector and comparator are simulated from their SPICE netlists with no layout. Rows of signoff/core.toml simulate each drawn leaf alone as the sign-off extracts it, one device a finger.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -53,16 +54,22 @@ The figures below come from ``signoff run signoff/joilc.toml`` at commit d55b7a2
 | amplitude, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.761 to 0.832 V | 0.747 to 0.786 V | 0.806 to 0.866 V | extracted core |
 | mismatch_margin, 40 samples | at least 1.15 | | 2.10 to 2.21 | | extracted core |
 | supply_current, programmed code | at most 5 mA | 2.53 mA | | | extracted core |
+| model_agreement, trimmed amplitude, model against transistors | at most 10% | 2.29% | 0.48% | 0.20% | model against extracted core |
+| model_law, model at the transistors' trimmed code | at most 10% | 4.09% | 0.48% | 4.33% | model against extracted core |
 | phase_noise (stretch), Leeson estimate from .noise | at most -105 dBc/Hz | -116.8 | -117.5 | -116.4 | extracted core |
 | detector_trip, trip against balance | within 1 mV | 0.004 mV | | | schematic |
 | detector_ripple | at most 1.2 mV | 0.29 mV | 0.27 mV | 0.33 mV | schematic |
+| logic_bench, failures of the self-checking bench | 0 | 0 | | | RTL around the model, Icarus |
+| logic_reset, unknown outputs | 0 | 0 | | | RTL around the model, Icarus |
+| flow_routing, route violations | 0 | 0 | | | stock OpenROAD flow, sky130hd |
+| flow_setup, worst setup slack at slow and fast Liberty, 5% derate | at least 0 ns | 8.01 ns | | | stock OpenROAD flow, sky130hd |
+| flow_hold, worst hold slack at slow and fast Liberty, 5% derate | at least 0 ns | 0.27 ns | | | stock OpenROAD flow, sky130hd |
 | pair_g0, g0 at a 2.3 mA bench tail | 4.7 to 10.3 mA/V | 7.18 mA/V | 8.03 mA/V | 6.33 mA/V | pair extracted |
 | dac_monotonic, smallest step, 10 mismatch samples a corner | at least 50 uA | 81.1 to 94.7 uA | 77.4 to 93.8 uA | 82.8 to 95.1 uA | tail_dac extracted |
 | bank_step_min, smallest step in LSB | at least 0.5 | 0.91 | 0.91 | 0.89 | bank extracted |
 | bank_step_max, largest step in LSB | at most 1.5 | 1.20 | 1.18 | 1.22 | bank extracted |
-| model_agreement, logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | | | | not built, in signoff/pending |
 
-Both drawn-core faults are caught: the tail DAC's switch bits in reverse order fail frequency at every corner, and one DAC finger on the wrong group fails LVS. pair, tail_dac and bank have no DRC error and match their schematics. The search ends on tail code 23 at tt (bank code 6), 20 at ss_cold (bank code 1) and 25 at ff_hot (bank code 12). At the five crossings of the corners every row is met on the schematic and on the extracted core (``make crossings``, doc/crossings.rst). The design notes are in doc/design_review.rst and doc/failures.rst.
+All four planted faults are caught in the same run: the tail DAC's switch bits in reverse order fail frequency at every corner, one DAC finger on the wrong group fails LVS, DET and REF exchanged at the comparator fail model_agreement at every corner (the transistors' search ends on code 0 while the model still trims near 0.8 Vpp), and the trial bit cleared on a low decision fails logic_bench with 127 failures. pair, tail_dac and bank have no DRC error and match their schematics. The search ends on tail code 23 at tt (bank code 6), 20 at ss_cold (bank code 1) and 25 at ff_hot (bank code 12). With the datasheet written, signoff/pending is empty. At the five crossings of the corners every row is met on the schematic and on the extracted core (``make crossings``, doc/crossings.rst). The design notes are in doc/design_review.rst and doc/failures.rst.
 
 ## Commands
 
@@ -78,7 +85,19 @@ The layout pictures in doc/, with a Python that has the klayout module ($PYTHON_
 
     make pictures
 
-The tests (trim logic in Icarus, extraction scripts, logic and tester in ngspice):
+The model's amplitude, m and start-up time at every tail and bank code of each corner, outside CI, into build/model/sweeps_CORNER.txt (about 100 s a corner):
+
+    make model-sweeps
+
+The datasheet's plots in doc/. `make plots` creates a Python venv under build/plot-env and installs matplotlib from PyPI into it the first time, because the machine has no plotting package. It then runs the model's sweeps, the tuning bench at tt, ss_cold and ff_hot, a start-up run at tt and the plotting:
+
+    make plots
+
+The stock OpenROAD flow of the trim logic by hand, into build/flow/ (about 70 s):
+
+    make flow
+
+The tests (trim logic in Icarus, extraction scripts, the flow's report reading, the logic bench against its mutants, logic and tester in ngspice):
 
     make test
 
@@ -86,4 +105,4 @@ CI runs `.ci/run`, which builds everything from source (netlists, layouts and th
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator 5 (for the tester, built by ngspice's vlnggen), xschem, Magic 8.3, Netgen and KLayout (for the layouts and the sign-off's DRC and LVS), Tcl 8.6, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending with its reason.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator 5 (for the tester, built by ngspice's vlnggen), xschem, Magic 8.3, Netgen and KLayout (for the layouts and the sign-off's DRC and LVS), OpenROAD-flow-scripts under $FLOW_HOME with its sky130hd platform, Tcl 8.6 with tcllib (Debian package tcllib, which `.ci/run` installs where it is missing), the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending with its reason.
