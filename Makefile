@@ -86,7 +86,7 @@ build/rtl/joilc_trim.vvp: rtl/joilc_trim.sv
 MODEL_CORNERS := tt ss_cold ff_hot
 model-sweeps: $(MODEL_CORNERS:%=build/model/sweeps_%.txt)
 
-build/model/sweeps_%.txt: model/joilc_model.sv benches/model_sweep.sv scripts/model_sweeps.tcl scripts/modellib.tcl | all
+build/model/sweeps_%.txt: model/joilc_model.sv benches/model_sweep.sv scripts/model_sweeps.tcl benches/modellib.tcl | all
 	tclsh scripts/model_sweeps.tcl --corner $*
 
 # Stock OpenROAD flow, into build/flow/
@@ -108,7 +108,7 @@ signoff: all
 	done
 
 trim: all
-	tclsh scripts/macro_bench.tcl --corner tt
+	tclsh benches/macro.tcl --corner tt
 
 # Outside CI. Writes doc/crossings.rst, failures too.
 crossings: all

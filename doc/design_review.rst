@@ -163,7 +163,7 @@ Findings
    * - D13
      - The cubic's V0 for a current-limited pair moves with the span of the fit
      - minor
-     - V0 comes from a cubic fitted over +-0.35 V, and g0 from the extraction's own +-50 mV window (scripts/modellib.tcl). At +-0.40 V, the peak swing at 0.8 Vpp, the law came out 11% high at ss_cold (see Design failures), while +-0.35 V put it within 5% at all three corners in the same fits. The span is therefore a fitted constant of the model, and model_law shows whether it holds
+     - V0 comes from a cubic fitted over +-0.35 V, and g0 from the extraction's own +-50 mV window (benches/modellib.tcl). At +-0.40 V, the peak swing at 0.8 Vpp, the law came out 11% high at ss_cold (see Design failures), while +-0.35 V put it within 5% at all three corners in the same fits. The span is therefore a fitted constant of the model, and model_law shows whether it holds
      - Row model_law in the CI run of commit 48ddcd0: 4.09%, 0.48% and 4.33%. Away from the trimmed code the law's error grows, to 18 to 25% at code 10000 (R13)
    * - D14
      - A frequency step measured on the bank alone misses the pair, detector and load

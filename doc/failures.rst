@@ -169,7 +169,7 @@ Cubic span at the full peak swing
 
 - Failure: with V0 fitted over +-0.40 V, the peak differential swing at 0.8 Vpp, the model's amplitude at the transistors' trimmed code was 11% high at ss_cold (0.848 against 0.762 Vpp at code 20). It was 6% high at tt and 3% high at ff_hot.
 - Cause: a current-limited pair is no cubic, and the fitted V0 grows with the span. The same I-V fits gave 0.786, 0.766 and about 0.79 Vpp at +-0.35 V.
-- Fix: the model fits V0 over +-0.35 V and states that span in scripts/modellib.tcl. The row model_law holds the law at the trimmed code at every corner, and the bench prints both amplitudes at code 10000, where the law stays 18 to 25% high.
+- Fix: the model fits V0 over +-0.35 V and states that span in benches/modellib.tcl. The row model_law holds the law at the trimmed code at every corner, and the bench prints both amplitudes at code 10000, where the law stays 18 to 25% high.
 
 Model stuck after an unknown tail code
 --------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 
-source [file join [file dirname [file normalize [info script]]] modellib.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches modellib.tcl]
 
 set corner [bench::corner_option $argv]
 set setup [bench::setup model_sweeps $corner]

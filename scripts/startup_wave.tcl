@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 
-source [file join [file dirname [file normalize [info script]]] benchlib.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches benchlib.tcl]
 
 if {[llength $argv] > 0} {
     bench::fail "startup_wave.tcl takes no options"

@@ -23,7 +23,7 @@ cp rtl/joilc_trim.sv "$base/clean/joilc_trim.sv"
 # RUNS
 # The three runs take about a minute each, so they run side by side.
 for name in clean logic_round_nearest logic_no_restart; do
-    (SIGNOFF_DIR="$base/$name/run" tclsh scripts/logic_bench.tcl --rtl "$base/$name/joilc_trim.sv" \
+    (SIGNOFF_DIR="$base/$name/run" tclsh benches/logic.tcl --rtl "$base/$name/joilc_trim.sv" \
         > "$base/$name/counts.txt" 2> "$base/$name/errors.txt"; echo $? > "$base/$name/status") &
 done
 wait

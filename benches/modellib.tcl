@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] benchlib.tcl]
-source [file join [file dirname [file normalize [info script]]] startup.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts startup.tcl]
 
 namespace eval model {
     # g0 is the slope at the origin, fitted over the extraction's own +-50 mV window.
