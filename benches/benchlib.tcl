@@ -346,20 +346,87 @@ proc bench::deck_text {setup path} {
 }
 
 # BAND CHOICE AND TANK NOISE
-# The tester reads the oscillation with its counter while it steps BANK at tail code 11000,
-# which is the tuning bench's own transient, and takes the code nearest 2.44 GHz. The small-signal
-# resonance sits 9 to 22 MHz below the oscillation and would pick a code too high. The tank noise
-# is referred to a current at the port with the tail off, at the chosen code, and sizes the
-# transient's noise source. That source holds each random value for one tick, so its density at
-# f0 is 2 sigma^2 tick sinc^2(pi f0 tick).
-proc bench::band_choice {setup tick} {
-    set run [ngspice $setup band [deck_text $setup benches/tuning.sp]]
-    set band [figures $run {bank_best f_best_ghz oscillating_codes}]
-    set code [expr {int([dict get $band bank_best])}]
-    if {$code < 0} {
-        fail "no bank code oscillates at tail code 11000"
+# The tester reads the oscillation with its counter while it steps BANK at tail code 11000, as
+# the tuning bench does, and takes the code nearest the channel. Here only three codes are read.
+# The small-signal resonance of every code picks the middle one, and it sits 9 to 22 MHz below
+# the oscillation, so the pick adds 15 MHz. The read widens while the channel lies outside the
+# codes read. The tank noise is referred to a current at the port with the tail off, at the
+# chosen code, and sizes the search's noise source. That source holds each random value for one
+# tick, so its density at f0 is 2 sigma^2 tick sinc^2(pi f0 tick).
+proc bench::band_choice {setup tick {target 2.44}} {
+    set vdd [dict get $setup vdd]
+    set seconds 0.0
+
+    # small-signal resonance of every code
+    set lines [list "joilc band resonance" \
+        [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
+    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loaded_tank]
+    foreach name {b0 b1 b2 b3 sw0 sw1 sw2} {
+        lappend lines "v$name $name 0 0"
     }
-    set seconds [dict get $run seconds]
+    lappend lines "vsw3 sw3 0 {vdd}" "vsw4 sw4 0 {vdd}" .control
+    for {set code 0} {$code < 16} {incr code} {
+        foreach bit [bits $code 4] index {0 1 2 3} {
+            lappend lines "alter vb$index dc = [expr {$bit * $vdd}]"
+        }
+        lappend lines "ac lin 181 1.6e9 3.4e9" "let yim = imag(1 / (v(outp) - v(outn)))" \
+            "meas ac resonance$code when yim=0 cross=1" "echo \"resonance$code = \$&resonance$code\""
+    }
+    lappend lines .endc .end
+    set run [ngspice $setup band_resonance [join $lines \n]]
+    set seconds [expr {$seconds + [dict get $run seconds]}]
+    set resonance [figures $run [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat resonance $code}]]
+    set pick 0
+    for {set code 1} {$code < 16} {incr code} {
+        if {abs([dict get $resonance resonance$code] + 15e6 - $target * 1e9)
+                < abs([dict get $resonance resonance$pick] + 15e6 - $target * 1e9)} {
+            set pick $code
+        }
+    }
+
+    # oscillation around the pick
+    set low [expr {max($pick - 1, 0)}]
+    set high [expr {min($pick + 1, 15)}]
+    set read [dict create]
+    while 1 {
+        set codes {}
+        for {set code $low} {$code <= $high} {incr code} {
+            if {![dict exists $read $code]} {
+                lappend codes $code
+            }
+        }
+        set run [band_transient $setup $codes]
+        set seconds [expr {$seconds + [dict get $run seconds]}]
+        set k 0
+        foreach code $codes {
+            set figures [figures $run [list f$k vpp$k runs$k]]
+            dict set read $code [list [dict get $figures f$k] [dict get $figures runs$k]]
+            incr k
+        }
+        # bank code up, frequency down
+        lassign [dict get $read $low] f_low runs_low
+        lassign [dict get $read $high] f_high runs_high
+        if {$low > 0 && !($runs_low && $f_low > $target)} {
+            incr low -1
+        } elseif {$high < 15 && !($runs_high && $f_high < $target)} {
+            incr high
+        } else {
+            break
+        }
+    }
+    set code -1
+    set best 0.0
+    dict for {candidate values} $read {
+        lassign $values f runs
+        if {$runs && abs($f - $target) < abs($best - $target)} {
+            set code $candidate
+            set best $f
+        }
+    }
+    if {$code < 0} {
+        fail "no bank code read oscillates at tail code 11000"
+    }
+    set band [dict create f_best_ghz $best]
 
     # tank noise at the chosen code, tail off
     set lines [list "joilc tank noise" \
@@ -384,23 +451,84 @@ vsw0 sw0 0 0}
     set noise [figures $run {noise_current noise_sigma}]
     return [dict create bank_code $code band_f_ghz [dict get $band f_best_ghz] \
         noise_sigma [dict get $noise noise_sigma] noise_current [dict get $noise noise_current] \
-        seconds $seconds]
+        pick $pick codes_read [dict size $read] seconds [expr {$seconds + [dict get $run seconds]}]]
+}
+
+# The core at tail code 11000 through a list of bank codes: the first gets the start-up, then
+# each holds for one window and is judged on its last 10.5 ns, as in the tuning bench.
+proc bench::band_transient {setup codes} {
+    set first 60.0
+    set window 27.0
+    set lines [list "joilc band oscillation" \
+        [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
+    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u"
+    foreach index {0 1 2 3} {
+        set steps {}
+        set time 0.0
+        foreach code $codes {
+            lappend steps $time [expr {($code >> $index) & 1}]
+            set time [expr {$time == 0 ? $first : $time + $window}]
+        }
+        lappend lines [pin b$index b$index $steps]
+    }
+    lappend lines {ven en_source 0 pwl(0 0 100p {vdd})
+rsw3 en_source sw3 100
+rsw4 en_source sw4 100
+rsw0 sw0 0 100
+rsw1 sw1 0 100
+rsw2 sw2 0 100
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
+xind outp outn vdd ind_2n} "vref vref 0 {vdd + $bench::vrefOffset}" \
+        {xdetector outp outn vref iref sw4 det ref vdd 0 detector
+xloadp outp 0 lo_load
+xloadn outn 0 lo_load
+* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current.
+istart outn outp pulse(0 210u 0 1p 1p 10p 1)}
+    set stop [expr {$first + ([llength $codes] - 1) * $window}]
+    lappend lines ".save v(outp) v(outn)" .control "tran 5p ${stop}n 0 10p" "let vd = v(outp) - v(outn)"
+    for {set k 0} {$k < [llength $codes]} {incr k} {
+        set end [expr {$first + $k * $window}]
+        set from [expr {$end - 10.5}]
+        set middle [expr {$end - 6.0}]
+        set late [expr {$end - 4.5}]
+        foreach name {t1 t21 high low higha lowa highb lowb} {
+            lappend lines "let ${name}_$k = -1"
+        }
+        lappend lines "meas tran t1_$k when vd=0 rise=1 from=${from}n to=${end}n" \
+            "meas tran t21_$k when vd=0 rise=21 from=${from}n to=${end}n" \
+            "meas tran high_$k max vd from=${from}n to=${end}n" \
+            "meas tran low_$k min vd from=${from}n to=${end}n" \
+            "meas tran higha_$k max vd from=${from}n to=${middle}n" \
+            "meas tran lowa_$k min vd from=${from}n to=${middle}n" \
+            "meas tran highb_$k max vd from=${late}n to=${end}n" \
+            "meas tran lowb_$k min vd from=${late}n to=${end}n" \
+            "let f$k = 0" "let runs$k = 0" \
+            "if t21_$k > t1_$k & t1_$k > 0" "let f$k = 20 / (t21_$k - t1_$k) / 1e9" "end" \
+            "let vpp$k = high_$k - low_$k" \
+            "if vpp$k >= 0.5 & highb_$k - lowb_$k >= 0.97 * (higha_$k - lowa_$k) & f$k > 0" \
+            "let runs$k = 1" "end" \
+            "echo \"f$k = \$&f$k\"" "echo \"vpp$k = \$&vpp$k\"" "echo \"runs$k = \$&runs$k\""
+    }
+    lappend lines .endc .end
+    return [ngspice $setup band_[join $codes _] [join $lines \n]]
 }
 
 # TRIM SEARCH
 # The logic is reset and loaded with 10000 before the enable edge, so the tank starts from
-# the edge with its tail on. TRIM rises 100 ns after EN, and an 80 ns bit is strobed 70 ns in.
-# Times in ns.
+# the edge with its tail on. TRIM rises 100 ns after EN, and a 50 ns bit is strobed 45 ns in.
+# Times in ns. The search steps at 20 ps at most, which at tt held every strobe's swing within
+# 0.3% of a 10 ps run for half its CPU but read the frequency 9 MHz low, so no frequency is
+# read from it.
 proc bench::search_timing {} {
     set enable 6.0
     set first_edge 110.0
-    set bit 80.0
+    set bit 50.0
     set settle 45.0
     set window 20.0
     set last_edge [expr {$first_edge + 5 * $bit}]
     return [dict create enable $enable trim [expr {$enable + 100.0}] first_edge $first_edge \
-        bit $bit high 70.0 settle $settle window $window last_edge $last_edge \
-        stop [expr {$last_edge + $settle + $window}] tick 100e-12]
+        bit $bit high 45.0 settle $settle window $window last_edge $last_edge \
+        stop [expr {$last_edge + $settle + $window}] tick 100e-12 step 20p]
 }
 
 # The whole macro through one search at the band's bank code, up to its .save line.

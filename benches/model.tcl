@@ -19,7 +19,7 @@ set bank [dict get $band bank_code]
 # TRANSISTOR SEARCH
 # Only amplitudes and codes are measured, so a search that ends on a dead tank still reports.
 set lines [bench::search_lines $setup $band]
-lappend lines ".control" "tran 5p ${stop}n 0 10p" "let vd = v(outp) - v(outn)" \
+lappend lines ".control" "tran 5p ${stop}n 0 $step" "let vd = v(outp) - v(outn)" \
     "meas tran high max vd from=[expr {$stop - $window}]n to=${stop}n" \
     "meas tran low min vd from=[expr {$stop - $window}]n to=${stop}n" \
     "let vpp = high - low" {echo "vpp = $&vpp"}

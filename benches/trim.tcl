@@ -17,17 +17,15 @@ set bank [dict get $band bank_code]
 
 # SEARCH
 set lines [bench::search_lines $setup $band]
-lappend lines ".control" "tran 5p ${stop}n 0 10p" \
+lappend lines ".control" "tran 5p ${stop}n 0 $step" \
     "let vd = v(outp) - v(outn)" "let vabs = abs(vd)" \
     "meas tran start_swing max vabs from=[expr {$enable + 0.02}]n to=[expr {$enable + 0.15}]n" \
     "meas tran swing_1ns max vabs from=[expr {$enable + 0.6}]n to=[expr {$enable + 1.0}]n" \
     "meas tran high max vd from=[expr {$stop - $window}]n to=${stop}n" \
     "meas tran low min vd from=[expr {$stop - $window}]n to=${stop}n" \
-    "meas tran t1 when vd=0 rise=1 from=[expr {$stop - $window}]n" \
-    "meas tran t21 when vd=0 rise=21 from=[expr {$stop - $window}]n" \
-    "let vpp_diff = high - low" "let f_ghz = 20 / (t21 - t1) / 1e9" \
+    "let vpp_diff = high - low" \
     "let start_mv = start_swing * 1000" "let swing_1ns_mv = swing_1ns * 1000"
-foreach name {vpp_diff f_ghz start_mv swing_1ns_mv} {
+foreach name {vpp_diff start_mv swing_1ns_mv} {
     lappend lines "echo \"$name = \$&$name\""
 }
 # BALANCE AT EACH STROBE
@@ -56,7 +54,7 @@ foreach index {0 1 2 3 4} {
 lappend lines "meas tran done_level find v(done) at=[expr {$stop - 1}]n" \
     {echo "done_level = $&done_level"} ".endc" ".end"
 set search [bench::ngspice $setup search [join $lines \n]]
-set result [bench::figures $search {vpp_diff f_ghz start_mv swing_1ns_mv code_out0 code_out1 code_out2 code_out3 code_out4 done_level}]
+set result [bench::figures $search {vpp_diff start_mv swing_1ns_mv code_out0 code_out1 code_out2 code_out3 code_out4 done_level}]
 set vdd [dict get $setup vdd]
 
 # THRESHOLD IN THE MACRO
@@ -110,7 +108,7 @@ lappend lines "vdiff d 0 dc 0" "ep outp vdd d 0 0.5" "en vdd outn d 0 0.5" \
     ".control" "dc vdiff -0.3 0.3 0.002" \
     "let id = -(ep#branch + en#branch) / 2" "wrdata [file join [dict get $setup dir] iv.data] id" \
     ".endc" ".end"
-bench::ngspice $setup iv [join $lines \n]
+set iv [bench::ngspice $setup iv [join $lines \n]]
 
 set lines [list "joilc port admittance" $core {*}$common]
 lappend lines "venable enable 0 {vdd}" "vref vref 0 {vdd + $vref_offset}" \
@@ -121,7 +119,7 @@ lappend lines "venable enable 0 {vdd}" "vref vref 0 {vdd + $vref_offset}" \
     ".control" "ac lin 281 1.6e9 3.4e9" \
     "let y = 1 / (v(outp) - v(outn))" "let yre = real(y)" "let yim = imag(y)" \
     "wrdata [file join [dict get $setup dir] ac.data] yre yim" ".endc" ".end"
-bench::ngspice $setup ac [join $lines \n]
+set ac [bench::ngspice $setup ac [join $lines \n]]
 
 set dir [dict get $setup dir]
 bench::write_sweep [file join $dir iv.txt] "pair I-V at tail code $code, bank code $bank" {vd id} \
@@ -138,8 +136,9 @@ if {$threshold eq ""} {
     bench::report [dict create threshold_vpp $threshold balance_gain $balance_gain]
 }
 bench::report [dict create bank_code $bank tail_code $code vpp_diff [dict get $result vpp_diff] \
-    band_f_ghz [dict get $band band_f_ghz] f_ghz [dict get $result f_ghz] start_mv [dict get $result start_mv] \
+    band_f_ghz [dict get $band band_f_ghz] start_mv [dict get $result start_mv] \
     swing_1ns_mv [dict get $result swing_1ns_mv] m [dict get $tank m] \
     g0_ma_v [expr {[dict get $tank g0] * 1e3}] q [dict get $tank q] rpd [dict get $tank rpd] \
     rl [dict get $tank rl] band_cpu_s [dict get $band seconds] search_cpu_s [dict get $search seconds] \
+    iv_cpu_s [dict get $iv seconds] ac_cpu_s [dict get $ac seconds] \
     wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]
