@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := pair tail_dac bank detector comparator
+LEAVES := pair tail_dac bank detector comparator varactor
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 VVP := build/rtl/joilc_trim.vvp
 DRAWN := pair tail_dac bank

@@ -3,7 +3,7 @@ package provide benchlib 0.1
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable leaves {pair tail_dac bank detector comparator}
+    variable leaves {pair tail_dac bank detector comparator varactor}
     variable drawn {pair tail_dac bank}
     variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -11,6 +11,9 @@ namespace eval bench {
     # the schematic the trim bench read threshold_vpp = 0.8305 Vpp at 80 mV, DET - REF moves
     # 0.141 V a volt of swing and the replica passes 0.88 of VREF, so 78 mV puts it near 0.818 Vpp.
     variable vrefOffset 0.078
+
+    # VTUNE at trim, as a fraction of VDD.
+    variable trimPoint 0.5
 }
 
 proc bench::fail {message} {
@@ -129,7 +132,7 @@ proc bench::prepare {setup} {
     set dir [dict get $setup dir]
     set root [dict get $setup root]
     set channel [open [file join $dir .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset enable_noisy_r"
     close $channel
     foreach name {joilc_trim.vvp} {
         set target [file join $root build rtl $name]
@@ -326,11 +329,18 @@ proc bench::level_pin {name node level} {
     return "v$name ${name}_source 0 $value\nr$name ${name}_source $node 100"
 }
 
+# The PLL's loop filter drives VTUNE through its 10 kohm. Trim and the specification's rows
+# hold it at the trim point.
+proc bench::loop_filter {} {
+    variable trimPoint
+    return ".param vtune = {$trimPoint * vdd}\nvloop loop 0 {vtune}\nrloop loop vtune 10k"
+}
+
 # The core with every load the tank sees, an AC port across it and the detector enabled.
 proc bench::loaded_tank {} {
     return {venable enable 0 {vdd}
 vref vref 0 {vdd + 0.3}
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core
 xind outp outn vdd ind_2n
 xdetector outp outn vref iref enable det ref vdd 0 detector
 xloadp outp 0 lo_load
@@ -360,7 +370,7 @@ proc bench::band_choice {setup tick {target 2.44}} {
     # small-signal resonance of every code
     set lines [list "joilc band resonance" \
         [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
-    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loaded_tank]
+    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter] [loaded_tank]
     foreach name {b0 b1 b2 b3 sw0 sw1 sw2} {
         lappend lines "v$name $name 0 0"
     }
@@ -431,7 +441,7 @@ proc bench::band_choice {setup tick {target 2.44}} {
     # tank noise at the chosen code, tail off
     set lines [list "joilc tank noise" \
         [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
-    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u"
+    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]
     foreach bit [bits $code 4] index {0 1 2 3} {
         lappend lines "vb$index b$index 0 [expr {$bit ? {{vdd}} : 0}]"
     }
@@ -461,7 +471,7 @@ proc bench::band_transient {setup codes} {
     set window 27.0
     set lines [list "joilc band oscillation" \
         [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
-    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u"
+    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]
     foreach index {0 1 2 3} {
         set steps {}
         set time 0.0
@@ -477,7 +487,7 @@ rsw4 en_source sw4 100
 rsw0 sw0 0 100
 rsw1 sw1 0 100
 rsw2 sw2 0 100
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core
 xind outp outn vdd ind_2n} "vref vref 0 {vdd + $bench::vrefOffset}" \
         {xdetector outp outn vref iref sw4 det ref vdd 0 detector
 xloadp outp 0 lo_load
@@ -513,10 +523,129 @@ istart outn outp pulse(0 210u 0 1p 1p 10p 1)}
     return [ngspice $setup band_[join $codes _] [join $lines \n]]
 }
 
+# VTUNE ENDS
+# The span that a charge pump drives, and the trim point at its middle.
+proc bench::tune_points {vdd} {
+    variable trimPoint
+    return [dict create low 0.3 mid [expr {$trimPoint * $vdd}] high [expr {$vdd - 0.3}]]
+}
+
+# The core at one bank and tail code with static pins, for the I-V and AC decks.
+# The core is the first instance of every deck, so its mismatch draw is the one of the search.
+proc bench::core_lines {setup bank code} {
+    set lines [list [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}] \
+        "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]]
+    foreach level [bits $bank 4] index {0 1 2 3} {
+        lappend lines "vb$index b$index 0 [expr {$level ? {{vdd}} : 0}]"
+    }
+    foreach level [bits $code 5] index {0 1 2 3 4} {
+        lappend lines "vsw$index sw$index 0 [expr {$level ? {{vdd}} : 0}]"
+    }
+    return [linsert $lines 0 "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core"]
+}
+
+# Pair I-V, and port admittance of the loaded tank at each point of the span, read by the
+# extraction into the tank's figures at each point. Files take the prefix, one set a band.
+proc bench::tank_at_points {setup bank code prefix} {
+    variable vrefOffset
+    set dir [dict get $setup dir]
+    set points [tune_points [dict get $setup vdd]]
+    set seconds 0.0
+
+    # pair I-V
+    set lines [list "joilc pair I-V" {*}[core_lines $setup $bank $code]]
+    lappend lines "vdiff d 0 dc 0" "ep outp vdd d 0 0.5" "en vdd outn d 0 0.5" \
+        ".control" "dc vdiff -0.3 0.3 0.002" \
+        "let id = -(ep#branch + en#branch) / 2" "wrdata [file join $dir ${prefix}iv.data] id" \
+        ".endc" ".end"
+    set run [ngspice $setup ${prefix}iv [join $lines \n]]
+    set seconds [expr {$seconds + [dict get $run seconds]}]
+    set iv [file join $dir ${prefix}iv.txt]
+    write_sweep $iv "pair I-V at tail code $code, bank code $bank" {vd id} \
+        [read_wrdata [file join $dir ${prefix}iv.data] 1]
+
+    # port admittance
+    set lines [list "joilc port admittance" {*}[core_lines $setup $bank $code]]
+    lappend lines "venable enable 0 {vdd}" "vref vref 0 {vdd + $vrefOffset}" \
+        "xind outp outn vdd ind_2n" \
+        "xdetector outp outn vref iref enable det ref vdd 0 detector" \
+        "xloadp outp 0 lo_load" "xloadn outn 0 lo_load" \
+        "iprobe outn outp dc 0 ac 1" ".control"
+    dict for {point tune} $points {
+        lappend lines "alterparam vtune = $tune" "reset" "ac lin 281 1.6e9 3.4e9" \
+            "let y = 1 / (v(outp) - v(outn))" "let yre = real(y)" "let yim = imag(y)" \
+            "wrdata [file join $dir ${prefix}ac_$point.data] yre yim" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    set run [ngspice $setup ${prefix}ac [join $lines \n]]
+    set seconds [expr {$seconds + [dict get $run seconds]}]
+
+    set tank [dict create]
+    dict for {point tune} $points {
+        set path [file join $dir ${prefix}ac_$point.txt]
+        write_sweep $path "port admittance at tail code $code, bank code $bank, VTUNE $tune V" \
+            {frequency yre yim} [lmap row [read_wrdata [file join $dir ${prefix}ac_$point.data] 2] {
+                list [lindex $row 0] [lindex $row 1] [lindex $row 2]}]
+        dict set tank $point [extract $setup [list --iv $iv --ac $path --add-back]]
+    }
+    return [dict create tank $tank seconds $seconds]
+}
+
+# The core, detector and load at one bank and tail code, started from an EN edge at the trim
+# point and each end of the span, as at power-up with the code programmed. VTUNE sits at its
+# point from the operating point, so only the tank starts, and the swing is read over the last
+# 10.5 ns of 60 ns against the 10 ns before it. At the trim point at tt this read 0.783 Vpp
+# where the whole macro's search, run on to its settled swing, read 0.784.
+proc bench::vtune_ends {setup bank code {prefix ""}} {
+    return [tank_swings $setup $bank $code [tune_points [dict get $setup vdd]] ${prefix}ends]
+}
+
+# The same at any points, a dict of name and VTUNE.
+proc bench::tank_swings {setup bank code points name} {
+    variable vrefOffset
+    set lines [list "joilc tank at VTUNE points" [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}] \
+        "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]]
+    foreach level [bits $bank 4] index {0 1 2 3} {
+        lappend lines "vb$index b$index 0 [expr {$level ? {{vdd}} : 0}]"
+    }
+    lappend lines "ven en_source 0 pwl(0 0 100p {vdd})" "ren en_source enable 100"
+    foreach level [bits $code 5] index {0 1 2 3 4} {
+        lappend lines "rsw$index [expr {$level ? {en_source} : 0}] sw$index 100"
+    }
+    lappend lines "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core" \
+        "xind outp outn vdd ind_2n" "vref vref 0 {vdd + $vrefOffset}" \
+        "xdetector outp outn vref iref enable det ref vdd 0 detector" \
+        "xloadp outp 0 lo_load" "xloadn outn 0 lo_load" \
+        "* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current." \
+        "istart outn outp pulse(0 210u 0 1p 1p 10p 1)" ".save v(outp) v(outn)" ".control"
+    dict for {point tune} $points {
+        lappend lines "alterparam vtune = $tune" "reset" "tran 5p 60n 0 10p" \
+            "let vd = v(outp) - v(outn)" \
+            "meas tran high_$point max vd from=49.5n to=60n" "meas tran low_$point min vd from=49.5n to=60n" \
+            "meas tran early_high_$point max vd from=39.5n to=49.5n" \
+            "meas tran early_low_$point min vd from=39.5n to=49.5n" \
+            "meas tran t1_$point when vd=0 rise=1 from=49.5n to=60n" \
+            "meas tran t21_$point when vd=0 rise=21 from=49.5n to=60n" \
+            "let vpp_$point = high_$point - low_$point" \
+            "let settled_$point = vpp_$point / (early_high_$point - early_low_$point)" \
+            "let f_${point}_ghz = 20 / (t21_$point - t1_$point) / 1e9" \
+            "echo \"vpp_$point = \$&vpp_$point\"" "echo \"settled_$point = \$&settled_$point\"" \
+            "echo \"f_${point}_ghz = \$&f_${point}_ghz\"" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    set run [ngspice $setup $name [join $lines \n]]
+    set names {}
+    foreach point [dict keys $points] {
+        lappend names vpp_$point settled_$point f_${point}_ghz
+    }
+    return [dict merge [figures $run $names] [dict create seconds [dict get $run seconds]]]
+}
+
 # TRIM SEARCH
 # The logic is reset and loaded with 10000 before the enable edge, so the tank starts from
 # the edge with its tail on. TRIM rises 100 ns after EN, and a 50 ns bit is strobed 45 ns in.
-# Times in ns. The search steps at 20 ps at most, which at tt held every strobe's swing within
+# Times in ns. DONE and the code stand 5 ns after the last edge, and the final swing settles
+# by stop. The search steps at 20 ps at most, which at tt held every strobe's swing within
 # 0.3% of a 10 ps run for half its CPU but read the frequency 9 MHz low, so no frequency is
 # read from it.
 proc bench::search_timing {} {
@@ -528,7 +657,8 @@ proc bench::search_timing {} {
     set last_edge [expr {$first_edge + 5 * $bit}]
     return [dict create enable $enable trim [expr {$enable + 100.0}] first_edge $first_edge \
         bit $bit high 45.0 settle $settle window $window last_edge $last_edge \
-        stop [expr {$last_edge + $settle + $window}] tick 100e-12 step 20p]
+        stop [expr {$last_edge + $settle + $window}] decided [expr {$last_edge + 5.0}] \
+        tick 100e-12 step 20p]
 }
 
 # The whole macro through one search at the band's bank code, up to its .save line.
@@ -543,7 +673,7 @@ proc bench::search_lines {setup band} {
     }
     set lines [list "joilc trim search" \
         [includes $setup {spice/core.spice spice/ind_2n.spice spice/joilc.spice spice/joilc_logic.spice benches/lo_load.spice}]]
-    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" "vref vref 0 {vdd + $vrefOffset}"
+    lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter] "vref vref 0 {vdd + $vrefOffset}"
     lappend lines [pin clk clk $clock_steps]
     lappend lines [pin rst_n rst_n {0 0 1 1}]
     lappend lines [pin trim trim [list 0 0 $trim 1]]
@@ -554,7 +684,7 @@ proc bench::search_lines {setup band} {
     foreach level [bits [dict get $band bank_code] 4] index {0 1 2 3} {
         lappend lines [level_pin bank$index bank$index $level]
     }
-    lappend lines {xjoilc outp outn en bank0 bank1 bank2 bank3 iref vref clk rst_n trim
+    lappend lines {xjoilc outp outn en bank0 bank1 bank2 bank3 iref vref vtune clk rst_n trim
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_out0 code_out1 code_out2 code_out3 code_out4
 + done vdd 0 joilc
 xloadp outp 0 lo_load

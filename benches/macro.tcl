@@ -50,8 +50,8 @@ flush stdout
 set lines [list "joilc production sequence" \
     [bench::includes $setup {spice/core.spice spice/ind_2n.spice spice/joilc.spice
         spice/joilc_logic.spice spice/tester.spice benches/lo_load.spice}]]
-lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" "vref vref 0 {vdd + $vref_offset}"
-lappend lines {xjoilc outp outn en bank0 bank1 bank2 bank3 iref vref clk rst_n trim
+lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [bench::loop_filter] "vref vref 0 {vdd + $vref_offset}"
+lappend lines {xjoilc outp outn en bank0 bank1 bank2 bank3 iref vref vtune clk rst_n trim
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_out0 code_out1 code_out2 code_out3 code_out4
 + done vdd 0 joilc
 xtester done code_out0 code_out1 code_out2 code_out3 code_out4 clk rst_n trim en

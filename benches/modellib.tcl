@@ -33,14 +33,14 @@ proc model::code_loop {vdd body} {
 
 proc model::core_lines {setup bank} {
     set lines [list [bench::includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}] \
-        "vdd vdd 0 {vdd}" "iref vdd iref 50u"]
+        "vdd vdd 0 {vdd}" "iref vdd iref 50u" [bench::loop_filter]]
     foreach level [bench::bits $bank 4] index {0 1 2 3} {
         lappend lines "vb$index b$index 0 [expr {$level ? {{vdd}} : 0}]"
     }
     foreach index {0 1 2 3 4} {
         lappend lines "vsw$index sw$index 0 0"
     }
-    lappend lines "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core"
+    lappend lines "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core"
     return $lines
 }
 

@@ -15,6 +15,14 @@ joilc tuning: the core at tail code 11000 through the 16 bank codes
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 
+* LOOP FILTER
+* The PLL's loop filter drives VTUNE through its 10 kohm, held at the trim point.
+.param vtune = {vdd / 2}
+vloop loop 0 {vtune}
+rloop loop vtune 10k
+.csparam trim_point = {vtune}
+.csparam supply = {vdd}
+
 * DIGITAL PINS
 * The bank bits count up one code a window, each through 100 ohm of source.
 vb0 b0_src 0 pulse(0 {vdd} {first + window} {edge} {edge} {window - edge} {2*window})
@@ -33,7 +41,7 @@ rsw1 sw1 0 100
 rsw2 sw2 0 100
 
 * CORE, INDUCTOR, DETECTOR AND LOAD
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vdd 0 joilc_core
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core
 xind outp outn vdd ind_2n
 vref vref 0 {vdd + 0.078}
 xdetector outp outn vref iref sw4 det ref vdd 0 detector
@@ -61,75 +69,176 @@ alterparam isigma = $&sigma
 reset
 destroy all
 
+* SPAN
+* The sweep runs at the trim point first, then at each end of the span that a charge pump drives.
+let tunes = vector(3)
+let tunes[0] = trim_point
+let tunes[1] = 0.3
+let tunes[2] = supply - 0.3
+let f_mid = vector(16)
+let f_low = vector(16)
+let f_high = vector(16)
+let vpp_mid = vector(16)
+let vpp_low = vector(16)
+let vpp_high = vector(16)
 save v(outp) v(outn)
-tran 5p 492n 0 10p
-let vd = v(outp) - v(outn)
-let vabs = abs(vd)
-meas tran start_swing max vabs from=0.02n to=0.15n
-meas tran swing_1ns max vabs from=0.6n to=1n
-let start_mv = start_swing * 1000
-let swing_1ns_mv = swing_1ns * 1000
-print start_mv swing_1ns_mv
-
-* BANK CODES
-let first = 60e-9
-let window = 27e-9
-let fbest = 0
-let best = -1
-let oscillating = 0
-let j = 0
-while j < 16
-  let te = first + (j + 1) * window
-  let ta = te - 10.5e-9
-  let tb = te - 4.5e-9
-  let tm = te - 6e-9
-  let t1 = -1
-  let t21 = -1
-  let high = -1
-  let low = -1
-  let higha = -1
-  let lowa = -1
-  let highb = -1
-  let lowb = -1
-  meas tran t1 when vd=0 rise=1 from=$&ta to=$&te
-  meas tran t21 when vd=0 rise=21 from=$&ta to=$&te
-  meas tran high max vd from=$&ta to=$&te
-  meas tran low min vd from=$&ta to=$&te
-  meas tran higha max vd from=$&ta to=$&tm
-  meas tran lowa min vd from=$&ta to=$&tm
-  meas tran highb max vd from=$&tb to=$&te
-  meas tran lowb min vd from=$&tb to=$&te
-  let vpp = high - low
-  let vppa = higha - lowa
-  let vppb = highb - lowb
-  let f = 0
-  if t21 > t1
-    if t1 > 0
-      let f = 20 / (t21 - t1) / 1e9
-    end
+let point = 0
+while point < 3
+  let tune = const.tunes[point]
+  alterparam vtune = $&tune
+  reset
+  tran 5p 492n 0 10p
+  let vd = v(outp) - v(outn)
+  if point = 0
+    let vabs = abs(vd)
+    meas tran start_swing max vabs from=0.02n to=0.15n
+    meas tran swing_1ns max vabs from=0.6n to=1n
+    let start_mv = start_swing * 1000
+    let swing_1ns_mv = swing_1ns * 1000
+    print start_mv swing_1ns_mv
   end
-  let runs = 0
-  if vpp >= 0.5
-    if vppb >= 0.97 * vppa
-      if f > 0
-        let runs = 1
+
+  * BANK CODES
+  let first = 60e-9
+  let window = 27e-9
+  let fbest = 0
+  let best = -1
+  let oscillating = 0
+  let j = 0
+  while j < 16
+    let te = first + (j + 1) * window
+    let ta = te - 10.5e-9
+    let tb = te - 4.5e-9
+    let tm = te - 6e-9
+    let t1 = -1
+    let t21 = -1
+    let high = -1
+    let low = -1
+    let higha = -1
+    let lowa = -1
+    let highb = -1
+    let lowb = -1
+    meas tran t1 when vd=0 rise=1 from=$&ta to=$&te
+    meas tran t21 when vd=0 rise=21 from=$&ta to=$&te
+    meas tran high max vd from=$&ta to=$&te
+    meas tran low min vd from=$&ta to=$&te
+    meas tran higha max vd from=$&ta to=$&tm
+    meas tran lowa min vd from=$&ta to=$&tm
+    meas tran highb max vd from=$&tb to=$&te
+    meas tran lowb min vd from=$&tb to=$&te
+    let vpp = high - low
+    let vppa = higha - lowa
+    let vppb = highb - lowb
+    let f = 0
+    if t21 > t1
+      if t1 > 0
+        let f = 20 / (t21 - t1) / 1e9
       end
     end
-  end
-  echo "f_code{$&j}_ghz = $&f"
-  echo "vpp_code{$&j} = $&vpp"
-  echo "runs_code{$&j} = $&runs"
-  if runs > 0
-    let oscillating = oscillating + 1
-    if abs(f - 2.44) < abs(fbest - 2.44)
-      let fbest = f
-      let best = j
+    let runs = 0
+    if vpp >= 0.5
+      if vppb >= 0.97 * vppa
+        if f > 0
+          let runs = 1
+        end
+      end
     end
+    if point = 0
+      let const.f_mid[j] = f
+      let const.vpp_mid[j] = vpp
+      echo "f_code{$&j}_ghz = $&f"
+      echo "vpp_code{$&j} = $&vpp"
+      echo "runs_code{$&j} = $&runs"
+      if runs > 0
+        let oscillating = oscillating + 1
+        if abs(f - 2.44) < abs(fbest - 2.44)
+          let fbest = f
+          let best = j
+        end
+      end
+    end
+    if point = 1
+      let const.f_low[j] = f
+      let const.vpp_low[j] = vpp
+      echo "f_low_code{$&j}_ghz = $&f"
+    end
+    if point = 2
+      let const.f_high[j] = f
+      let const.vpp_high[j] = vpp
+      echo "f_high_code{$&j}_ghz = $&f"
+    end
+    let j = j + 1
+  end
+  if point = 0
+    echo "oscillating_codes = $&oscillating"
+    echo "bank_best = $&best"
+    echo "f_best_ghz = $&fbest"
+  end
+  destroy all
+  setplot const
+  let point = point + 1
+end
+
+* FINE OVERLAP
+* Each band whose trim-point frequency lies in 2.40 to 2.48 GHz, its fine range against the larger
+* step to a neighbour, and where the trim point sits in the range (0 at the low end, 1 at the high).
+let overlap = 1e3
+let position_low = 1
+let position_high = 0
+let excursion_low = 0
+let excursion_high = 0
+let bands = 0
+let j = 0
+while j < 16
+  if f_mid[j] >= 2.40 & f_mid[j] <= 2.48
+    let step = 0
+    if j > 0
+      let step = f_mid[j - 1] - f_mid[j]
+    end
+    if j < 15
+      if f_mid[j] - f_mid[j + 1] > step
+        let step = f_mid[j] - f_mid[j + 1]
+      end
+    end
+    let range = f_high[j] - f_low[j]
+    let ratio = 0
+    if step > 0
+      let ratio = range / step
+    end
+    let position = (f_mid[j] - f_low[j]) / range
+    let below = 100 * (vpp_low[j] / vpp_mid[j] - 1)
+    let above = 100 * (vpp_high[j] / vpp_mid[j] - 1)
+    let range_mhz = range * 1000
+    echo "fine_range_code{$&j}_mhz = $&range_mhz"
+    echo "overlap_code{$&j} = $&ratio"
+    echo "trim_position_code{$&j} = $&position"
+    if ratio < overlap
+      let overlap = ratio
+    end
+    if position < position_low
+      let position_low = position
+    end
+    if position > position_high
+      let position_high = position
+    end
+    if below < excursion_low
+      let excursion_low = below
+    end
+    if above > excursion_high
+      let excursion_high = above
+    end
+    let bands = bands + 1
   end
   let j = j + 1
 end
-echo "oscillating_codes = $&oscillating"
-echo "bank_best = $&best"
-echo "f_best_ghz = $&fbest"
+if bands = 0
+  let overlap = 0
+end
+echo "overlap_bands = $&bands"
+echo "fine_overlap = $&overlap"
+echo "trim_position_low = $&position_low"
+echo "trim_position_high = $&position_high"
+echo "vtune_excursion_low_pct = $&excursion_low"
+echo "vtune_excursion_high_pct = $&excursion_high"
 .endc
 .end

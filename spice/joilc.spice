@@ -1,9 +1,9 @@
-.subckt joilc OUTP OUTN EN BANK0 BANK1 BANK2 BANK3 IREF VREF CLK RST_N TRIM
+.subckt joilc OUTP OUTN EN BANK0 BANK1 BANK2 BANK3 IREF VREF VTUNE CLK RST_N TRIM
 + CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4
 + DONE VDD VSS
 
 * CORE AND INDUCTOR
-xcore OUTP OUTN b0 b1 b2 b3 IREF sw0 sw1 sw2 sw3 sw4 VDD VSS joilc_core
+xcore OUTP OUTN b0 b1 b2 b3 IREF sw0 sw1 sw2 sw3 sw4 VTUNE VDD VSS joilc_core
 xind OUTP OUTN VDD ind_2n
 
 * AMPLITUDE DETECTOR
