@@ -15,24 +15,28 @@ This file is written by `make crossings` (scripts/crossings.tcl) from its own ru
 Schematic
 ---------
 
-Run at commit 7dcd75a with uncommitted changes (the schematic of the drawn leaves with their estimated wiring, fixed MIM of 2 x 2 units of 19.75 um).
+Run at commit 4f0f763.
 
 Each row's figure at each crossing, and signoff's verdict over the crossings where it ran:
 
 .. csv-table::
    :header: "row", "slow_hot", "fast_hot_low", "fast_cold_high", "slow_passives_low", "fast_passives_high", "verdict"
 
-   "frequency", "2.44915 GHz", "2.44397 GHz", "2.4299 GHz", "2.44924 GHz", "2.45074 GHz", "met on the schematic"
-   "margin", "1.90507", "1.75995", "2.30064", "2.09836", "1.80202", "met on the schematic"
-   "amplitude", "0.839355 V", "0.822258 V", "0.738272 V", "0.759445 V", "0.796501 V", "met on the schematic"
-   "mismatch_margin", "1.90507", "1.75995", "2.30064", "2.09836", "1.80202", "met on the schematic"
+   "frequency", "2.44406 GHz", "2.43111 GHz", "2.4351 GHz", "2.46348 GHz", "2.44066 GHz", "met on the schematic"
+   "margin", "1.86076", "1.75187", "2.31741", "2.09857", "1.77558", "met on the schematic"
+   "amplitude", "0.835092 V", "0.831494 V", "0.748866 V", "0.762234 V", "0.806218 V", "met on the schematic"
+   "mismatch_margin", "1.86076", "1.75187", "2.31741", "2.09857", "1.77558", "met on the schematic"
    "detector_trip", "-0.017483 mV", "0.00491038 mV", "0.0140131 mV", "0.0138258 mV", "-0.0205514 mV", "met on the schematic"
    "detector_ripple", "0.182279 mV", "0.319327 mV", "0.494715 mV", "0.460416 mV", "0.196725 mV", "met on the schematic"
-   "function_tt", "0.839185 V", "0.822312 V", "not run", "not run", "not run", "met on the schematic"
-   "function", "0.839185 V", "0.822312 V", "not run", "not run", "not run", "met on the schematic"
-   "startup_time", "10.319 ns", "9.697 ns", "not run", "not run", "not run", "met on the schematic"
-   "supply_current", "2.48973 mA", "2.74032 mA", "not run", "not run", "not run", "met on the schematic"
-   "production_frequency", "2.44858 GHz", "2.44529 GHz", "not run", "not run", "not run", "met on the schematic"
+   "fine_overlap", "1.9512", "2.98601", "3.1788", "2.54371", "2.65001", "met on the schematic"
+   "amplitude_vtune", "0.868774 V", "0.863216 V", "0.780019 V", "0.780839 V", "0.866817 V", "met on the schematic"
+   "margin_vtune", "1.92124", "1.80416", "2.39994", "2.14217", "1.87809", "met on the schematic"
+   "tail_headroom", "5.0", "3.0", "9.0", "8.0", "6.0", "met on the schematic"
+   "function_tt", "0.835551 V", "0.830888 V", "not run", "not run", "not run", "met on the schematic"
+   "function", "0.835551 V", "0.830888 V", "not run", "not run", "not run", "met on the schematic"
+   "startup_time", "9.11 ns", "9.119 ns", "not run", "not run", "not run", "met on the schematic"
+   "supply_current", "2.78565 mA", "2.94004 mA", "not run", "not run", "not run", "met on the schematic"
+   "production_frequency", "2.44588 GHz", "2.43309 GHz", "not run", "not run", "not run", "met on the schematic"
 
 
 Figures of tuning:
@@ -40,83 +44,164 @@ Figures of tuning:
 .. csv-table::
    :header: "figure", "slow_hot", "fast_hot_low", "fast_cold_high", "slow_passives_low", "fast_passives_high"
 
-   "noise_a_rthz", "8.02808e-12", "8.0342e-12", "6.50169e-12", "6.48003e-12", "8.05023e-12"
-   "start_mv", "1.120509", "1.379776", "1.382646", "1.377397", "1.123413"
-   "swing_1ns_mv", "2.358972", "4.043267", "9.639366", "6.849934", "2.200398"
-   "f_code0_ghz", "2.47901", "2.76259", "2.7739", "2.7703", "2.48079"
-   "vpp_code0", "0.925524", "1.14918", "1.19604", "1.2184", "0.920236"
+   "noise_a_rthz", "8.18008e-12", "8.15003e-12", "6.58939e-12", "6.55718e-12", "8.26122e-12"
+   "start_mv", "1.224015", "1.444304", "1.448085", "1.486826", "1.192368"
+   "swing_1ns_mv", "3.186925", "4.374789", "10.68003", "8.129837", "2.759678"
+   "f_code0_ghz", "2.60646", "2.83824", "2.84631", "2.89166", "2.56803"
+   "vpp_code0", "0.974067", "1.13903", "1.1873", "1.26058", "0.916615"
    "runs_code0", "1", "1", "1", "1", "1"
-   "f_code1_ghz", "2.44915", "2.7319", "2.74292", "2.73946", "2.45074"
-   "vpp_code1", "0.879845", "1.10441", "1.16495", "1.17545", "0.880711"
+   "f_code1_ghz", "2.57185", "2.80509", "2.81298", "2.85657", "2.53495"
+   "vpp_code1", "0.923794", "1.09541", "1.15702", "1.21306", "0.878133"
    "runs_code1", "1", "1", "1", "1", "1"
-   "f_code2_ghz", "2.41967", "2.70117", "2.71194", "2.70871", "2.42104"
-   "vpp_code2", "0.837504", "1.05922", "1.12777", "1.13459", "0.839833"
+   "f_code2_ghz", "2.53791", "2.77212", "2.77967", "2.82179", "2.50238"
+   "vpp_code2", "0.877902", "1.05173", "1.12131", "1.1705", "0.838198"
    "runs_code2", "1", "1", "1", "1", "1"
-   "f_code3_ghz", "2.39186", "2.67255", "2.68294", "2.67971", "2.39312"
-   "vpp_code3", "0.797958", "1.02042", "1.10037", "1.09514", "0.806106"
+   "f_code3_ghz", "2.50589", "2.74127", "2.74857", "2.78905", "2.47173"
+   "vpp_code3", "0.834563", "1.01351", "1.0949", "1.12845", "0.805249"
    "runs_code3", "1", "1", "1", "1", "1"
-   "f_code4_ghz", "2.36328", "2.64295", "2.65287", "2.64946", "2.36474"
-   "vpp_code4", "0.761015", "0.980613", "1.0649", "1.05876", "0.769437"
+   "f_code4_ghz", "2.4731", "2.70955", "2.71647", "2.7552", "2.44066"
+   "vpp_code4", "0.795133", "0.974714", "1.06019", "1.09045", "0.769179"
    "runs_code4", "1", "1", "1", "1", "1"
-   "f_code5_ghz", "2.33773", "2.61602", "2.62574", "2.62281", "2.33874"
-   "vpp_code5", "0.727296", "0.944283", "1.03688", "1.02386", "0.737682"
+   "f_code5_ghz", "2.44406", "2.68071", "2.68749", "2.72509", "2.41231"
+   "vpp_code5", "0.759513", "0.939352", "1.03339", "1.05308", "0.738263"
    "runs_code5", "1", "1", "1", "1", "1"
-   "f_code6_ghz", "2.31222", "2.5892", "2.59848", "2.59585", "2.31294"
-   "vpp_code6", "0.695403", "0.911094", "1.00822", "0.992402", "0.706991"
+   "f_code6_ghz", "2.41502", "2.65203", "2.65841", "2.69495", "2.38419"
+   "vpp_code6", "0.725781", "0.906892", "1.00567", "1.01998", "0.708095"
    "runs_code6", "1", "1", "1", "1", "1"
-   "f_code7_ghz", "2.28796", "2.56397", "2.57301", "2.57036", "2.28864"
-   "vpp_code7", "0.665889", "0.882484", "0.987269", "0.963072", "0.681292"
+   "f_code7_ghz", "2.38758", "2.62519", "2.63127", "2.66656", "2.35774"
+   "vpp_code7", "0.694833", "0.879094", "0.984913", "0.989111", "0.6829"
    "runs_code7", "1", "1", "1", "1", "1"
-   "f_code8_ghz", "2.2603", "2.53614", "2.54518", "2.54088", "2.26267"
-   "vpp_code8", "0.633121", "0.85032", "0.957308", "0.933236", "0.650514"
+   "f_code8_ghz", "2.35635", "2.59541", "2.60173", "2.63369", "2.32954"
+   "vpp_code8", "0.661147", "0.847581", "0.9565", "0.95795", "0.65288"
    "runs_code8", "1", "1", "1", "1", "1"
-   "f_code9_ghz", "2.23912", "2.51313", "2.52165", "2.51854", "2.24027"
-   "vpp_code9", "0.610149", "0.822549", "0.932188", "0.907932", "0.624303"
+   "f_code9_ghz", "2.33244", "2.57099", "2.57656", "2.60892", "2.30526"
+   "vpp_code9", "0.637067", "0.820821", "0.931493", "0.931891", "0.627233"
    "runs_code9", "1", "1", "1", "1", "1"
-   "f_code10_ghz", "2.21712", "2.48951", "2.49738", "2.49532", "2.21764"
-   "vpp_code10", "0.584804", "0.795345", "0.908199", "0.883422", "0.598083"
+   "f_code10_ghz", "2.30768", "2.54576", "2.55099", "2.58311", "2.28081"
+   "vpp_code10", "0.610852", "0.793819", "0.908404", "0.90664", "0.601463"
    "runs_code10", "1", "1", "1", "1", "1"
-   "f_code11_ghz", "2.19592", "2.46716", "2.47485", "2.4728", "2.19626"
-   "vpp_code11", "0.560054", "0.772394", "0.891839", "0.859978", "0.576462"
+   "f_code11_ghz", "2.28391", "2.52207", "2.52698", "2.55833", "2.25769"
+   "vpp_code11", "0.585718", "0.771354", "0.892279", "0.881943", "0.580431"
    "runs_code11", "1", "1", "1", "1", "1"
-   "f_code12_ghz", "2.17398", "2.44397", "2.45128", "2.44924", "2.17434"
-   "vpp_code12", "0.535977", "0.748485", "0.868687", "0.838135", "0.551955"
+   "f_code12_ghz", "2.25933", "2.49747", "2.50191", "2.53232", "2.23401"
+   "vpp_code12", "0.561301", "0.74812", "0.869337", "0.859204", "0.556346"
    "runs_code12", "1", "1", "1", "1", "1"
-   "f_code13_ghz", "2.15406", "2.42277", "2.4299", "2.42816", "2.15413"
-   "vpp_code13", "0.513334", "0.725639", "0.851091", "0.81695", "0.529425"
+   "f_code13_ghz", "2.23716", "2.47494", "2.47945", "2.50906", "2.21222"
+   "vpp_code13", "0.538307", "0.725352", "0.852626", "0.836776", "0.534172"
    "runs_code13", "1", "1", "1", "1", "1"
-   "f_code14_ghz", "2.13406", "2.40148", "2.4083", "2.40685", "2.13393"
-   "vpp_code14", "0.491062", "0.703994", "0.83226", "0.797815", "0.507096"
-   "runs_code14", "0", "1", "1", "1", "1"
-   "f_code15_ghz", "2.11501", "2.38141", "2.38803", "2.38663", "2.11481"
-   "vpp_code15", "0.469415", "0.685009", "0.81853", "0.77923", "0.487682"
+   "f_code14_ghz", "2.21484", "2.45236", "2.45655", "2.48565", "2.19048"
+   "vpp_code14", "0.515814", "0.704547", "0.833822", "0.817402", "0.512454"
+   "runs_code14", "1", "1", "1", "1", "1"
+   "f_code15_ghz", "2.19366", "2.43111", "2.4351", "2.46348", "2.16993"
+   "vpp_code15", "0.49425", "0.686058", "0.82043", "0.798341", "0.493492"
    "runs_code15", "0", "1", "1", "1", "0"
-   "oscillating_codes", "14", "16", "16", "16", "15"
-   "bank_best", "1", "12", "13", "12", "1"
-   "f_best_ghz", "2.44915", "2.44397", "2.4299", "2.44924", "2.45074"
+   "oscillating_codes", "15", "16", "16", "16", "15"
+   "bank_best", "5", "15", "15", "15", "4"
+   "f_best_ghz", "2.44406", "2.43111", "2.4351", "2.46348", "2.44066"
+   "f_low_code0_ghz", "2.56545", "2.79325", "2.80036", "2.84252", "2.52804"
+   "f_low_code1_ghz", "2.53251", "2.76159", "2.76863", "2.80919", "2.49635"
+   "f_low_code2_ghz", "2.50013", "2.73008", "2.73676", "2.77608", "2.46518"
+   "f_low_code3_ghz", "2.46953", "2.70059", "2.70709", "2.74488", "2.43591"
+   "f_low_code4_ghz", "2.43822", "2.67019", "2.6763", "2.7126", "2.40616"
+   "f_low_code5_ghz", "2.41034", "2.64264", "2.64848", "2.68388", "2.37891"
+   "f_low_code6_ghz", "2.38248", "2.61506", "2.62068", "2.65506", "2.35189"
+   "f_low_code7_ghz", "2.35605", "2.58923", "2.59461", "2.62791", "2.32645"
+   "f_low_code8_ghz", "2.3261", "2.56059", "2.56624", "2.59653", "2.29938"
+   "f_low_code9_ghz", "2.30309", "2.53714", "2.54204", "2.57278", "2.27604"
+   "f_low_code10_ghz", "2.27928", "2.51291", "2.5175", "2.54793", "2.2524"
+   "f_low_code11_ghz", "2.25632", "2.48992", "2.49451", "2.52414", "2.23008"
+   "f_low_code12_ghz", "2.23262", "2.46624", "2.47029", "2.49909", "2.20721"
+   "f_low_code13_ghz", "2.21117", "2.44454", "2.44849", "2.47687", "2.18615"
+   "f_low_code14_ghz", "2.18967", "2.42274", "2.42642", "2.45432", "2.16518"
+   "f_low_code15_ghz", "2.16917", "2.40223", "2.40573", "2.43294", "2.14523"
+   "f_high_code0_ghz", "2.64025", "2.8969", "2.91322", "2.93268", "2.62415"
+   "f_high_code1_ghz", "2.60444", "2.8618", "2.87757", "2.89628", "2.58883"
+   "f_high_code2_ghz", "2.56918", "2.82674", "2.842", "2.86013", "2.55405"
+   "f_high_code3_ghz", "2.53611", "2.79415", "2.80887", "2.82618", "2.52153"
+   "f_high_code4_ghz", "2.50219", "2.76068", "2.77458", "2.791", "2.48849"
+   "f_high_code5_ghz", "2.47216", "2.73023", "2.74367", "2.75984", "2.45845"
+   "f_high_code6_ghz", "2.44212", "2.69989", "2.71282", "2.72862", "2.42869"
+   "f_high_code7_ghz", "2.41374", "2.67155", "2.68392", "2.69916", "2.4007"
+   "f_high_code8_ghz", "2.38166", "2.64026", "2.65259", "2.66525", "2.37096"
+   "f_high_code9_ghz", "2.35693", "2.61455", "2.62591", "2.63953", "2.34538"
+   "f_high_code10_ghz", "2.33146", "2.58803", "2.59889", "2.61288", "2.31962"
+   "f_high_code11_ghz", "2.30691", "2.56315", "2.57351", "2.58712", "2.29526"
+   "f_high_code12_ghz", "2.28159", "2.5373", "2.54706", "2.56029", "2.27038"
+   "f_high_code13_ghz", "2.25874", "2.5137", "2.52325", "2.53637", "2.24749"
+   "f_high_code14_ghz", "2.23586", "2.49016", "2.49922", "2.51209", "2.22472"
+   "f_high_code15_ghz", "2.21405", "2.46786", "2.47657", "2.48933", "2.2032"
+   "fine_range_code13_mhz", "none", "69.1602", "74.7555", "none", "none"
+   "overlap_code13", "none", "3.06312", "3.26418", "none", "none"
+   "trim_position_code13", "none", "0.439584", "0.414172", "none", "none"
+   "fine_range_code14_mhz", "none", "67.4191", "72.8001", "none", "none"
+   "overlap_code14", "none", "2.98601", "3.1788", "none", "none"
+   "trim_position_code14", "none", "0.439313", "0.413886", "none", "none"
+   "fine_range_code15_mhz", "none", "65.6269", "70.8399", "56.385", "none"
+   "overlap_code15", "none", "3.08769", "3.30328", "2.54371", "none"
+   "trim_position_code15", "none", "0.440051", "0.414722", "0.541578", "none"
+   "overlap_bands", "3", "3", "3", "1", "3"
+   "fine_overlap", "1.9512", "2.98601", "3.1788", "2.54371", "2.65001"
+   "trim_position_low", "0.545327", "0.439313", "0.413886", "0.541578", "0.4184"
+   "trim_position_high", "0.545585", "0.440051", "0.414722", "0.541578", "0.41991"
+   "vtune_excursion_low_pct", "-4.91782", "-3.19559", "-2.83206", "-2.78258", "-5.1656"
+   "vtune_excursion_high_pct", "4.35897", "4.38751", "4.32569", "2.42966", "7.96732"
+   "fine_range_code4_mhz", "63.9679", "none", "none", "none", "82.331"
+   "overlap_code4", "1.9512", "none", "none", "none", "2.65001"
+   "trim_position_code4", "0.545327", "none", "none", "none", "0.41906"
+   "fine_range_code5_mhz", "61.8218", "none", "none", "none", "79.5388"
+   "overlap_code5", "2.1286", "none", "none", "none", "2.8057"
+   "trim_position_code5", "0.545536", "none", "none", "none", "0.41991"
+   "fine_range_code6_mhz", "59.6377", "none", "none", "none", "none"
+   "overlap_code6", "2.05363", "none", "none", "none", "none"
+   "trim_position_code6", "0.545585", "none", "none", "none", "none"
+   "fine_range_code3_mhz", "none", "none", "none", "none", "85.6223"
+   "overlap_code3", "none", "none", "none", "none", "2.75595"
+   "trim_position_code3", "none", "none", "none", "none", "0.4184"
 
 Figures of trim:
 
 .. csv-table::
    :header: "figure", "slow_hot", "fast_hot_low", "fast_cold_high", "slow_passives_low", "fast_passives_high"
 
-   "threshold_vpp", "0.854443", "0.838421", "0.766127", "0.781484", "0.837216"
-   "balance_gain", "0.135224", "0.141298", "0.146402", "0.140347", "0.134854"
-   "bank_code", "1", "12", "13", "12", "1"
-   "tail_code", "23", "26", "21", "22", "22"
-   "vpp_diff", "0.839355", "0.822258", "0.738272", "0.759445", "0.796501"
-   "band_f_ghz", "2.44915", "2.44397", "2.4299", "2.44924", "2.45074"
-   "f_ghz", "2.44858", "2.44547", "2.42795", "2.44795", "2.44951"
-   "start_mv", "1.10053", "1.09649", "1.07384", "1.09402", "1.10361"
-   "swing_1ns_mv", "0.898466", "0.923528", "1.51099", "0.929135", "1.1626"
-   "m", "1.90507", "1.75995", "2.30064", "2.09836", "1.80202"
-   "g0_ma_v", "6.35902", "6.44787", "8.1354", "7.53964", "5.99972"
-   "q", "9.73775", "8.83652", "9.25802", "9.03531", "9.74325"
-   "rpd", "299.586", "272.95", "282.793", "278.311", "300.35"
-   "rl", "1.5797", "1.7478", "1.64969", "1.70457", "1.58194"
-   "band_cpu_s", "20.289", "21.233", "21.297", "17.962", "16.972"
-   "search_cpu_s", "97.207", "98.048", "94.489", "94.597", "95.049"
-   "wall_s", "118.656", "120.393", "151.536", "113.804", "113.258"
+   "threshold_vpp", "0.85567", "0.83988", "0.767043", "0.782645", "0.838968"
+   "balance_gain", "0.130406", "0.13261", "0.137319", "0.129293", "0.131673"
+   "bank_code", "5", "15", "15", "15", "4"
+   "tail_code", "26", "28", "22", "23", "25"
+   "vpp_diff", "0.835092", "0.831494", "0.748866", "0.762234", "0.806218"
+   "band_f_ghz", "2.44361", "2.43068", "2.4347", "2.46301", "2.4402"
+   "start_mv", "1.0922", "1.07622", "1.07759", "1.10229", "1.08804"
+   "swing_1ns_mv", "0.79671", "0.887926", "1.44607", "0.883155", "1.07007"
+   "m", "1.86076", "1.75187", "2.31741", "2.09857", "1.77558"
+   "g0_ma_v", "6.89648", "6.75724", "8.38442", "7.74909", "6.52359"
+   "q", "8.73779", "8.41236", "9.00477", "8.7191", "8.81801"
+   "rpd", "269.814", "259.258", "276.394", "270.815", "272.178"
+   "rl", "1.76698", "1.83175", "1.70433", "1.78115", "1.75018"
+   "vpp_vtune", "0.868774", "0.863216", "0.780019", "0.780839", "0.866817"
+   "m_vtune", "1.92124", "1.80416", "2.39994", "2.14217", "1.87809"
+   "m_low", "1.79414", "1.71254", "2.26055", "2.04971", "1.70677"
+   "q_low", "8.53382", "8.32072", "8.88877", "8.61788", "8.59138"
+   "rpd_low", "260.153", "253.438", "269.613", "264.51", "261.63"
+   "m_mid", "1.86076", "1.75187", "2.31741", "2.09857", "1.77558"
+   "q_mid", "8.73779", "8.41236", "9.00477", "8.7191", "8.81801"
+   "rpd_mid", "269.814", "259.258", "276.394", "270.815", "272.178"
+   "m_high", "1.92124", "1.80416", "2.39994", "2.14217", "1.87809"
+   "q_high", "8.92627", "8.53988", "9.17966", "8.81206", "9.16428"
+   "rpd_high", "278.583", "266.996", "286.238", "276.442", "287.892"
+   "vpp_low", "0.796307", "0.807727", "0.728171", "0.740893", "0.766646"
+   "settled_low", "0.998899", "0.999404", "0.999913", "0.999881", "0.998997"
+   "f_low_ghz", "2.41129", "2.40378", "2.40396", "2.43159", "2.40617"
+   "vpp_mid", "0.835092", "0.831494", "0.748866", "0.762234", "0.806218"
+   "settled_mid", "0.999036", "0.999536", "0.999899", "0.999922", "0.999031"
+   "f_mid_ghz", "2.44512", "2.43267", "2.43351", "2.46214", "2.44074"
+   "vpp_high", "0.868774", "0.863216", "0.780019", "0.780839", "0.866817"
+   "settled_high", "0.999017", "0.999333", "0.999906", "0.999952", "0.998939"
+   "f_high_ghz", "2.47303", "2.46934", "2.47465", "2.48779", "2.48855"
+   "tail_headroom", "5", "3", "9", "8", "6"
+   "band_cpu_s", "9.531", "7.609", "13.475", "7.56", "9.416"
+   "search_cpu_s", "62.557", "56.392", "61.075", "64.024", "63.176"
+   "iv_ac_cpu_s", "1.543", "1.345", "100.321", "1.532", "1.395"
+   "ends_cpu_s", "12.664", "12.859", "12.839", "12.973", "13.389"
+   "wall_s", "86.48", "78.375", "187.9", "86.319", "87.62"
 
 Figures of detector_trip:
 
@@ -134,42 +219,46 @@ Figures of macro:
 .. csv-table::
    :header: "figure", "slow_hot", "fast_hot_low"
 
-   "bank_code", "1", "12"
-   "tail_code", "23", "26"
-   "band_f_ghz", "2.44915", "2.44397"
-   "vpp_diff", "0.839185", "0.822312"
-   "f_ghz", "2.44858", "2.44529"
-   "idd_ma", "2.48973", "2.74032"
-   "tail_ma", "2.2201", "2.48173"
-   "tail_ns", "0.54", "0.396"
+   "bank_code", "5", "15"
+   "tail_code", "26", "28"
+   "band_f_ghz", "2.44361", "2.43068"
+   "vpp_diff", "0.835551", "0.830888"
+   "f_ghz", "2.44588", "2.43309"
+   "idd_ma", "2.78565", "2.94004"
+   "tail_ma", "2.50935", "2.6722"
+   "tail_ns", "0.519", "0.379"
    "enable_low_ns", "60", "60"
-   "start_mv", "0.837337", "0.81957"
-   "swing_1ns_mv", "0.844563", "1.21202"
-   "t90_ns", "10.319", "9.697"
-   "sequence_cpu_s", "281.474", "290.836"
-   "wall_s", "310.274", "319.426"
+   "start_mv", "0.859333", "0.848169"
+   "swing_1ns_mv", "0.908565", "1.29436"
+   "t90_ns", "9.11", "9.119"
+   "sequence_cpu_s", "418.457", "421.236"
+   "wall_s", "440.358", "440.095"
 
 Extracted core
 --------------
 
-Run at commit a4b9d76 with uncommitted changes to a comment in signoff/joilc.toml and to documents only.
+Run at commit 4f0f763 with uncommitted changes.
 
 Each row's figure at each crossing, and signoff's verdict over the crossings where it ran:
 
 .. csv-table::
    :header: "row", "slow_hot", "fast_hot_low", "fast_cold_high", "slow_passives_low", "fast_passives_high", "verdict"
 
-   "frequency", "2.44603 GHz", "2.4499 GHz", "2.43564 GHz", "2.43336 GHz", "2.44726 GHz", "met on the schematic"
-   "margin", "1.92524", "1.76211", "2.37038", "2.11357", "1.82301", "met on the schematic"
-   "amplitude", "0.852149 V", "0.806868 V", "0.756281 V", "0.763077 V", "0.804962 V", "met on the schematic"
-   "mismatch_margin", "1.92524", "1.76211", "2.37038", "2.11357", "1.82301", "met on the schematic"
+   "frequency", "2.4437 GHz", "2.44927 GHz", "2.43608 GHz", "2.4406 GHz", "2.4406 GHz", "met on the schematic"
+   "margin", "1.87572", "1.7734", "2.33121", "2.13834", "1.83084", "met on the schematic"
+   "amplitude", "0.827507 V", "0.821032 V", "0.739229 V", "0.77937 V", "0.826425 V", "met on the schematic"
+   "mismatch_margin", "1.87572", "1.7734", "2.33121", "2.13834", "1.83084", "met on the schematic"
    "detector_trip", "-0.017483 mV", "0.00491038 mV", "0.0140131 mV", "0.0138258 mV", "-0.0205514 mV", "met on the schematic"
    "detector_ripple", "0.182279 mV", "0.319327 mV", "0.494715 mV", "0.460416 mV", "0.196725 mV", "met on the schematic"
-   "function_tt", "0.852038 V", "0.806932 V", "not run", "not run", "not run", "met on the schematic"
-   "function", "0.852038 V", "0.806932 V", "not run", "not run", "not run", "met on the schematic"
-   "startup_time", "10.329 ns", "9.681 ns", "not run", "not run", "not run", "met on the schematic"
-   "supply_current", "2.49079 mA", "2.64412 mA", "not run", "not run", "not run", "met on the schematic"
-   "production_frequency", "2.44588 GHz", "2.45128 GHz", "not run", "not run", "not run", "met on the schematic"
+   "fine_overlap", "1.89887", "2.95261", "3.14528", "2.38208", "2.73934", "met on the schematic"
+   "amplitude_vtune", "0.864907 V", "0.856218 V", "0.772209 V", "0.799953 V", "0.894452 V", "met on the schematic"
+   "margin_vtune", "1.9418", "1.83105", "2.41763", "2.18368", "1.9446", "met on the schematic"
+   "tail_headroom", "7.0", "5.0", "10.0", "8.0", "7.0", "met on the schematic"
+   "function_tt", "0.832272 V", "0.823047 V", "not run", "not run", "not run", "met on the schematic"
+   "function", "0.832272 V", "0.823047 V", "not run", "not run", "not run", "met on the schematic"
+   "startup_time", "9.73 ns", "9.07 ns", "not run", "not run", "not run", "met on the schematic"
+   "supply_current", "2.59459 mA", "2.74844 mA", "not run", "not run", "not run", "met on the schematic"
+   "production_frequency", "2.44439 GHz", "2.45158 GHz", "not run", "not run", "not run", "met on the schematic"
 
 
 Figures of tuning:
@@ -177,83 +266,173 @@ Figures of tuning:
 .. csv-table::
    :header: "figure", "slow_hot", "fast_hot_low", "fast_cold_high", "slow_passives_low", "fast_passives_high"
 
-   "noise_a_rthz", "8.0225e-12", "8.02666e-12", "6.49414e-12", "6.47439e-12", "8.04322e-12"
-   "start_mv", "1.118535", "1.359173", "1.361585", "1.356641", "1.121439"
-   "swing_1ns_mv", "2.417509", "4.030951", "9.831091", "6.940846", "2.175425"
-   "f_code0_ghz", "2.47644", "2.74051", "2.75224", "2.74907", "2.47789"
-   "vpp_code0", "0.936139", "1.14375", "1.18999", "1.2142", "0.927865"
+   "noise_a_rthz", "8.17461e-12", "8.14259e-12", "6.58194e-12", "6.55159e-12", "8.25436e-12"
+   "start_mv", "1.137345", "1.325925", "1.327847", "1.360291", "1.110257"
+   "swing_1ns_mv", "2.366189", "3.232548", "8.221087", "6.232857", "1.758729"
+   "f_code0_ghz", "2.50534", "2.71121", "2.72037", "2.75955", "2.47083"
+   "vpp_code0", "0.916663", "1.06227", "1.1116", "1.179", "0.861548"
    "runs_code0", "1", "1", "1", "1", "1"
-   "f_code1_ghz", "2.44603", "2.70955", "2.72105", "2.71795", "2.44726"
-   "vpp_code1", "0.886906", "1.09513", "1.15738", "1.16866", "0.88564"
+   "f_code1_ghz", "2.47393", "2.68129", "2.69027", "2.72803", "2.4406"
+   "vpp_code1", "0.869383", "1.02033", "1.08373", "1.13576", "0.824952"
    "runs_code1", "1", "1", "1", "1", "1"
-   "f_code2_ghz", "2.4168", "2.67971", "2.69085", "2.68799", "2.41777"
-   "vpp_code2", "0.843665", "1.05053", "1.12193", "1.12773", "0.845032"
+   "f_code2_ghz", "2.4437", "2.65248", "2.6611", "2.69778", "2.41147"
+   "vpp_code2", "0.827555", "0.981711", "1.05359", "1.09744", "0.789302"
    "runs_code2", "1", "1", "1", "1", "1"
-   "f_code3_ghz", "2.38934", "2.65189", "2.6628", "2.65989", "2.39023"
-   "vpp_code3", "0.803448", "1.0102", "1.09449", "1.08824", "0.810619"
+   "f_code3_ghz", "2.41528", "2.62557", "2.63404", "2.66926", "2.38424"
+   "vpp_code3", "0.788235", "0.946662", "1.02975", "1.06006", "0.758661"
    "runs_code3", "1", "1", "1", "1", "1"
-   "f_code4_ghz", "2.35863", "2.62037", "2.63092", "2.62764", "2.35994"
-   "vpp_code4", "0.763759", "0.968537", "1.05851", "1.04948", "0.772769"
+   "f_code4_ghz", "2.38373", "2.59511", "2.60332", "2.63668", "2.35433"
+   "vpp_code4", "0.750043", "0.910217", "0.998999", "1.02345", "0.724697"
    "runs_code4", "1", "1", "1", "1", "1"
-   "f_code5_ghz", "2.33323", "2.59393", "2.60413", "2.60136", "2.33399"
-   "vpp_code5", "0.729265", "0.931248", "1.03042", "1.01501", "0.740171"
+   "f_code5_ghz", "2.35743", "2.56951", "2.57742", "2.61018", "2.32861"
+   "vpp_code5", "0.71646", "0.876727", "0.973921", "0.990664", "0.695074"
    "runs_code5", "1", "1", "1", "1", "1"
-   "f_code6_ghz", "2.30835", "2.56835", "2.57818", "2.57566", "2.30886"
-   "vpp_code6", "0.697766", "0.899531", "1.0037", "0.984102", "0.710344"
+   "f_code6_ghz", "2.33182", "2.54472", "2.55232", "2.58428", "2.3037"
+   "vpp_code6", "0.685816", "0.848493", "0.950541", "0.961498", "0.667998"
    "runs_code6", "1", "1", "1", "1", "1"
-   "f_code7_ghz", "2.28483", "2.54443", "2.55398", "2.55141", "2.28527"
-   "vpp_code7", "0.668876", "0.870862", "0.982867", "0.955989", "0.684872"
+   "f_code7_ghz", "2.3076", "2.5215", "2.52886", "2.55977", "2.28035"
+   "vpp_code7", "0.657344", "0.82268", "0.932187", "0.934514", "0.644599"
    "runs_code7", "1", "1", "1", "1", "1"
-   "f_code8_ghz", "2.25459", "2.51376", "2.52344", "2.51934", "2.2568"
-   "vpp_code8", "0.633184", "0.837106", "0.953088", "0.923485", "0.653136"
+   "f_code8_ghz", "2.27648", "2.49178", "2.49928", "2.52729", "2.25215"
+   "vpp_code8", "0.622787", "0.791877", "0.905166", "0.904372", "0.615208"
    "runs_code8", "1", "1", "1", "1", "1"
-   "f_code9_ghz", "2.23439", "2.4924", "2.50144", "2.49819", "2.23536"
-   "vpp_code9", "0.612004", "0.811286", "0.928948", "0.900148", "0.62816"
+   "f_code9_ghz", "2.25566", "2.47091", "2.47776", "2.50611", "2.23085"
+   "vpp_code9", "0.602128", "0.768419", "0.884656", "0.881624", "0.592058"
    "runs_code9", "1", "1", "1", "1", "1"
-   "f_code10_ghz", "2.2133", "2.47011", "2.47868", "2.47644", "2.21361"
-   "vpp_code10", "0.587799", "0.785892", "0.907486", "0.877694", "0.603456"
+   "f_code10_ghz", "2.23396", "2.44927", "2.45592", "2.48416", "2.20929"
+   "vpp_code10", "0.578072", "0.745201", "0.864537", "0.860006", "0.568626"
    "runs_code10", "1", "1", "1", "1", "1"
-   "f_code11_ghz", "2.19354", "2.4499", "2.4583", "2.45619", "2.19366"
-   "vpp_code11", "0.565275", "0.76406", "0.891456", "0.856219", "0.582959"
+   "f_code11_ghz", "2.21361", "2.42963", "2.43608", "2.46366", "2.1895"
+   "vpp_code11", "0.555912", "0.725168", "0.850607", "0.839468", "0.549368"
    "runs_code11", "1", "1", "1", "1", "1"
-   "f_code12_ghz", "2.17181", "2.42754", "2.43564", "2.43336", "2.17212"
-   "vpp_code12", "0.54238", "0.742036", "0.870817", "0.835266", "0.560571"
+   "f_code12_ghz", "2.19128", "2.40796", "2.41409", "2.4406", "2.16812"
+   "vpp_code12", "0.533486", "0.704874", "0.832104", "0.819207", "0.528143"
    "runs_code12", "1", "1", "1", "1", "1"
-   "f_code13_ghz", "2.15297", "2.40798", "2.41584", "2.41394", "2.15297"
-   "vpp_code13", "0.521089", "0.720876", "0.853753", "0.8161", "0.539358"
+   "f_code13_ghz", "2.17198", "2.38883", "2.39484", "2.42107", "2.14908"
+   "vpp_code13", "0.512416", "0.684938", "0.816499", "0.800792", "0.507799"
    "runs_code13", "1", "1", "1", "1", "1"
-   "f_code14_ghz", "2.13399", "2.38829", "2.39581", "2.39423", "2.13374"
-   "vpp_code14", "0.50009", "0.701321", "0.836672", "0.79768", "0.518766"
-   "runs_code14", "1", "1", "1", "1", "1"
-   "f_code15_ghz", "2.11638", "2.37034", "2.37773", "2.37612", "2.11611"
-   "vpp_code15", "0.480556", "0.68367", "0.823704", "0.780999", "0.501089"
-   "runs_code15", "0", "1", "1", "1", "1"
-   "oscillating_codes", "15", "16", "16", "16", "16"
-   "bank_best", "1", "11", "12", "12", "1"
-   "f_best_ghz", "2.44603", "2.4499", "2.43564", "2.43336", "2.44726"
+   "f_code14_ghz", "2.15255", "2.36964", "2.37541", "2.40122", "2.13002"
+   "vpp_code14", "0.491706", "0.66645", "0.800841", "0.783109", "0.487806"
+   "runs_code14", "0", "1", "1", "1", "0"
+   "f_code15_ghz", "2.13447", "2.35214", "2.3578", "2.38294", "2.11251"
+   "vpp_code15", "0.472602", "0.650292", "0.789289", "0.767236", "0.47052"
+   "runs_code15", "0", "1", "1", "1", "0"
+   "oscillating_codes", "14", "16", "16", "16", "14"
+   "bank_best", "2", "10", "11", "12", "1"
+   "f_best_ghz", "2.4437", "2.44927", "2.43608", "2.4406", "2.4406"
+   "f_low_code0_ghz", "2.46882", "2.67163", "2.67991", "2.71662", "2.43489"
+   "f_low_code1_ghz", "2.4387", "2.64299", "2.65111", "2.68651", "2.40593"
+   "f_low_code2_ghz", "2.40975", "2.61537", "2.62323", "2.65767", "2.37795"
+   "f_low_code3_ghz", "2.38257", "2.58953", "2.5972", "2.63037", "2.35181"
+   "f_low_code4_ghz", "2.35219", "2.56026", "2.56769", "2.59919", "2.32304"
+   "f_low_code5_ghz", "2.32696", "2.53563", "2.54281", "2.57377", "2.29832"
+   "f_low_code6_ghz", "2.30234", "2.51181", "2.51873", "2.54894", "2.27433"
+   "f_low_code7_ghz", "2.27897", "2.48933", "2.49613", "2.52541", "2.25182"
+   "f_low_code8_ghz", "2.24901", "2.46066", "2.46758", "2.49439", "2.2246"
+   "f_low_code9_ghz", "2.22893", "2.44054", "2.44684", "2.4739", "2.20408"
+   "f_low_code10_ghz", "2.20794", "2.4197", "2.42574", "2.45272", "2.18322"
+   "f_low_code11_ghz", "2.18835", "2.40073", "2.40662", "2.43297", "2.1641"
+   "f_low_code12_ghz", "2.1668", "2.37976", "2.38541", "2.41086", "2.14344"
+   "f_low_code13_ghz", "2.14811", "2.3613", "2.36678", "2.39194", "2.12501"
+   "f_low_code14_ghz", "2.12927", "2.34272", "2.348", "2.37279", "2.10655"
+   "f_low_code15_ghz", "2.11175", "2.32577", "2.33095", "2.35516", "2.08958"
+   "f_high_code0_ghz", "2.53559", "2.7624", "2.77875", "2.79537", "2.52084"
+   "f_high_code1_ghz", "2.50294", "2.73086", "2.74672", "2.76274", "2.48874"
+   "f_high_code2_ghz", "2.47179", "2.70048", "2.71577", "2.73146", "2.45785"
+   "f_high_code3_ghz", "2.44248", "2.67212", "2.68702", "2.70197", "2.42901"
+   "f_high_code4_ghz", "2.40981", "2.64009", "2.65439", "2.6682", "2.39733"
+   "f_high_code5_ghz", "2.38277", "2.61312", "2.62698", "2.64075", "2.3702"
+   "f_high_code6_ghz", "2.35632", "2.58709", "2.60041", "2.61407", "2.34392"
+   "f_high_code7_ghz", "2.33136", "2.56269", "2.57563", "2.58876", "2.31932"
+   "f_high_code8_ghz", "2.2993", "2.53142", "2.54427", "2.55526", "2.28961"
+   "f_high_code9_ghz", "2.27788", "2.50969", "2.52178", "2.53335", "2.26729"
+   "f_high_code10_ghz", "2.25555", "2.48697", "2.49844", "2.51048", "2.24464"
+   "f_high_code11_ghz", "2.23466", "2.46646", "2.4777", "2.48957", "2.22388"
+   "f_high_code12_ghz", "2.21173", "2.44376", "2.45459", "2.46579", "2.2015"
+   "f_high_code13_ghz", "2.19188", "2.42383", "2.43436", "2.44562", "2.18152"
+   "f_high_code14_ghz", "2.17188", "2.40376", "2.41391", "2.42512", "2.16162"
+   "f_high_code15_ghz", "2.15336", "2.38552", "2.39541", "2.40633", "2.1433"
+   "fine_range_code9_mhz", "none", "69.1514", "74.9395", "none", "none"
+   "overlap_code9", "none", "3.19619", "3.43039", "none", "none"
+   "trim_position_code9", "none", "0.439077", "0.412596", "none", "none"
+   "fine_range_code10_mhz", "none", "67.2781", "72.6965", "none", "none"
+   "overlap_code10", "none", "3.10961", "3.32771", "none", "none"
+   "trim_position_code10", "none", "0.439566", "0.415073", "none", "none"
+   "fine_range_code11_mhz", "none", "65.7264", "71.0777", "56.6033", "none"
+   "overlap_code11", "none", "3.03223", "3.23159", "2.4547", "none"
+   "trim_position_code11", "none", "0.439732", "0.41448", "0.542184", "none"
+   "fine_range_code12_mhz", "none", "64.0004", "69.1793", "54.9287", "none"
+   "overlap_code12", "none", "2.95261", "3.14528", "2.38208", "none"
+   "trim_position_code12", "none", "0.440519", "0.414543", "0.54149", "none"
+   "overlap_bands", "3", "4", "4", "4", "3"
+   "fine_overlap", "1.89887", "2.95261", "3.14528", "2.38208", "2.73934"
+   "trim_position_low", "0.546061", "0.439077", "0.412596", "0.54149", "0.418164"
+   "trim_position_high", "0.548438", "0.440519", "0.415073", "0.543245", "0.41951"
+   "vtune_excursion_low_pct", "-5.3772", "-3.36719", "-2.99986", "-2.98745", "-5.46809"
+   "vtune_excursion_high_pct", "4.71943", "4.57173", "4.61389", "2.60532", "8.5508"
+   "fine_range_code1_mhz", "64.2437", "none", "none", "none", "82.8103"
+   "overlap_code1", "2.04522", "none", "none", "none", "2.73934"
+   "trim_position_code1", "0.548438", "none", "none", "none", "0.418712"
+   "fine_range_code2_mhz", "62.036", "none", "none", "none", "79.8963"
+   "overlap_code2", "2.05229", "none", "none", "none", "2.74248"
+   "trim_position_code2", "0.547239", "none", "none", "none", "0.41951"
+   "fine_range_code3_mhz", "59.9105", "none", "none", "none", "none"
+   "overlap_code3", "1.89887", "none", "none", "none", "none"
+   "trim_position_code3", "0.546061", "none", "none", "none", "none"
+   "fine_range_code13_mhz", "none", "none", "none", "53.6717", "none"
+   "overlap_code13", "none", "none", "none", "2.70343", "none"
+   "trim_position_code13", "none", "none", "none", "0.542727", "none"
+   "fine_range_code14_mhz", "none", "none", "none", "52.3354", "none"
+   "overlap_code14", "none", "none", "none", "2.63612", "none"
+   "trim_position_code14", "none", "none", "none", "0.543245", "none"
+   "fine_range_code0_mhz", "none", "none", "none", "none", "85.9562"
+   "overlap_code0", "none", "none", "none", "none", "2.84341"
+   "trim_position_code0", "none", "none", "none", "none", "0.418164"
 
 Figures of trim:
 
 .. csv-table::
    :header: "figure", "slow_hot", "fast_hot_low", "fast_cold_high", "slow_passives_low", "fast_passives_high"
 
-   "threshold_vpp", "0.853529", "0.836577", "0.765726", "0.781026", "0.836337"
-   "balance_gain", "0.133121", "0.130147", "0.146662", "0.145755", "0.136796"
-   "bank_code", "1", "11", "12", "12", "1"
-   "tail_code", "23", "25", "21", "22", "22"
-   "vpp_diff", "0.852149", "0.806868", "0.756281", "0.763077", "0.804962"
-   "band_f_ghz", "2.44603", "2.4499", "2.43564", "2.43336", "2.44726"
-   "f_ghz", "2.44591", "2.4514", "2.43448", "2.433", "2.4466"
-   "start_mv", "1.09581", "1.09627", "1.08091", "1.07808", "1.09718"
-   "swing_1ns_mv", "0.91559", "0.945915", "1.73902", "0.913316", "1.26986"
-   "m", "1.92524", "1.76211", "2.37038", "2.11357", "1.82301"
-   "g0_ma_v", "6.45154", "6.38572", "8.29049", "7.66777", "6.08808"
-   "q", "9.71745", "8.91844", "9.35107", "9.01231", "9.73255"
-   "rpd", "298.416", "275.946", "285.916", "275.643", "299.44"
-   "rl", "1.58011", "1.73466", "1.63488", "1.69686", "1.58061"
-   "band_cpu_s", "25.097", "24.866", "23.643", "23.76", "24.426"
-   "search_cpu_s", "115.237", "109.198", "107.021", "108.337", "112.427"
-   "wall_s", "141.771", "135.624", "174.659", "133.767", "138.137"
+   "threshold_vpp", "0.855222", "0.838062", "0.766902", "0.783292", "0.838994"
+   "balance_gain", "0.133005", "0.13439", "0.128168", "0.131725", "0.142918"
+   "bank_code", "2", "10", "11", "12", "1"
+   "tail_code", "24", "26", "21", "23", "24"
+   "vpp_diff", "0.827507", "0.821032", "0.739229", "0.77937", "0.826425"
+   "band_f_ghz", "2.44321", "2.44895", "2.43564", "2.44021", "2.44009"
+   "start_mv", "1.04716", "1.04995", "1.04303", "1.04404", "1.04532"
+   "swing_1ns_mv", "0.826587", "0.86458", "1.5653", "0.865443", "1.17655"
+   "m", "1.87572", "1.7734", "2.33121", "2.13834", "1.83084"
+   "g0_ma_v", "6.64343", "6.5516", "8.29049", "7.88441", "6.45154"
+   "q", "9.18223", "8.7436", "9.18521", "8.83642", "9.22557"
+   "rpd", "282.343", "270.682", "281.191", "271.211", "283.783"
+   "rl", "1.67437", "1.77031", "1.66645", "1.7367", "1.66713"
+   "vpp_vtune", "0.864907", "0.856218", "0.772209", "0.799953", "0.894452"
+   "m_vtune", "1.9418", "1.83105", "2.41763", "2.18368", "1.9446"
+   "m_low", "1.80333", "1.73027", "2.2718", "2.08753", "1.75499"
+   "q_low", "8.9406", "8.63251", "9.05741", "8.72719", "8.96227"
+   "rpd_low", "271.445", "264.099", "274.025", "264.767", "272.027"
+   "m_mid", "1.87572", "1.7734", "2.33121", "2.13834", "1.83084"
+   "q_mid", "9.18223", "8.7436", "9.18521", "8.83642", "9.22557"
+   "rpd_mid", "282.343", "270.682", "281.191", "271.211", "283.783"
+   "m_high", "1.9418", "1.83105", "2.41763", "2.18368", "1.9446"
+   "q_high", "9.40636", "8.89797", "9.37769", "8.93652", "9.62945"
+   "rpd_high", "292.289", "279.481", "291.615", "276.962", "301.416"
+   "vpp_low", "0.784784", "0.79509", "0.717356", "0.757012", "0.782976"
+   "settled_low", "0.99857", "0.99941", "0.999858", "0.99984", "0.998653"
+   "f_low_ghz", "2.40919", "2.4206", "2.40391", "2.40962", "2.40541"
+   "vpp_mid", "0.827507", "0.821032", "0.739229", "0.77937", "0.826425"
+   "settled_mid", "0.998969", "0.999367", "0.99991", "0.999408", "0.998982"
+   "f_mid_ghz", "2.44314", "2.45024", "2.43357", "2.43946", "2.44013"
+   "vpp_high", "0.864907", "0.856218", "0.772209", "0.799953", "0.894452"
+   "settled_high", "0.99878", "0.999363", "0.999899", "0.999886", "0.998939"
+   "f_high_ghz", "2.47117", "2.48787", "2.47485", "2.46449", "2.48821"
+   "tail_headroom", "7", "5", "10", "8", "7"
+   "band_cpu_s", "9.997", "10.762", "15.557", "8.774", "9.686"
+   "search_cpu_s", "65.742", "58.129", "65.502", "66.266", "61.612"
+   "iv_ac_cpu_s", "1.465", "1.82", "99.026", "1.434", "1.376"
+   "ends_cpu_s", "13.593", "15.132", "13.335", "12.386", "12.217"
+   "wall_s", "91.04", "86.02", "193.584", "89.028", "85.072"
 
 Figures of detector_trip:
 
@@ -271,18 +450,18 @@ Figures of macro:
 .. csv-table::
    :header: "figure", "slow_hot", "fast_hot_low"
 
-   "bank_code", "1", "11"
-   "tail_code", "23", "25"
-   "band_f_ghz", "2.44603", "2.4499"
-   "vpp_diff", "0.852038", "0.806932"
-   "f_ghz", "2.44588", "2.45128"
-   "idd_ma", "2.49079", "2.64412"
-   "tail_ma", "2.2222", "2.3875"
-   "tail_ns", "0.554", "0.404"
+   "bank_code", "2", "10"
+   "tail_code", "24", "26"
+   "band_f_ghz", "2.44321", "2.44895"
+   "vpp_diff", "0.832272", "0.823047"
+   "f_ghz", "2.44439", "2.45158"
+   "idd_ma", "2.59459", "2.74844"
+   "tail_ma", "2.31997", "2.48276"
+   "tail_ns", "0.547", "0.399"
    "enable_low_ns", "60", "60"
-   "start_mv", "0.805496", "0.792586"
-   "swing_1ns_mv", "0.705054", "1.06085"
-   "t90_ns", "10.329", "9.681"
-   "sequence_cpu_s", "332.668", "338.555"
-   "wall_s", "368.668", "374.416"
+   "start_mv", "0.76158", "0.757842"
+   "swing_1ns_mv", "0.789443", "1.24555"
+   "t90_ns", "9.73", "9.07"
+   "sequence_cpu_s", "420.884", "417.595"
+   "wall_s", "440.228", "438.631"
 
