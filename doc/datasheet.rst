@@ -11,6 +11,7 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
                 |            |
        OUTP ----+------------+---- OUTN ----> LO buffer
                 |   bank     |            BANK[3:0], 4-bit MIM bank
+                |   varactor |  <-------- VTUNE, fine tuning through the PLL's loop filter
                 |   pair     |            cross-coupled nfet_01v8
                 +---- TAIL --+
                        |
@@ -21,7 +22,9 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
                                                   |
        CLK, RST_N, TRIM, CODE_IN[4:0] --> joilc_trim --> CODE_OUT[4:0], DONE
 
-The pair, the tail DAC and the bank form the drawn core (Magic layout, extracted with its capacitance). The detector, the comparator and the kit's standard-cell drivers are schematics, and the inductor is a lumped model outside the core.
+The pair, the tail DAC and the bank form the drawn core (Magic layout, extracted with its capacitance). The varactor sits in the core as a schematic with an estimate of its wiring until it is drawn. The detector, the comparator and the kit's standard-cell drivers are schematics, and the inductor is a lumped model outside the core.
+
+The varactor is two halves a side of the kit's cap_var_hvt (43 fingers of 5 x 0.18 um each), with the n-wells on VTUNE. Each half's gate couples to the tank through an 18.3 um MIM and takes its bias through 20 kohm of res_high_po from a divider tap, at 0.50 VDD for one half and 0.77 VDD for the other. The two C-V steps overlap into one wider step, so the trim point stays near the middle of each band's fine range at every corner.
 
 Pins
 ----
@@ -48,6 +51,9 @@ Pins
    * - IREF
      - input
      - 50 uA into the pin, the reference of the tail DAC and of the detector's sinks
+   * - VTUNE
+     - input
+     - Fine tuning for a PLL, the n-wells of the varactor. Span 0.3 V to VDD - 0.3 V, where the frequency rises with VTUNE. Held at 0.5 VDD, the trim point, during the band choice and the search. The benches drive it through 10 kohm, the loop filter's resistor. DC load: the n-well junctions only
    * - VREF
      - input
      - Gate of the detector's replica followers at VDD + 78 mV, which sets the amplitude threshold near 0.82 Vpp at tt. Used only during trim
@@ -273,17 +279,17 @@ We made these plots with ``make plots`` at commit 70cc1b7.
 Production trim
 ---------------
 
-The tester trims each die once and programs the result. The times below are those of the macro bench, which runs the whole sequence on the transistors at 5 MHz.
+The tester trims each die once for each channel that the radio uses (2.40, 2.44 and 2.48 GHz at the edges and the centre), because at a fixed tail code the amplitude moves 3 to 5% a band. It stores a bank code and a tail code for each, and the system programs the pair of the band in use. The times below are those of the macro bench, which runs the sequence for 2.44 GHz on the transistors at 5 MHz. The channels bench runs the band choice and the search for 2.40 and 2.48 GHz.
 
-#. Power up with RST_N low, EN low, CODE_IN at 11000 and the clock running. Release RST_N on a falling edge of CLK.
+#. Power up with RST_N low, EN low, CODE_IN at 11000, VTUNE at 0.5 VDD (the trim point) and the clock running. Release RST_N on a falling edge of CLK. VTUNE stays at the trim point until the last search ends.
 #. Raise EN. With TRIM low, the next rising edge loads 11000.
-#. Band choice. Step BANK through the 16 codes and read the oscillation with the tester's counter, then keep the code nearest 2.44 GHz. Read the oscillation, not the small-signal resonance, which lies 9 to 22 MHz lower. The higher tail code keeps the lowest bands above start-up at cap high.
+#. Band choice. Step BANK through the 16 codes and read the oscillation with the tester's counter, then keep the code nearest the channel. Read the oscillation, not the small-signal resonance, which lies 9 to 22 MHz lower. The higher tail code keeps the lowest bands above start-up at cap high.
 #. Set CODE_IN to 10000 and, at the first falling edge at least 100 ns after the last change of EN or BANK, raise TRIM. The tank then settles before the first strobe.
 #. The search takes six rising edges (1.2 us at 5 MHz). DONE rises with the last one.
-#. On the falling edge after DONE rises, read CODE_OUT, write it to CODE_IN (and to the die's trim storage), and lower TRIM and EN. CODE_OUT keeps the result, and the next rising edge loads the same code from CODE_IN.
-#. Hold EN low for at least 50 ns (the bench uses 60 ns) and raise it again. The tank starts from the enable edge at the programmed code, with t90 under 9 ns at every corner.
+#. On the falling edge after DONE rises, read CODE_OUT and store it with the bank code, then lower TRIM. For the next channel, set CODE_IN to 11000 and go back to the band choice with EN high.
+#. To run, write the stored tail code of the band in use to CODE_IN with its bank code on BANK, hold EN low for at least 50 ns (the bench uses 60 ns) and raise it again. The tank starts from the enable edge at the programmed code, with t90 under 9 ns at every corner, and the PLL takes VTUNE.
 
-In the macro bench the whole sequence, band choice aside, takes 1.8 us of simulated time.
+In the macro bench the sequence for one channel, band choice aside, takes 1.8 us of simulated time.
 
 Mission mode
 ------------
@@ -292,6 +298,7 @@ Mission mode
 - CODE_OUT follows CODE_IN only on a rising edge of CLK, and RST_N clears it to 00000. After every reset, at least one rising edge of CLK must arrive with the programmed code on CODE_IN, or the tail stays off and the tank does not start.
 - EN must be high before TRIM is raised, and for at least 100 ns, because the comparator's first strobe must see a settled tank.
 - VREF matters only during the search.
+- VTUNE may move over 0.3 V to VDD - 0.3 V once the code of the band is programmed. The amplitude and m at both ends of the span are rows of the trim and channels benches.
 
 Limits of the figures
 ---------------------

@@ -191,3 +191,31 @@ Detector bench over its CPU share
 - Failure: the model bench's detector and comparator decks took 58 s at tt, half of the plan's 110 s for the whole model bench, on top of a 115 s transistor search.
 - Cause: each tone was held for two clock periods and the comparator's staircase had 11 steps of one period each.
 - Fix: one period a tone (over 20 filter time constants) and a staircase of 9 steps of 0.25%, centred through the ratio of the swing at the detector to the source's level. The decks then took 33 to 44 s.
+
+Trim point off the middle of the fine range
+-------------------------------------------
+
+- Failure: with one varactor a side and its gates on one bias at 0.635 VDD, the trim point (VTUNE = VDD / 2) sat at 0.24 of a band's fine range at ff_hot and at 0.63 at ss_cold. At ff_hot the trimmed amplitude rose 6.7% from the trim point to VTUNE = VDD - 0.3 V, past the 6% that the amplitude budget leaves above the worst sample. A trim point at 0.55 VDD split the amplitude excursion but put the 2.44 GHz channel outside the chosen band's fine range at ss_cold (tuning bench at the three corners and five crossings, and trim bench at 0.5, 0.55 and 0.6 VDD, all standalone runs before the split).
+- Cause: the kit varactor's C-V moves about 0.16 V along VTUNE from ss to ff, and the VDD-proportional bias adds 0.05 V. The trimmed amplitude follows the band's frequency, because Rp,d grows with f^2 and the varactor's loss is highest at the low-frequency end.
+- Fix: two halves a side, each with half the fingers and its own coupling cap and gate resistor, with gates on divider taps at 0.50 and 0.77 VDD. Their steps overlap into one step 0.5 V wider, and the trim point now sits at 0.41 to 0.55 of the fine range at the three corners and five crossings (tuning bench, ``signoff sim`` at commit 4f0f763's circuit). The swing a side went from 225 to 232 fF at tt for 86 fingers instead of 80.
+
+Varactor fingers squared
+------------------------
+
+- Failure: a varactor with vm = 10 gave 684 fF where 68 fF was expected.
+- Cause: the kit's cap_var_hvt symbol writes both VM=n and m=n, and ngspice multiplies them.
+- Fix: each varactor instance overrides the symbol's format to write VM alone. The symbol's LVS format still writes m=VM, which the drawn varactor has to meet.
+
+Tuning noise read as a quarter
+------------------------------
+
+- Failure: the first noise bench with the FM term read 4.4 nV/rtHz of tuning noise at tt, where the varactor's own C-V bench read 21.7 nV/rtHz, and ngspice stopped the third .noise run with "ac input not found".
+- Cause: the .noise input was the loop filter's source, which has no AC value. ngspice warns and runs, but gives a wrong output density and, after a reset, no run at all.
+- Fix: the .noise of the tuning voltage takes the port probe, which has an AC value, as its input. The output density does not depend on the input chosen. It now reads 21.7 nV/rtHz at mid span at tt, as the C-V bench does.
+
+Noiseless varactor resistance
+-----------------------------
+
+- Failure: a `set enable_noisy_r` inside a deck's .control block left the varactor's series resistance noiseless.
+- Cause: ngspice reads the setting only from .spiceinit, before it reads the netlist.
+- Fix: signoff/joilc.toml sets it in its spice init lines, and the command benches write it into their run folder's .spiceinit.

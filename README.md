@@ -9,6 +9,7 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
             |            |
    OUTP ----+------------+---- OUTN ----> LO buffer
             |   bank     |            4-bit MIM bank, BANK[3:0]           drawn
+            |   varactor |  <-------- VTUNE, cap_var_hvt fine tuning      schematic
             |   pair     |            nfet_01v8 cross-coupled pair        drawn
             +---- TAIL --+
                    |
@@ -20,7 +21,7 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
    CLK, RST_N, TRIM, CODE_IN[4:0] --> joilc_trim (SystemVerilog) --> CODE_OUT[4:0], DONE
 ```
 
-The drawn core is the pair, the tail DAC and the bank, each laid out by one Magic script and extracted. The detector, comparator and drivers stay schematics.
+The drawn core is the pair, the tail DAC and the bank, each laid out by one Magic script and extracted. The varactor sits in the core as a schematic with estimated wiring, and the detector, comparator and drivers stay schematics. A PLL tunes the band in use through VTUNE, and the production trim runs in the band of each channel.
 
 ## Blocks
 
@@ -31,6 +32,7 @@ The drawn core is the pair, the tail DAC and the bank, each laid out by one Magi
 | bank | xschem leaf | xschem/bank.sch | layout/bank.tcl, two mirrored 4 x 4 arrays about the switches |
 | detector | xschem leaf | xschem/detector.sch | |
 | comparator | xschem leaf | xschem/comparator.sch | |
+| varactor | xschem leaf, two cap_var_hvt halves a side on two bias taps | xschem/varactor.sch | |
 | core | SPICE, leaves and the estimated wiring between them | spice/core.spice | |
 | ind_2n | SPICE inductor model | spice/ind_2n.spice | |
 | joilc | SPICE top with kit standard-cell drivers | spice/joilc.spice | |
@@ -76,6 +78,10 @@ All four planted faults are caught in the same run: the tail DAC's switch bits i
 The production trim at the typical corner (band choice, search, programming and power-up) on the extracted core prints a line as each step starts, then the bank code, tail code, amplitude and frequency. It takes about 6 minutes:
 
     make trim
+
+Each command bench of benches/ runs alone at one corner of its table (tt, ss_cold or ff_hot) into build/run/BENCH/CORNER, for instance the per-band trim at the 2.40 and 2.48 GHz channels (about 3 minutes):
+
+    tclsh benches/channels.tcl --corner ss_cold
 
 The corner crossings, outside CI, which rewrite doc/crossings.rst (about 15 minutes a view on 8 cores):
 
