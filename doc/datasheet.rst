@@ -100,7 +100,7 @@ Operating conditions
 Results
 -------
 
-Figures from the CI run of commit 48ddcd0 (``.ci/run`` on a clean clone, ``signoff run signoff/joilc.toml``), which printed the same values as the recorded run of doc/design_review.rst for every row that both hold. The source column says what was simulated: "extracted core" means the pair, tail DAC and bank as extracted from their layouts (capacitance only) with the detector, comparator and drivers as schematics.
+Figures from the CI run of commit a2a080d (``.ci/run`` on a clean clone, ``signoff run signoff/joilc.toml``), which ended SIGNOFF PASS. The source column says what was simulated: "extracted core" means the pair, tail DAC and bank as extracted from their layouts (capacitance only) with the varactor, detector, comparator and drivers as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -114,63 +114,81 @@ Figures from the CI run of commit 48ddcd0 (``.ci/run`` on a clean clone, ``signo
      - Source
    * - Amplitude after the production trim, OUTP - OUTN
      - 0.68 to 0.92 Vpp
-     - 0.816
-     - 0.762
-     - 0.824
+     - 0.786
+     - 0.758
+     - 0.826
      - extracted core, macro bench
    * - Amplitude after trim, 10 mismatch samples a corner
      - 0.68 to 0.92 Vpp
-     - 0.761 to 0.832
-     - 0.747 to 0.786
-     - 0.806 to 0.866
+     - 0.778 to 0.824
+     - 0.746 to 0.780
+     - 0.789 to 0.866
      - extracted core, trim bench
-   * - Band nearest 2.44 GHz at tail code 11000
+   * - Amplitude at VTUNE = 0.3 V and VDD - 0.3 V, same samples
+     - 0.68 to 0.92 Vpp
+     - 0.747 to 0.861
+     - 0.712 to 0.812
+     - 0.764 to 0.906
+     - extracted core, trim bench
+   * - Band nearest 2.44 GHz at tail code 11000, VTUNE at the trim point
      - 2.40 to 2.48 GHz
-     - 2.436
-     - 2.450
+     - 2.437
+     - 2.447
      - 2.430
      - extracted core, tuning bench
    * - Frequency after the production sequence
      - 2.40 to 2.48 GHz
-     - 2.436
-     - 2.447
-     - 2.431
+     - 2.437
+     - 2.445
+     - 2.451
      - extracted core, macro bench
    * - Bank code chosen, trimmed tail code
      -
      - 6, 23
-     - 1, 20
-     - 12, 25
+     - 2, 21
+     - 10, 25
      - extracted core, trim bench
    * - Start-up margin m at the trimmed code
      - 1.3 to 3
-     - 2.01
-     - 2.16
+     - 1.95
+     - 2.12
      - 1.81
+     - extracted core, trim bench
+   * - m at both VTUNE ends, 10 mismatch samples a corner
+     - 1.3 to 3
+     - 1.88 to 2.08
+     - 2.04 to 2.24
+     - 1.72 to 1.92
      - extracted core, trim bench
    * - m over 40 mismatch samples
      - at least 1.15
      -
-     - 2.10 to 2.21
+     - 2.08 to 2.18
      -
+     - extracted core, trim bench
+   * - Tail codes left above the trimmed code, 10 mismatch samples a corner
+     - at least 3
+     - 6 to 8
+     - 9 to 10
+     - 4 to 7
      - extracted core, trim bench
    * - Start-up time, EN to 90% of final amplitude
      - at most 200 ns
      - 7.9 ns
+     - 8.1 ns
      - 8.5 ns
-     - 8.7 ns
      - extracted core, macro bench
    * - Supply current at the programmed code, IREF included
      - at most 5 mA
-     - 2.53 mA
+     - 2.54 mA
      -
      -
      - extracted core, macro bench
-   * - Phase noise at 1 MHz offset (stretch), Leeson estimate from .noise
+   * - Phase noise at 1 MHz offset (stretch), Leeson estimate from .noise, VTUNE at the trim point
      - below -105 dBc/Hz
      - -116.8
-     - -117.5
-     - -116.4
+     - -117.4
+     - -116.3
      - extracted core, noise bench
    * - Comparator trip against the balancing VREF
      - within 1 mV
@@ -186,28 +204,16 @@ Figures from the CI run of commit 48ddcd0 (``.ci/run`` on a clean clone, ``signo
      - schematic, detector_trip bench
    * - Model against transistors, trimmed amplitude
      - within 10%
-     - 2.29%
-     - 0.48%
-     - 0.20%
+     - 2.19%
+     - 1.03%
+     - 0.12%
      - model against extracted core, model bench
    * - Model law at the transistors' trimmed code
      - within 10%
-     - 4.09%
-     - 0.48%
-     - 4.33%
+     - 1.56%
+     - 1.03%
+     - 4.01%
      - model against extracted core, model bench
-   * - Model's trimmed code and amplitude
-     -
-     - 24, 0.798 Vpp
-     - 20, 0.766 Vpp
-     - 27, 0.823 Vpp
-     - model, model bench
-   * - Model's m and t90 at its trimmed code
-     -
-     - 2.07, 7.6 ns
-     - 2.16, 7.3 ns
-     - 1.90, 8.7 ns
-     - model, model bench
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -222,6 +228,103 @@ Figures from the CI run of commit 48ddcd0 (``.ci/run`` on a clean clone, ``signo
      - OpenROAD flow on sky130hd, flow bench
 
 The drawn core passes its own configuration (signoff/core.toml): no DRC error, an LVS match for the pair, tail DAC and bank, and one row on each block alone, in the same CI run.
+
+Fine tuning
+~~~~~~~~~~~
+
+A PLL holds the channel with VTUNE while the bank code stays where the band choice put it. The frequency rises with VTUNE. Figures from the same CI run, on the extracted core with the varactor as a schematic. The tuning bench reads every band at tail code 11000 with VTUNE at the trim point and at each end, and judges the bands whose trim-point frequency lies from 2.40 to 2.48 GHz. The noise bench reads KVCO from the oscillating frequency 0.1 V apart in its chosen band at tail code 10111.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Fine range of the bands from 2.40 to 2.48 GHz
+     - 67.0 to 71.2 MHz (codes 5 to 7)
+     - 60.3 to 64.7 MHz (codes 1 to 3)
+     - 68.6 to 74.1 MHz (codes 9 to 12)
+   * - fine_overlap, range over the larger adjacent step (limit at least 1.5)
+     - 2.23
+     - 1.90
+     - 3.15
+   * - Trim point's place in the fine range, 0 at VTUNE = 0.3 V
+     - 0.48
+     - 0.55
+     - 0.42
+   * - Amplitude from the trim point to the ends, at tail code 11000
+     - -4.1% to +4.7%
+     - -4.8% to +4.2%
+     - -3.3% to +5.0%
+   * - KVCO at 0.3 V, at the trim point and at VDD - 0.3 V
+     - 18.5, 58.6, 27.3 MHz/V
+     - 46.7, 66.6, 20.5 MHz/V
+     - 8.0, 69.1, 36.0 MHz/V
+   * - Tuning noise at 1 MHz that the varactor sees, trim point
+     - 21.7 nV/rtHz
+     - 18.9 nV/rtHz
+     - 23.7 nV/rtHz
+   * - FM term at 1 MHz, KVCO^2 S_v / (2 f_m^2), at 0.3 V, trim point, VDD - 0.3 V
+     - -131.6, -120.9, -127.1 dBc/Hz
+     - -124.6, -121.0, -130.9 dBc/Hz
+     - -138.1, -118.7, -123.9 dBc/Hz
+   * - Phase noise with the FM term at 0.3 V, trim point, VDD - 0.3 V
+     - -116.8, -115.4, -116.2 dBc/Hz
+     - -116.8, -115.9, -117.1 dBc/Hz
+     - -116.4, -114.3, -115.4 dBc/Hz
+
+At tt and the trim point the tuning noise of 21.7 nV/rtHz is 17.2 nV/rtHz from the bias divider, 11.3 from the loop filter's 10 kohm and 6.7 from the four gate resistors (the .noise summary of each device in the varactor's C-V deck, benches/varactor_cv.sp, at 0.9 V at commit 4f0f763's circuit). A larger divider current is the lever for the FM term. The phase noise row keeps the Leeson estimate alone, and the FM term is printed beside it.
+
+The per-band trim at the edge channels, from the channels bench (band chosen with VTUNE at the trim point, search in that band, then the tank at both ends of VTUNE):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel, corner
+     - Bank, tail code
+     - Fine range
+     - Channel's place in the range
+     - Amplitude at 0.3 V and VDD - 0.3 V
+     - m at both ends
+   * - 2.40 GHz, tt
+     - 7, 24
+     - 2.380 to 2.447 GHz
+     - 0.29
+     - 0.767, 0.834 Vpp
+     - 1.90, 2.03
+   * - 2.48 GHz, tt
+     - 4, 22
+     - 2.451 to 2.524 GHz
+     - 0.40
+     - 0.760, 0.835 Vpp
+     - 1.92, 2.07
+   * - 2.40 GHz, ss_cold
+     - 4, 23
+     - 2.354 to 2.412 GHz
+     - 0.79
+     - 0.735, 0.795 Vpp
+     - 2.04, 2.17
+   * - 2.48 GHz, ss_cold
+     - 1, 20
+     - 2.437 to 2.502 GHz
+     - 0.66
+     - 0.707, 0.777 Vpp
+     - 2.04, 2.20
+   * - 2.40 GHz, ff_hot
+     - 12, 26
+     - 2.381 to 2.449 GHz
+     - 0.28
+     - 0.795, 0.857 Vpp
+     - 1.74, 1.85
+   * - 2.48 GHz, ff_hot
+     - 9, 24
+     - 2.440 to 2.515 GHz
+     - 0.53
+     - 0.781, 0.848 Vpp
+     - 1.75, 1.87
+
+KVCO falls at the ends of the span because each half's C-V flattens there, most at ff_hot's low end, where the low half is already in accumulation. A PLL's loop gain therefore moves about 8 to 1 across the span at ff_hot and about 3 to 1 at tt.
 
 Records of the model
 ~~~~~~~~~~~~~~~~~~~~
@@ -303,7 +406,8 @@ Mission mode
 Limits of the figures
 ---------------------
 
-- Phase noise is a Leeson estimate from a .noise run of the core at each corner's own band with tail code 10111, because ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch figure and gates nothing.
+- Phase noise is a Leeson estimate from a .noise run of the core at each corner's own band with tail code 10111, because ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch figure and gates nothing. The FM term weights the four varactor gates equally, which near an end, where one half does most of the tuning, gives that half's bias noise half its weight.
+- The varactor is a schematic with an estimate of its wiring (15 fF on each tank node and 20 fF on VTUNE), so its rows are met on the schematic until it is drawn.
 - The detector, comparator and standard-cell drivers are simulated as schematics with no layout parasitics. The extracted core carries capacitance only, with no wire resistance.
 - Magic counts each MIM's plate-to-plate capacitance a second time, and we keep it in the extracted figures. The bands on silicon should sit about 1.6% higher. We have not measured this.
 - The model's cubic law does not follow the current-limited pair far from the trimmed code. At code 10000 it is 22%, 18% and 25% above the transistors at tt, ss_cold and ff_hot (0.640 against 0.525, 0.699 against 0.591 and 0.554 against 0.443 Vpp), while at the transistors' trimmed code it is within 4.3%. Amplitudes of the model's records away from the trimmed codes carry that error, and they read high.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here the findings of the plan's design review (R1 to R16), the case C1 and the findings of its second review (D1 to D16), with the fix we carry and the test or run that covers each. Unless a row names another run, figures come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c, 8 cores), which differ only in signoff/core.toml. In the first, pair, tail_dac and bank are simulated as extracted by the project's own extraction (``make merged``), and the detector and comparator as schematics.
+We keep here the findings of the plan's design review (R1 to R16), the case C1, the findings of its second review (D1 to D16) and those of its third review (E1 to E8), with the fix we carry and the test or run that covers each. Unless a row names another run, figures come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c, 8 cores), which differ only in signoff/core.toml. In the first, pair, tail_dac and bank are simulated as extracted by the project's own extraction (``make merged``), and the detector and comparator as schematics.
 
 Findings
 --------
@@ -28,7 +28,7 @@ Findings
    * - R3
      - The CPU estimate of CI was about 2.5 times low
      - serious
-     - Trim search with an 80 ns bit strobed 70 ns in, and a 100 ps noise step (see Design failures)
+     - Trim search with an 80 ns bit strobed 70 ns in, and a 100 ps noise step (see Design failures). Past the specification the bit is 50 ns (E3)
      - CPU record below, with the band choice that D15 added
    * - R4
      - EN restarting the mirror gate from 0 V costs 16 ns a picofarad
@@ -173,13 +173,53 @@ Findings
    * - D15
      - The production band choice read the small-signal resonance, 9 to 22 MHz below the oscillation
      - serious
-     - The tester reads the oscillation at tail code 11000 through the 16 bank codes (the tuning bench's own transient) and takes the code nearest 2.44 GHz
+     - The tester reads the oscillation at tail code 11000 through the 16 bank codes and takes the code nearest 2.44 GHz. Since the CPU cut (E3) the benches read the small-signal resonance of all 16 codes, add 15 MHz, and read the oscillation of the pick and its two neighbours only, widening the read while the channel lies outside it
      - Row production_frequency at every corner, and the table below
    * - D16
      - The noise bench held tt's bank and tail codes at every corner
      - minor
      - The noise bench makes its own band choice at each corner and prints the codes it used. Tail code 10111 is still held at every corner
      - Row phase_noise (stretch)
+   * - E1
+     - The varactor's loss and the inductor's f^2 move the trimmed amplitude across VTUNE by more than the amplitude budget has left
+     - serious
+     - cap_var_hvt at L = 0.18 um in 5 um fingers, two halves a side on bias taps 0.5 V apart so the trim point (0.5 VDD) sits near the middle of each band's fine range at every corner (see Design failures). The trim point splits the excursion, about -4% and +5% at tail code 11000
+     - Rows amplitude_vtune and margin_vtune, 10 mismatch samples a corner, in the CI run of commit a2a080d: amplitude 0.712 to 0.906 V and m 1.72 to 2.24 over both ends. The top, 0.906 V at ff_hot sample 4, is 14 mV inside the limit. The tuning bench prints the excursion and the trim point's place at each corner. At the five crossings (``make crossings`` at commit 4f0f763) the amplitude at the ends is met on both views, highest 0.894 V at fast_passives_high on the extracted core
+   * - E2
+     - One trimmed code serves bands in which it was never trimmed
+     - serious
+     - The production sequence trims the band of each channel (2.40, 2.44 and 2.48 GHz) with VTUNE at the trim point, and the system programs the code of the band in use (datasheet, Production trim)
+     - Command bench channels and rows amplitude_vtune_channels and margin_vtune_channels at every corner in the same run: 0.707 to 0.857 V and m 1.74 to 2.20. Each edge channel lies inside its band's fine range, at 0.28 to 0.79 of it
+   * - E3
+     - The CPU of CI would pass its limit with the fine-tuning mode
+     - serious
+     - The trim bench's bit is 50 ns strobed 45 ns in, its search steps at 20 ps at most and stops once DONE rises, the trimmed swing is read at power-up with the code programmed, and the band choice reads the oscillation only around the small-signal pick. The macro bench keeps the 5 MHz search
+     - CPU record below: 9,644 CPU s for the whole CI run, and the trimmed codes equal those of the 5 MHz macro search at the three corners and at slow_hot
+   * - E4
+     - The phase-noise estimate leaves out the FM noise of the tuning path
+     - minor
+     - The noise bench reads KVCO from the oscillating frequency 0.1 V apart at the trim point and both ends, runs a .noise of the tuning voltage that the varactor sees at 1 MHz, and prints KVCO^2 S_v / (2 f_m^2) and the total beside the Leeson row
+     - Noise bench in the same run: the FM term at the trim point is -120.9, -121.0 and -118.7 dBc/Hz at tt, ss_cold and ff_hot, and the total -115.4, -115.9 and -114.3 dBc/Hz against the Leeson figures of -116.8, -117.4 and -116.3 (datasheet, Fine tuning)
+   * - E5
+     - ngspice makes the varactor's bias-dependent resistance noiseless
+     - minor
+     - signoff/joilc.toml sets enable_noisy_r in its spice init lines and the command benches write it into .spiceinit. It has no effect from a deck's .control block (see Design failures), so benches/varactor_cv.sp stops when it is not set
+     - benches/varactor_cv.sp run by ``signoff sim`` without the setting, on the first single-varactor cut and outside CI, stopped with "enable_noisy_r is not set". With the setting, the tuning noise in the same deck splits into the divider, loop filter and gate resistors as the datasheet gives (Fine tuning)
+   * - E6
+     - A small-signal C_v reads KVCO high where the C-V is steep
+     - minor
+     - KVCO in the noise bench comes from the oscillating frequency. The model's VTUNE belongs to the drawn-varactor work and is not built yet
+     - benches/varactor_cv.sp prints the capacitance from the fundamental of a 0.8 Vpp drive beside the small-signal one. On the first single-varactor cut at tt it read 349.9 fF at mid span against 357.6 fF small-signal. With the two halves (``signoff sim`` at tt on commit 4f0f763's circuit) it reads 368.1 fF against 366.6 fF, because the wider step leaves the swing little curvature to average
+   * - E7
+     - At a trimmed amplitude the varactor's loss costs tail current, not m
+     - minor
+     - The trim bench prints tail_headroom, 31 minus the trimmed code
+     - Row tail_headroom, 10 mismatch samples a corner, in the same run: 4 at least (ff_hot sample 10). At the crossings it is 5 at fast_hot_low on the extracted core and 3 on the schematic, at the limit
+   * - E8
+     - Drawing the detector and comparator cannot lower their simulated offsets
+     - minor
+     - Belongs to the drawn detector and comparator, which are not built yet
+     - None yet
 
 Amplitude and m with mismatch
 -----------------------------
@@ -281,7 +321,9 @@ The macro bench runs the tuning bench's own transient at tail code 11000 and tak
      - 25
      - 2.4310 GHz
 
-The final frequency lies within 3 MHz of the oscillation that the tester read at code 11000, so the choice holds after the trim.
+The final frequency lies within 3 MHz of the oscillation that the tester read at code 11000, so the choice holds after the trim. These figures are from the recorded run before the varactor.
+
+Since the CPU cut (E3) the benches read the oscillation of three codes around the small-signal pick instead of all 16, and the codes before and after a code change the history of the tank, which moves a read by up to 0.5 MHz. In the CI run of commit a2a080d the two reads agree at tt (code 6) and ss_cold (code 2). At ff_hot the tuning bench's 16-code sweep puts code 11 at 2.4303 GHz, 9.7 MHz below 2.44 GHz, while the three-code read puts code 10 at 2.4496 GHz, 9.6 MHz above, and takes code 10. The macro then ends at 2.4513 GHz. Both codes hold the channel inside their fine range.
 
 D4: extraction and run time
 ---------------------------
@@ -433,3 +475,134 @@ Times of the CI run of commit 48ddcd0 (``.ci/run`` on a clean clone, 8 cores). E
 The run took 1,833 s (30.5 minutes) of wall time: about 112 s for the build and ``make test``, about 10 s for signoff/core.toml, 1,394 s for the spec check of signoff/joilc.toml and 315 s for its faults. It printed the same value for each of the 94 row figures that the recorded run has, and met the eleven new ones (model, logic and flow).
 
 After that run the model's envelope step went from 10 ps to 20 ps, which halves the logic bench and its mutant test in ``make test`` (32 s for the three runs side by side, against 69 s) and leaves the model's trimmed results unchanged (the model's search at tt printed the same figures from the same parameter file). The trim bench still runs 50% over the plan's figure, mostly the band choice (D15), and the model bench 70% over, mostly its transistor search.
+
+E3: CPU cut
+-----------
+
+One trim run at tt before the cut, from the CI run of commit 48ddcd0: 136 s mean, of which the band choice took about 25 s and the 575 ns search transient at a 10 ps step limit the rest, with I-V, AC and extraction near 2 s. The co-simulated logic runs inside the search's ngspice, so its cost is part of the search's. We cut it in three steps, each timed by a standalone run at tt (one thread a run, up to four runs sharing 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Search transient
+     - Its CPU
+     - What moved
+   * - 50 ns bit strobed 45 ns in, at 10 ps
+     - 425 ns
+     - 100.2 s
+     - the five strobes' swings within 0.1% of the 80 ns bit's, the same code
+   * - step limit 15 ps
+     - 425 ns
+     - 64.8 s
+     - every strobe's swing within 0.2% of 10 ps, the frequency read 4.8 MHz low
+   * - step limit 20 ps
+     - 425 ns
+     - 54.1 s
+     - every strobe's swing within 0.3%, the frequency read 9 MHz low, so the search no longer reports one
+
+The band choice went from the 16-code transient (25 s) to the small-signal resonance of all 16 codes and a transient of the pick and its neighbours, 5.2 s at tt. The 50 ns bit leaves 45 ns between a trial code and its strobe, against a t90 of 8 to 9 ns from the enable edge and a detector time constant near 4 ns.
+
+Codes and row figures after the cut, at commit cb4ea02 before the varactor (standalone trim runs; slow_hot through the same bench with that crossing's corner), against the recorded runs (CI run of commit 48ddcd0, and the extracted crossings of doc/crossings.rst at commit a4b9d76 for slow_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bank, tail code, recorded and 5 MHz macro search
+     - Bank, tail code, after the cut
+     - Amplitude, recorded and after
+     - m, recorded and after
+   * - tt
+     - 6, 23
+     - 6, 23
+     - 0.816, 0.814 V
+     - 2.01, 2.01
+   * - ss_cold
+     - 1, 20
+     - 1, 20
+     - 0.762, 0.760 V
+     - 2.16, 2.16
+   * - ff_hot
+     - 12, 25
+     - 12, 25
+     - 0.824, 0.821 V
+     - 1.81, 1.81
+   * - slow_hot
+     - 1, 23
+     - 1, 23
+     - 0.852, 0.849 V
+     - 1.93, 1.93
+
+The amplitudes moved by 0.2 to 0.4% and m by less than 0.005. With the varactor in, the search stops 5 ns after its last edge, and the trimmed swing comes from a 60 ns power-up at the code found with VTUNE at the trim point, a deck that the ends of VTUNE need anyway. At tt it read 0.783 Vpp where the whole macro's search, run on to its settled swing, read 0.784 Vpp.
+
+CPU record, past the specification
+----------------------------------
+
+Times of the CI run of commit a2a080d (``.ci/run`` on a clean clone under ``/usr/bin/time``, 8 cores). The run took 9,644 CPU s (9,503 s user and 141 s system) and 24.6 minutes of wall time. Each run is one ngspice, Icarus or OpenROAD job, so its wall time stands for its CPU time, except the flow's, which takes two cores. Bench times come from the commands' own wall_s figures (trim, macro, model, channels) and from the run folders' file times (tuning, noise, detector_trip). The plan's column is its table for the specification's benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Plan, one run
+     - Before the cut (commit 48ddcd0)
+     - Now, one run
+     - Now, total
+   * - trim
+     - 63
+     - 90 s
+     - 136 s
+     - 80 to 103 s, mean 87.5 s: band choice 9.9 s, search 61.1 s, I-V, AC and extraction 3.4 s, power-up and VTUNE ends 13.0 s
+     - 5,514 s
+   * - macro
+     - 3
+     - 280 s
+     - 371 to 386 s
+     - 449 to 458 s
+     - 1,358 s
+   * - model
+     - 3
+     - 110 s
+     - 182 to 190 s
+     - 132 to 139 s, of which the transistor search takes 67 to 74 s
+     - 408 s
+   * - channels
+     - 3
+     - new
+     -
+     - 163 to 170 s
+     - 500 s
+   * - tuning
+     - 3
+     - 15 s
+     - 24 to 27 s
+     - 134 to 137 s, three sweeps of the 16 codes
+     - 407 s
+   * - noise
+     - 3
+     - 15 s
+     - 24 to 25 s
+     - 35 to 37 s
+     - 109 s
+   * - detector_trip
+     - 3
+     - 15 s
+     - 15 to 19 s
+     - 14 to 15 s
+     - 45 s
+   * - logic, flow
+     - 1 each
+     - 400 s
+     - 71 s and 69 s
+     - 30 s and 56 s (flow on two cores)
+     - about 140 s
+   * - faults
+     - 4
+     - 600 s
+     - 315 s of wall time
+     - circuit_dac_bit_order, circuit_model_det_ref, logic_trial_bit and circuit_varactor_gate_well
+     - 261 s of wall time
+
+The spec check of signoff/joilc.toml took 1,142 s of wall time and its faults 261 s, and the build, ``make test`` and signoff/core.toml about 75 s. The varactor made each ngspice time point dearer: the macro bench, whose search is unchanged, went from about 380 s to 453 s. On a 2-core machine kept busy, the same work would take about 80 minutes of wall time.

@@ -43,22 +43,22 @@ Pictures of the three layouts are in doc/ (layout_pair.png, layout_tail_dac.png,
 
 ## Results
 
-The datasheet (doc/datasheet.rst) describes the pins, the production trim procedure and the limits of the figures, with the plots of its main curves. The figures below come from the CI run of commit 48ddcd0 (``.ci/run`` on a clean clone, 8 cores, signoff 1.6c), which ended SIGNOFF PASS on signoff/core.toml and on signoff/joilc.toml and printed the same value for every row figure as the recorded run of doc/design_review.rst. In signoff/joilc.toml every bench simulates pair, tail_dac and bank as extracted from their layouts by the project's own extraction (parallel fingers merged, all of Magic's capacitance kept), with the detector, comparator and drivers as schematics. signoff labels these rows "met on the schematic", and its notes say that the detector and comparator are simulated from their SPICE netlists with no layout. Rows of signoff/core.toml simulate each drawn leaf alone as the sign-off extracts it, one device a finger.
+The datasheet (doc/datasheet.rst) describes the pins, the production trim procedure, the fine tuning and the limits of the figures, with the plots of its main curves. The figures below come from the CI run of commit a2a080d (``.ci/run`` on a clean clone, 8 cores, signoff 1.6c), which ended SIGNOFF PASS on signoff/core.toml and on signoff/joilc.toml with signoff/pending empty. In signoff/joilc.toml every bench simulates pair, tail_dac and bank as extracted from their layouts by the project's own extraction (parallel fingers merged, all of Magic's capacitance kept), with the varactor, detector, comparator and drivers as schematics. signoff labels these rows "met on the schematic", and its notes say that the varactor, detector and comparator are simulated from their SPICE netlists with no layout. Rows of signoff/core.toml simulate each drawn leaf alone as the sign-off extracts it, one device a finger.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function_tt, amplitude after production trim | 0.68 to 0.92 V | 0.816 V | | | extracted core |
-| function, amplitude after production trim | 0.68 to 0.92 V | 0.816 V | 0.762 V | 0.824 V | extracted core |
-| frequency, code nearest 2.44 GHz | 2.40 to 2.48 GHz | 2.436 GHz | 2.450 GHz | 2.430 GHz | extracted core |
-| production_frequency, macro after the production sequence | 2.40 to 2.48 GHz | 2.436 GHz | 2.447 GHz | 2.431 GHz | extracted core |
-| margin, m at the trimmed code | 1.3 to 3 | 2.01 | 2.16 | 1.81 | extracted core |
-| startup_time, t90 from EN | at most 200 ns | 7.9 ns | 8.5 ns | 8.7 ns | extracted core |
-| amplitude, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.761 to 0.832 V | 0.747 to 0.786 V | 0.806 to 0.866 V | extracted core |
-| mismatch_margin, 40 samples | at least 1.15 | | 2.10 to 2.21 | | extracted core |
-| supply_current, programmed code | at most 5 mA | 2.53 mA | | | extracted core |
-| model_agreement, trimmed amplitude, model against transistors | at most 10% | 2.29% | 0.48% | 0.20% | model against extracted core |
-| model_law, model at the transistors' trimmed code | at most 10% | 4.09% | 0.48% | 4.33% | model against extracted core |
-| phase_noise (stretch), Leeson estimate from .noise | at most -105 dBc/Hz | -116.8 | -117.5 | -116.4 | extracted core |
+| function_tt, amplitude after production trim | 0.68 to 0.92 V | 0.786 V | | | extracted core |
+| function, amplitude after production trim | 0.68 to 0.92 V | 0.786 V | 0.758 V | 0.826 V | extracted core |
+| frequency, code nearest 2.44 GHz | 2.40 to 2.48 GHz | 2.437 GHz | 2.447 GHz | 2.430 GHz | extracted core |
+| production_frequency, macro after the production sequence | 2.40 to 2.48 GHz | 2.437 GHz | 2.445 GHz | 2.451 GHz | extracted core |
+| margin, m at the trimmed code | 1.3 to 3 | 1.95 | 2.12 | 1.81 | extracted core |
+| startup_time, t90 from EN | at most 200 ns | 7.9 ns | 8.1 ns | 8.5 ns | extracted core |
+| amplitude, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.778 to 0.824 V | 0.746 to 0.780 V | 0.789 to 0.866 V | extracted core |
+| mismatch_margin, 40 samples | at least 1.15 | | 2.08 to 2.18 | | extracted core |
+| supply_current, programmed code | at most 5 mA | 2.54 mA | | | extracted core |
+| model_agreement, trimmed amplitude, model against transistors | at most 10% | 2.19% | 1.03% | 0.12% | model against extracted core |
+| model_law, model at the transistors' trimmed code | at most 10% | 1.56% | 1.03% | 4.01% | model against extracted core |
+| phase_noise (stretch), Leeson estimate from .noise | at most -105 dBc/Hz | -116.8 | -117.4 | -116.3 | extracted core |
 | detector_trip, trip against balance | within 1 mV | 0.004 mV | | | schematic |
 | detector_ripple | at most 1.2 mV | 0.29 mV | 0.27 mV | 0.33 mV | schematic |
 | logic_bench, failures of the self-checking bench | 0 | 0 | | | RTL around the model, Icarus |
@@ -68,10 +68,21 @@ The datasheet (doc/datasheet.rst) describes the pins, the production trim proced
 | flow_hold, worst hold slack at slow and fast Liberty, 5% derate | at least 0 ns | 0.27 ns | | | stock OpenROAD flow, sky130hd |
 | pair_g0, g0 at a 2.3 mA bench tail | 4.7 to 10.3 mA/V | 7.18 mA/V | 8.03 mA/V | 6.33 mA/V | pair extracted |
 | dac_monotonic, smallest step, 10 mismatch samples a corner | at least 50 uA | 81.1 to 94.7 uA | 77.4 to 93.8 uA | 82.8 to 95.1 uA | tail_dac extracted |
-| bank_step_min, smallest step in LSB | at least 0.5 | 0.91 | 0.91 | 0.89 | bank extracted |
-| bank_step_max, largest step in LSB | at most 1.5 | 1.20 | 1.18 | 1.22 | bank extracted |
+| bank_step_min, smallest step in LSB | at least 0.5 | 0.91 | 0.91 | 0.90 | bank extracted |
+| bank_step_max, largest step in LSB | at most 1.5 | 1.20 | 1.18 | 1.23 | bank extracted |
 
-All four planted faults are caught in the same run: the tail DAC's switch bits in reverse order fail frequency at every corner, one DAC finger on the wrong group fails LVS, DET and REF exchanged at the comparator fail model_agreement at every corner (the transistors' search ends on code 0 while the model still trims near 0.8 Vpp), and the trial bit cleared on a low decision fails logic_bench with 127 failures. pair, tail_dac and bank have no DRC error and match their schematics. The search ends on tail code 23 at tt (bank code 6), 20 at ss_cold (bank code 1) and 25 at ff_hot (bank code 12). With the datasheet written, signoff/pending is empty. At the five crossings of the corners every row is met on the schematic and on the extracted core (``make crossings``, doc/crossings.rst). The design notes are in doc/design_review.rst and doc/failures.rst.
+The rows of the fine-tuning mode are the project's own (signoff/joilc.toml, not locked), from the same run:
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| fine_overlap, smallest fine range over the larger adjacent band step, bands from 2.40 to 2.48 GHz | at least 1.5 | 2.23 | 1.90 | 3.15 | extracted core, schematic varactor |
+| amplitude_vtune, trimmed code at VTUNE = 0.3 V and VDD - 0.3 V, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.747 to 0.861 V | 0.712 to 0.812 V | 0.764 to 0.906 V | extracted core, schematic varactor |
+| margin_vtune, m at both VTUNE ends, 10 mismatch samples a corner | 1.3 to 3 | 1.88 to 2.08 | 2.04 to 2.24 | 1.72 to 1.92 | extracted core, schematic varactor |
+| amplitude_vtune_channels, both VTUNE ends in the bands of the 2.40 and 2.48 GHz channels | 0.68 to 0.92 V | 0.760 to 0.835 V | 0.707 to 0.795 V | 0.781 to 0.857 V | extracted core, schematic varactor |
+| margin_vtune_channels | 1.3 to 3 | 1.90 to 2.07 | 2.04 to 2.20 | 1.74 to 1.87 | extracted core, schematic varactor |
+| tail_headroom, 31 minus the trimmed code, 10 mismatch samples a corner | at least 3 | 6 to 8 | 9 to 10 | 4 to 7 | extracted core, schematic varactor |
+
+All five planted faults are caught in the same run: the tail DAC's switch bits in reverse order fail frequency at every corner, one DAC finger on the wrong group fails LVS, DET and REF exchanged at the comparator fail model_agreement at every corner, the trial bit cleared on a low decision fails logic_bench, and the varactors' gates and n-wells exchanged fail fine_overlap at every corner (the frequency falls as VTUNE rises). pair, tail_dac and bank have no DRC error and match their schematics. The search ends on tail code 23 at tt (bank code 6), 21 at ss_cold (bank code 2) and 25 at ff_hot (bank code 10). At the five crossings of the corners every row is met on the schematic and on the extracted core (``make crossings`` at commit 4f0f763, doc/crossings.rst). The whole CI run took 9,644 CPU s and 24.6 minutes on 8 cores. The design notes are in doc/design_review.rst and doc/failures.rst.
 
 ## Commands
 
