@@ -65,13 +65,13 @@ def value_of(figures, name, path):
     return value
 
 
-def tuning_frequencies(path):
-    """Frequency of each bank code in GHz, nan where the code does not oscillate."""
+def tuning_frequencies(path, prefix="f_"):
+    """Frequency of each bank code in GHz, nan where the code does not oscillate at the trim point."""
     figures = read_figures(path)
     frequencies = []
     for code in range(BANK_CODES):
         runs = value_of(figures, f"runs_code{code}", path)
-        frequency = value_of(figures, f"f_code{code}_ghz", path)
+        frequency = value_of(figures, f"{prefix}code{code}_ghz", path)
         if runs not in (0.0, 1.0):
             raise DataError(f"{shown(path)}: runs_code{code} = {runs}, neither 0 nor 1")
         if runs and frequency <= 0:
@@ -164,17 +164,24 @@ def finish(figure, note, path):
 def plot_frequency(plots, out):
     runs = {corner: plots / f"tuning_{corner}" / "spec" / "tuning" / corner / "run.log" for corner in CORNERS}
     frequencies = {corner: tuning_frequencies(path) for corner, path in runs.items()}
+    lows = {corner: tuning_frequencies(path, "f_low_") for corner, path in runs.items()}
+    highs = {corner: tuning_frequencies(path, "f_high_") for corner, path in runs.items()}
     figure, axes = new_figure()
     axes.axhspan(*BAND_GHZ, color="0.9", label="2.40 to 2.48 GHz")
     codes = list(range(BANK_CODES))
-    for corner in CORNERS:
+    # Each corner's bars sit a little apart so that the fine ranges of one code do not hide each other.
+    for index, corner in enumerate(CORNERS):
         stopped = [str(code) for code, value in enumerate(frequencies[corner]) if math.isnan(value)]
         label = f"{corner}, codes {' '.join(stopped)} do not oscillate" if stopped else corner
-        axes.plot(codes, frequencies[corner], "o-", markersize=3, color=COLOURS[corner], label=label)
+        shift = 0.15 * (index - (len(CORNERS) - 1) / 2)
+        places = [code + shift for code in codes]
+        axes.plot(places, frequencies[corner], "o-", markersize=3, color=COLOURS[corner], label=label)
+        axes.vlines(places, lows[corner], highs[corner], color=COLOURS[corner], linewidth=1.2)
     axes.set_xlabel("bank code")
     axes.set_ylabel("frequency (GHz)")
     axes.set_xticks(codes)
-    axes.set_title(f"Oscillation frequency against bank code, tail code {TUNING_TAIL_CODE}", fontsize=10)
+    axes.set_title(f"Oscillation frequency against bank code, tail code {TUNING_TAIL_CODE}\n"
+                   "VTUNE at the trim point, bars from VTUNE = 0.3 V to VDD - 0.3 V", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     path = out / "plot_frequency.png"
