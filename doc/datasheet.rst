@@ -407,6 +407,7 @@ Limits of the figures
 ---------------------
 
 - Phase noise is a Leeson estimate from a .noise run of the core at each corner's own band with tail code 10111, because ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch figure and gates nothing. The FM term weights the four varactor gates equally, which near an end, where one half does most of the tuning, gives that half's bias noise half its weight.
+- V(c0, c1) of the varactors stays within about 1.85 V, the high tap at 0.77 VDD at ff with VTUNE at 0 V plus about 0.3 V of coupled swing, against the 2.16 V that the kit's model states for short times. This is a calculation. No bench prints it.
 - The varactor is a schematic with an estimate of its wiring (15 fF on each tank node and 20 fF on VTUNE), so its rows are met on the schematic until it is drawn.
 - The detector, comparator and standard-cell drivers are simulated as schematics with no layout parasitics. The extracted core carries capacitance only, with no wire resistance.
 - Magic counts each MIM's plate-to-plate capacitance a second time, and we keep it in the extracted figures. The bands on silicon should sit about 1.6% higher. We have not measured this.

@@ -197,7 +197,7 @@ Trim point off the middle of the fine range
 
 - Failure: with one varactor a side and its gates on one bias at 0.635 VDD, the trim point (VTUNE = VDD / 2) sat at 0.24 of a band's fine range at ff_hot and at 0.63 at ss_cold. At ff_hot the trimmed amplitude rose 6.7% from the trim point to VTUNE = VDD - 0.3 V, past the 6% that the amplitude budget leaves above the worst sample. A trim point at 0.55 VDD split the amplitude excursion but put the 2.44 GHz channel outside the chosen band's fine range at ss_cold (tuning bench at the three corners and five crossings, and trim bench at 0.5, 0.55 and 0.6 VDD, all standalone runs before the split).
 - Cause: the kit varactor's C-V moves about 0.16 V along VTUNE from ss to ff, and the VDD-proportional bias adds 0.05 V. The trimmed amplitude follows the band's frequency, because Rp,d grows with f^2 and the varactor's loss is highest at the low-frequency end.
-- Fix: two halves a side, each with half the fingers and its own coupling cap and gate resistor, with gates on divider taps at 0.50 and 0.77 VDD. Their steps overlap into one step 0.5 V wider, and the trim point now sits at 0.41 to 0.55 of the fine range at the three corners and five crossings (tuning bench, ``signoff sim`` at commit 4f0f763's circuit). The swing a side went from 225 to 232 fF at tt for 86 fingers instead of 80.
+- Fix: two halves a side, each with half the fingers and its own coupling cap and gate resistor, with gates on divider taps at 0.50 and 0.77 VDD. Their steps overlap into one step 0.5 V wider, and the trim point now sits at 0.41 to 0.55 of the fine range at the three corners and five crossings (tuning bench, ``signoff sim`` at commit 4f0f763's circuit). The swing a side went from 225 to 232 fF at tt for 86 fingers instead of 80. This takes two kit instances a side where the plan has one, and each still carries its fingers by vm, so the core gains four devices.
 
 Varactor fingers squared
 ------------------------

@@ -86,7 +86,7 @@ All five planted faults are caught in the same run: the tail DAC's switch bits i
 
 ## Commands
 
-The production trim at the typical corner (band choice, search, programming and power-up) on the extracted core prints a line as each step starts, then the bank code, tail code, amplitude and frequency. It takes about 6 minutes:
+The production trim at the typical corner (band choice, search, programming and power-up) on the extracted core prints a line as each step starts, then the bank code, tail code, amplitude and frequency. It takes about 8 minutes:
 
     make trim
 
