@@ -329,7 +329,7 @@ KVCO falls at the ends of the span because each half's C-V flattens there, most 
 Records of the model
 ~~~~~~~~~~~~~~~~~~~~
 
-``make model-sweeps`` runs the model at every tail and bank code at each corner from block benches on the extracted core. We ran it at commit 70cc1b7, and its files are in build/model/. In each corner's chosen band:
+``make model-sweeps`` runs the model at every tail and bank code at each corner from block benches on the extracted core. We ran it at commit 05c2772 (the circuit of commit 4f0f763, VTUNE at the trim point), and its files are in build/model/. In each corner's chosen band:
 
 .. list-table::
    :header-rows: 1
@@ -340,28 +340,28 @@ Records of the model
      - Vpp at code 16 and 31
      - t90 at the trimmed code
    * - tt, 6
-     - 9
-     - 1.56, 2.43
-     - 0.640, 0.884
-     - 8.1 ns at 23
-   * - ss_cold, 1
-     - 7
-     - 1.86, 2.82
-     - 0.699, 0.883
-     - 7.3 ns at 20
-   * - ff_hot, 12
+     - 10
+     - 1.52, 2.36
+     - 0.623, 0.875
+     - 8.3 ns at 23
+   * - ss_cold, 2
+     - 8
+     - 1.77, 2.69
+     - 0.679, 0.871
+     - 7.2 ns at 21
+   * - ff_hot, 10
      - 11
      - 1.33, 2.07
-     - 0.554, 0.883
-     - 9.7 ns at 25
+     - 0.556, 0.884
+     - 9.5 ns at 25
 
-Over all 16 bands m at code 31 runs from 1.96 (bank 15 at ss_cold and ff_hot) to 2.92 (bank 0 at ss_cold). The record also shows where the 200 ns start-up limit fails. Of the 512 band and tail codes at each corner, 5 at tt and 6 at ss_cold and ff_hot start but take longer, from 232 ns to 15 us, and each is the first code above start-up in its band (572 ns at code 9 in tt's band, 15 us at code 7 in ss_cold's band and 2.5 us at code 11 in ff_hot's band). No trimmed or programmed code comes near them, because the search's result lies 13 or more codes higher at every corner.
+Over all 16 bands m at code 31 runs from 1.90 (bank 15 at ff_hot) to 2.88 (bank 0 at ss_cold). The record also shows where the 200 ns start-up limit fails. Of the 512 band and tail codes at each corner, 5 at tt and ss_cold and 7 at ff_hot start but take longer, from 203 ns to 2.0 us, and each is the first code above start-up in its band (1.2 us at code 11 in ff_hot's chosen band, and none in the chosen bands of tt and ss_cold). No trimmed or programmed code comes near them, because the search's result lies 13 or more codes higher at every corner.
 
 
 Curves
 ------
 
-We made these plots with ``make plots`` at commit 70cc1b7.
+We made these plots with ``make plots`` at commit 05c2772.
 
 .. figure:: plot_frequency.png
 
