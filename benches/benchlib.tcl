@@ -602,6 +602,13 @@ proc bench::vtune_ends {setup bank code {prefix ""}} {
 
 # The same at any points, a dict of name and VTUNE.
 proc bench::tank_swings {setup bank code points name} {
+    set settings [dict map {point tune} $points {list "alterparam vtune = $tune" "reset"}]
+    return [tank_swings_with $setup $bank $code $settings $name]
+}
+
+# The same at any settings, a dict of name and the control lines that set each point up. A
+# temperature goes in by option after the reset, because reset restores the deck's .temp.
+proc bench::tank_swings_with {setup bank code settings name} {
     variable vrefOffset
     set lines [list "joilc tank at VTUNE points" [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}] \
         "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]]
@@ -618,8 +625,8 @@ proc bench::tank_swings {setup bank code points name} {
         "xloadp outp 0 lo_load" "xloadn outn 0 lo_load" \
         "* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current." \
         "istart outn outp pulse(0 210u 0 1p 1p 10p 1)" ".save v(outp) v(outn)" ".control"
-    dict for {point tune} $points {
-        lappend lines "alterparam vtune = $tune" "reset" "tran 5p 60n 0 10p" \
+    dict for {point setting} $settings {
+        lappend lines {*}$setting "tran 5p 60n 0 10p" \
             "let vd = v(outp) - v(outn)" \
             "meas tran high_$point max vd from=49.5n to=60n" "meas tran low_$point min vd from=49.5n to=60n" \
             "meas tran early_high_$point max vd from=39.5n to=49.5n" \
@@ -635,7 +642,7 @@ proc bench::tank_swings {setup bank code points name} {
     lappend lines ".endc" ".end"
     set run [ngspice $setup $name [join $lines \n]]
     set names {}
-    foreach point [dict keys $points] {
+    foreach point [dict keys $settings] {
         lappend names vpp_$point settled_$point f_${point}_ghz
     }
     return [dict merge [figures $run $names] [dict create seconds [dict get $run seconds]]]

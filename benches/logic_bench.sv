@@ -8,6 +8,7 @@ module logic_bench;
     localparam real TANK_Q = 9.27;
     localparam real TANK_RL = 1.652;
     localparam real TANK_CD = 2.12e-12;
+    localparam real TANK_LD = 1.99e-9;
     localparam real DETECTOR_GAIN = 0.141;
     localparam real LONGEST_START = 40.0;  // ns from 1 mV to 90% at any running code
     localparam int RAMPS = 8;
@@ -18,7 +19,9 @@ module logic_bench;
     logic       rst_n = 1'b1;
     logic       trim = 1'b0;
     logic [4:0] code_in = 5'b11000;
+    real        vtune = 0.9;
     logic [4:0] code_out;
+    real        frequency;
     logic       done;
     logic       decision;
 
@@ -150,9 +153,13 @@ module logic_bench;
             model.q[code] = TANK_Q;
             model.rl[code] = TANK_RL;
             model.cd[code] = TANK_CD;
+            model.ld[code] = TANK_LD;
             model.g0[code] = m / (2.0 * TANK_Q ** 2 * TANK_RL);
             model.v0[code] = m > 1.0 ? ramp_vpp(ramp, code) * $sqrt(3.0) / 4.0 / $sqrt(1.0 - 1.0 / m) : 0.3;
         end
+        // The search never reads the frequency, so a flat varactor stands in.
+        model.tune_points = '{0.0, 1.8};
+        model.tune_capacitance = '{0.1e-12, 0.1e-12};
         model.detector_gain = DETECTOR_GAIN * (0.95 + 0.1 * ramp / (RAMPS - 1));
         model.comparator_offset = 1.5e-3 * (ramp % 3 - 1);
         model.validate();

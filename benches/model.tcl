@@ -42,26 +42,44 @@ set code [bench::search_code $vdd [dict get $transistors done_level] \
 set pair [model::pair $setup]
 set port [model::port $setup $bank [dict get $pair codes]]
 set detector [model::detector $setup [expr {[dict get $band band_f_ghz] * 1e9}]]
+set varactor [model::varactor $setup [expr {[dict get $band band_f_ghz] * 1e9}]]
+
+# TRANSISTOR KVCO
+# From the oscillating frequency at the searched code, one varactor point either side of the
+# trim point.
+set tunes [model::varactor_points $vdd]
+set kvco_low [lindex $tunes 3]
+set kvco_high [lindex $tunes 5]
+set swings [bench::tank_swings $setup $bank $code [dict create below $kvco_low above $kvco_high] kvco]
+set transistor_kvco [expr {([dict get $swings f_above_ghz] - [dict get $swings f_below_ghz]) * 1e3
+    / ($kvco_high - $kvco_low)}]
 
 # MODEL SEARCH
 set temperature [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) :
     [dict get [bench::corner_table] $corner temp]}]
 set parameters [file join $dir model.parameters]
-model::write_parameters $parameters $temperature $detector [dict get $pair codes] [dict get $port codes]
+model::write_parameters $parameters $temperature $detector [dict get $pair codes] [dict get $port codes] $varactor
 set image [model::compile $setup model_search]
-set output [model::simulate $image [list +parameters=$parameters +law_code=$code]]
+set output [model::simulate $image [list +parameters=$parameters +law_code=$code \
+    +kvco_low=$kvco_low +kvco_high=$kvco_high +fit_vtune=[dict get $varactor fit_vtune]]]
 set channel [open [file join $dir model_search.log] w]
 puts $channel $output
 close $channel
 set model [bench::figures [dict create log [file join $dir model_search.log] text $output] \
-    {code vpp m startup_ns threshold_vpp vpp_code16 m_code16 law_vpp law_m}]
+    {code vpp m startup_ns threshold_vpp vpp_code16 m_code16 law_vpp law_m f_ghz kvco_mhz_v}]
 
 # REPORT
 set transistor_vpp [dict get $transistors vpp]
 if {!($transistor_vpp > 0)} {
     bench::fail "the transistor search measured no swing"
 }
+if {!($transistor_kvco > 0)} {
+    bench::fail "the transistors' frequency does not rise with VTUNE (KVCO $transistor_kvco MHz/V)"
+}
 bench::report [dict create \
+    kvco_error_pct [expr {100.0 * abs([dict get $model kvco_mhz_v] - $transistor_kvco) / $transistor_kvco}] \
+    model_kvco_mhz_v [dict get $model kvco_mhz_v] transistor_kvco_mhz_v $transistor_kvco \
+    model_f_ghz [dict get $model f_ghz] \
     amp_error_pct [expr {100.0 * abs([dict get $model vpp] - $transistor_vpp) / $transistor_vpp}] \
     law_error_pct [expr {100.0 * abs([dict get $model law_vpp] - $transistor_vpp) / $transistor_vpp}] \
     bank_code $bank \
@@ -76,4 +94,5 @@ bench::report [dict create \
     comparator_offset_mv [expr {1e3 * [dict get $detector comparator_offset]}] \
     search_cpu_s [dict get $search seconds] pair_cpu_s [dict get $pair seconds] \
     port_cpu_s [dict get $port seconds] detector_cpu_s [dict get $detector seconds] \
+    varactor_cpu_s [dict get $varactor seconds] kvco_cpu_s [dict get $swings seconds] \
     wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]

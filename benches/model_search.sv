@@ -18,12 +18,19 @@ module model_search;
     logic       rst_n = 1'b0;
     logic       trim = 1'b0;
     logic [4:0] code_in = 5'b10000;
+    real        vtune = 0.0;
     logic [4:0] code_out;
+    real        frequency;
     logic       done;
     logic       decision;
 
     string parameters;
     int law_code;
+    real kvco_low;
+    real kvco_high;
+    real fit_vtune;
+    real frequency_low;
+    real frequency_high;
 
     joilc_model model (.*);
 
@@ -32,6 +39,11 @@ module model_search;
         if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "model_search: give +parameters=FILE");
         if (!$value$plusargs("law_code=%d", law_code)) $fatal(1, "model_search: give +law_code=N");
         if (law_code < 0 || law_code > 31) $fatal(1, "model_search: law_code %0d is not a tail code", law_code);
+        if (!$value$plusargs("kvco_low=%f", kvco_low) || !$value$plusargs("kvco_high=%f", kvco_high)
+            || !$value$plusargs("fit_vtune=%f", fit_vtune))
+            $fatal(1, "model_search: give +kvco_low=V, +kvco_high=V and +fit_vtune=V");
+        if (!(kvco_high > kvco_low)) $fatal(1, "model_search: kvco_high is not above kvco_low");
+        vtune = fit_vtune;
         model.load(parameters);
         #1 rst_n = 1'b1;
         #2 clk = 1'b1;
@@ -65,6 +77,14 @@ module model_search;
         $display("m_code16 = %.6f", model.margin(16));
         $display("law_vpp = %.6f", model.steady_vpp(law_code));
         $display("law_m = %.6f", model.margin(law_code));
+
+        // KVCO at the searched code
+        $display("f_ghz = %.6f", frequency * 1e-9);
+        vtune = kvco_low;
+        #1 frequency_low = frequency;
+        vtune = kvco_high;
+        #1 frequency_high = frequency;
+        $display("kvco_mhz_v = %.6f", (frequency_high - frequency_low) * 1e-6 / (kvco_high - kvco_low));
         $finish;
     end
 

@@ -102,7 +102,7 @@ proc model::port {setup bank pair} {
         } message]} {
             bench::fail "port admittance at tail code $code, bank code $bank: $message"
         }
-        dict set port $code [dict filter $tank key q rl cd f0 rpd]
+        dict set port $code [dict filter $tank key q rl cd ld f0 rpd]
     }
     return [dict create codes $port seconds [dict get $run seconds]]
 }
@@ -207,17 +207,76 @@ proc model::detector {setup frequency} {
     return [dict create gain $gain offset $offset comparator_offset $flip seconds $seconds]
 }
 
+# VARACTOR
+# The varactor alone, driven on both sides by a sine at the band's frequency and 0.8 Vpp
+# differential, at nine VTUNE points an eighth of the span apart. C is read from the fundamental
+# of each side's current over the last 4 periods of 20 ns at 32 points a period, by which the
+# gates have settled through their 20 kohm to the mean that the swing gives them. At tt this read
+# C within 0.3% and its slope across the trim point within 0.1% of a 40 ns run at 64 points a
+# period, for a quarter of its CPU. The tank's C_d takes half a side's C.
+proc model::varactor_points {vdd} {
+    set step [expr {($vdd - 0.6) / 8}]
+    return [lmap k {0 1 2 3 4 5 6 7 8} {expr {0.3 + $k * $step}}]
+}
+
+proc model::varactor {setup frequency} {
+    set vdd [dict get $setup vdd]
+    set period [expr {1.0 / $frequency}]
+    set tick [expr {$period / 32}]
+    set count [expr {int(ceil(20e-9 / $period))}]
+    set stop [expr {$count * $period}]
+    set first [expr {($count - 4) * 32}]
+    set last [expr {$count * 32 - 1}]
+    set lines [list "joilc varactor at the tank's swing" [bench::includes $setup {}] \
+        "vdd vdd 0 {vdd}" [bench::loop_filter] \
+        "vp outp 0 dc {vdd} sin({vdd} 0.2 $frequency 0 0 0)" \
+        "vn outn 0 dc {vdd} sin({vdd} 0.2 $frequency 0 0 180)" \
+        "xvaractor outp outn vtune vdd 0 varactor" ".save v(outp) v(outn) vp#branch vn#branch" ".control"]
+    set k 0
+    foreach tune [varactor_points $vdd] {
+        lappend lines "alterparam vtune = $tune" "reset" "tran $tick $stop 0 $tick" \
+            "linearize v(outp) v(outn) vp#branch vn#branch" \
+            "let phase = 2 * pi * $frequency * time\[$first,$last\]"
+        foreach side {p n} {
+            lappend lines "let wave = v(out$side)\[$first,$last\] - $vdd" \
+                "let current = -v$side#branch\[$first,$last\]" \
+                "let vc = mean(wave * cos(phase))" "let vs = mean(wave * sin(phase))" \
+                "let ic = mean(current * cos(phase))" "let is = mean(current * sin(phase))" \
+                "let c_$side = (ic * vs - is * vc) / (vc^2 + vs^2) / (2 * pi * $frequency)"
+        }
+        lappend lines "let c_diff$k = (c_p + c_n) / 4" "echo \"c_diff$k = \$&c_diff$k\"" "destroy all"
+        incr k
+    }
+    lappend lines ".endc" ".end"
+    set run [bench::ngspice $setup varactor [join $lines \n]]
+    set figures [bench::figures $run [lmap k {0 1 2 3 4 5 6 7 8} {set k c_diff$k}]]
+    set points {}
+    foreach tune [varactor_points $vdd] k {0 1 2 3 4 5 6 7 8} {
+        set capacitance [dict get $figures c_diff$k]
+        if {!($capacitance > 0)} {
+            bench::fail "the varactor reads $capacitance F at VTUNE $tune V"
+        }
+        lappend points $tune $capacitance
+    }
+    return [dict create points $points fit_vtune [expr {$bench::trimPoint * $vdd}] seconds [dict get $run seconds]]
+}
+
 # PARAMETER FILE OF THE MODEL
-proc model::write_parameters {path temperature detector pair port} {
+proc model::write_parameters {path temperature detector pair port varactor} {
     set channel [open $path w]
     puts $channel "temperature $temperature"
+    puts $channel [format "fit_vtune %.6f" [dict get $varactor fit_vtune]]
+    foreach {tune capacitance} [dict get $varactor points] {
+        puts $channel [format "varactor %.6f %.9e" $tune $capacitance]
+    }
     foreach {name key} {detector_gain gain detector_offset offset comparator_offset comparator_offset} {
         puts $channel [format "%s %.9e" $name [dict get $detector $key]]
     }
     for {set code 0} {$code < 32} {incr code} {
-        puts $channel [format "code %d %.9e %.9e %.9e %.9e %.9e" $code \
+        puts $channel [format "code %d %.9e %.9e %.9e %.9e %.9e %.9e" $code \
             [dict get $pair $code g0] [dict get $pair $code v0] \
-            [dict get $port $code q] [dict get $port $code rl] [dict get $port $code cd]]
+            [dict get $port $code q] [dict get $port $code rl] [dict get $port $code cd] \
+            [dict get $port $code ld]]
     }
     close $channel
 }

@@ -12,7 +12,9 @@ module reset_test;
     logic       rst_n = 1'b1;
     logic       trim = 1'b0;
     logic [4:0] code_in = 5'b11000;
+    real        vtune = 0.9;
     logic [4:0] code_out;
+    real        frequency;
     logic       done;
     logic       decision;
 
@@ -33,13 +35,14 @@ module reset_test;
     endfunction
 
     // Taken 1 ps after the event, so the asynchronous reset has acted when its own edge is sampled.
+    // A NaN frequency is the real output's unknown.
     task automatic sample_outputs();
         #0.001;
         samples++;
-        if (unknown({code_out, done, decision})) begin
+        if (unknown({code_out, done, decision}) || frequency != frequency || !(frequency > 0.0)) begin
             unknown_outputs++;
-            $display("unknown output at %0.3f ns: CODE_OUT %b, DONE %b, decision %b",
-                     $realtime, code_out, done, decision);
+            $display("unknown output at %0.3f ns: CODE_OUT %b, DONE %b, decision %b, frequency %g",
+                     $realtime, code_out, done, decision, frequency);
         end
     endtask
 
@@ -66,9 +69,12 @@ module reset_test;
             model.q[code] = 9.27;
             model.rl[code] = 1.652;
             model.cd[code] = 2.12e-12;
+            model.ld[code] = 1.99e-9;
             model.g0[code] = 8.6e-3 * (code / 31.0) ** 0.72;
             model.v0[code] = 0.25 + 0.17 * code / 31.0;
         end
+        model.tune_points = '{0.0, 1.8};
+        model.tune_capacitance = '{0.1e-12, 0.1e-12};
         model.detector_gain = 0.141;
         model.comparator_offset = 0.0;
         model.detector_offset = -0.141 * 0.6;

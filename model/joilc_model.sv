@@ -7,12 +7,15 @@ module joilc_model (
     input  logic       rst_n,
     input  logic       trim,
     input  logic [4:0] code_in,
+    input  real        vtune,
     output logic [4:0] code_out,
+    output real        frequency,
     output logic       done,
     output logic       decision
 );
 
     localparam real BOLTZMANN = 1.380649e-23;
+    localparam real PI = 3.14159265358979;
     localparam real START = 1e-3;       // differential start at the enable edge, V
     localparam real STEP = 20e-12;      // envelope time step, s
 
@@ -22,6 +25,10 @@ module joilc_model (
     real q [0:31];              // sqrt(L/C)/rL of one half at the port
     real rl [0:31];             // series loss of one half, ohm
     real cd [0:31];             // differential port capacitance, F
+    real ld [0:31];             // differential inductance at the port, H
+    real tune_points [$];       // VTUNE of each varactor point, rising, V
+    real tune_capacitance [$];  // differential varactor capacitance at the tank's swing, F
+    real fit_vtune = 0.0;       // VTUNE at which the port was fitted, V
     real detector_gain = 0.0;   // DET - REF per volt of Vpp
     real detector_offset = 0.0; // DET - REF at zero amplitude, V
     real comparator_offset = 0.0;  // DET - REF at which the decision flips, V
@@ -84,6 +91,34 @@ module joilc_model (
             / (2.0 * growth_rate(code));
     endfunction
 
+    // TANK FREQUENCY
+    // The varactor's capacitance comes from a sine at the band's frequency and the tank's swing,
+    // because a small-signal C-V reads KVCO high where it is steep. Between points it is linear,
+    // and beyond the ends it holds the end value.
+    function automatic real varactor_capacitance(input real tune);
+        int last;
+        real fraction;
+        last = tune_points.size() - 1;
+        if (tune <= tune_points[0]) return tune_capacitance[0];
+        if (tune >= tune_points[last]) return tune_capacitance[last];
+        for (int i = 0; i < last; i++)
+            if (tune < tune_points[i + 1]) begin
+                fraction = (tune - tune_points[i]) / (tune_points[i + 1] - tune_points[i]);
+                return tune_capacitance[i] + fraction * (tune_capacitance[i + 1] - tune_capacitance[i]);
+            end
+        return tune_capacitance[last];
+    endfunction
+
+    // f = 1 / (2 pi sqrt(L_d (C_d(bank) + C_v(VTUNE)))), where the port's C_d holds the varactor
+    // at the VTUNE of the fit.
+    function automatic real tank_frequency(input int code, input real tune);
+        real bank_capacitance;
+        bank_capacitance = cd[code] - varactor_capacitance(fit_vtune);
+        return 1.0 / (2.0 * PI * $sqrt(ld[code] * (bank_capacitance + varactor_capacitance(tune))));
+    endfunction
+
+    always @(vtune, tail, ready) frequency = ready ? tank_frequency(tail, vtune) : 0.0;
+
     // ENVELOPE
     // da/dt = a / (2 C_d) (g0 - 1/Rp,d - 3/4 g0 a^2 / V0^2), which settles at the steady amplitude
     // where m > 1 and decays to the noise floor where m < 1.
@@ -115,13 +150,16 @@ module joilc_model (
     always @(negedge clk) decision <= detector_difference(vpp) > comparator_offset;
 
     // PARAMETER FILE
-    // Lines of "name value", and "code N g0 v0 q rl cd" for every tail code.
+    // Lines of "name value", "code N g0 v0 q rl cd ld" for every tail code, and
+    // "varactor VTUNE C" for each varactor point in rising VTUNE.
     task automatic load(input string path);
         int file;
         int count;
         int code;
         string name;
         real value;
+        real tune;
+        real capacitance;
         int codes;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "joilc_model: cannot open %s", path);
@@ -132,9 +170,14 @@ module joilc_model (
             if (name == "code") begin
                 count = $fscanf(file, "%d", code);
                 if (count != 1 || code < 0 || code > 31) $fatal(1, "joilc_model: bad code line in %s", path);
-                count = $fscanf(file, "%f %f %f %f %f", g0[code], v0[code], q[code], rl[code], cd[code]);
-                if (count != 5) $fatal(1, "joilc_model: code %0d in %s needs five values", code, path);
+                count = $fscanf(file, "%f %f %f %f %f %f", g0[code], v0[code], q[code], rl[code], cd[code], ld[code]);
+                if (count != 6) $fatal(1, "joilc_model: code %0d in %s needs six values", code, path);
                 codes++;
+            end else if (name == "varactor") begin
+                count = $fscanf(file, "%f %f", tune, capacitance);
+                if (count != 2) $fatal(1, "joilc_model: a varactor line in %s needs two values", path);
+                tune_points.push_back(tune);
+                tune_capacitance.push_back(capacitance);
             end else begin
                 count = $fscanf(file, "%f", value);
                 if (count != 1) $fatal(1, "joilc_model: %s in %s has no value", name, path);
@@ -142,6 +185,7 @@ module joilc_model (
                 else if (name == "detector_offset") detector_offset = value;
                 else if (name == "comparator_offset") comparator_offset = value;
                 else if (name == "temperature") temperature = value;
+                else if (name == "fit_vtune") fit_vtune = value;
                 else $fatal(1, "joilc_model: unknown parameter %s in %s", name, path);
             end
         end
@@ -154,8 +198,17 @@ module joilc_model (
     task automatic validate();
         if (!(detector_gain > 0.0)) $fatal(1, "joilc_model: detector_gain is not positive");
         for (int i = 0; i < 32; i++)
-            if (!(v0[i] > 0.0 && q[i] > 0.0 && rl[i] > 0.0 && cd[i] > 0.0 && g0[i] >= 0.0))
+            if (!(v0[i] > 0.0 && q[i] > 0.0 && rl[i] > 0.0 && cd[i] > 0.0 && ld[i] > 0.0 && g0[i] >= 0.0))
                 $fatal(1, "joilc_model: tail code %0d has a parameter out of range", i);
+        if (tune_points.size() < 2) $fatal(1, "joilc_model: fewer than two varactor points");
+        for (int i = 0; i < tune_points.size(); i++) begin
+            if (!(tune_capacitance[i] > 0.0)) $fatal(1, "joilc_model: varactor point %0d is not positive", i);
+            if (i > 0 && !(tune_points[i] > tune_points[i - 1]))
+                $fatal(1, "joilc_model: varactor points are not in rising VTUNE");
+        end
+        for (int i = 0; i < 32; i++)
+            if (!(cd[i] - varactor_capacitance(fit_vtune) > 0.0))
+                $fatal(1, "joilc_model: tail code %0d leaves no bank capacitance", i);
         ready = 1'b1;
     endtask
 
