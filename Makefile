@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := pair tail_dac bank detector comparator varactor
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 VVP := build/rtl/joilc_trim.vvp
-DRAWN := pair tail_dac bank
+DRAWN := pair tail_dac bank varactor detector comparator
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 PLOT_ENV := build/plot-env
 PLOT_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout merged pictures plots flow model-sweeps test signoff trim crossings clean
+.PHONY: all netlists rtl layout merged pictures plots flow model-sweeps pll-records test signoff trim crossings clean
 
 all: netlists rtl layout merged
 
@@ -58,10 +58,11 @@ pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py doc $(LAYOUTS)
 
 # PLOTS
-# The datasheet's plots in doc/, from the tuning runs, a start-up run and the model's sweeps.
+# The datasheet's plots in doc/, from the tuning runs, a start-up run, the model's sweeps and the
+# PLL records.
 # The start-up run goes first, then the tuning runs two at a time. signoff sim also exits 1
 # when the frequency row is not met, so an out-of-band corner stops the plots as well.
-plots: all model-sweeps $(PLOT_ENV)/installed
+plots: all model-sweeps pll-records $(PLOT_ENV)/installed
 	@mkdir -p build/plots
 	tclsh scripts/startup_wave.tcl
 	printf '%s\n' $(PLOT_CORNERS) | xargs -P 2 -I CORNER sh -c 'signoff sim signoff/joilc.toml tuning \
@@ -89,6 +90,14 @@ model-sweeps: $(MODEL_CORNERS:%=build/model/sweeps_%.txt)
 build/model/sweeps_%.txt: model/joilc_model.sv benches/model_sweep.sv scripts/model_sweeps.tcl benches/modellib.tcl | all
 	tclsh scripts/model_sweeps.tcl --corner $*
 
+# PLL RECORDS
+# Frequency against VTUNE in every band at each plot corner, and drift and pushing at tt, from
+# the transistors. Run them side by side with make -j 3 pll-records.
+pll-records: $(PLOT_CORNERS:%=build/pll/tune_%.txt)
+
+build/pll/tune_%.txt: scripts/pll_records.tcl benches/benchlib.tcl benches/modellib.tcl | all
+	tclsh scripts/pll_records.tcl --corner $*
+
 # Stock OpenROAD flow, into build/flow/
 flow:
 	tclsh flow/run_flow.tcl
@@ -98,6 +107,7 @@ test: all
 	sh tests/run_trim_test.sh
 	tclsh tests/test_extract.tcl
 	tclsh tests/test_flow_reports.tcl
+	tclsh tests/varactor_lvs.tcl
 	sh tests/run_logic_mutants.sh
 	sh tests/run_cosim_test.sh
 

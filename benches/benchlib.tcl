@@ -4,7 +4,7 @@ package provide benchlib 0.1
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable leaves {pair tail_dac bank detector comparator varactor}
-    variable drawn {pair tail_dac bank}
+    variable drawn {pair tail_dac bank varactor detector comparator}
     variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # VREF sets the amplitude threshold half a step above 0.8 Vpp at tt. In the whole macro on

@@ -142,6 +142,36 @@ def read_sweeps(path):
     return int(band), chosen
 
 
+def read_record(path, names):
+    """Rows of a record of pll-records: comment lines, a header naming the columns, then numbers."""
+    if not path.is_file():
+        raise DataError(f"{shown(path)} is missing, run make pll-records")
+    header = None
+    rows = []
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        where = f"{shown(path)}:{line_number}"
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        if header is None:
+            header = fields
+            missing = [name for name in names if name not in header]
+            if missing:
+                raise DataError(f"{where}: no column {', '.join(missing)} in the header")
+            continue
+        if len(fields) != len(header):
+            raise DataError(f"{where}: {len(fields)} fields but the header names {len(header)}")
+        row = {name: number(field, where) for name, field in zip(header, fields)}
+        for name in names:
+            if not math.isfinite(row[name]):
+                raise DataError(f"{where}: {name} is {row[name]}")
+        rows.append(row)
+    if not rows:
+        raise DataError(f"{shown(path)} holds no rows")
+    return rows
+
+
 # PLOTS
 def new_figure(rows=1):
     figure, axes = plt.subplots(rows, 1, figsize=FIGURE_INCHES, dpi=DPI, sharex=True)
@@ -246,10 +276,37 @@ def plot_amplitude(sweeps, out):
     return path, [files[corner] for corner in CORNERS]
 
 
+def plot_kvco(records, out):
+    files = {corner: records / f"tune_{corner}.txt" for corner in CORNERS}
+    figure, panels = plt.subplots(1, len(CORNERS), figsize=(FIGURE_INCHES[0], FIGURE_INCHES[1]), dpi=DPI,
+                                  sharey=True)
+    colours = plt.get_cmap("viridis")
+    for axes, corner in zip(panels, CORNERS):
+        rows = read_record(files[corner], ("bank", "vtune", "f_ghz"))
+        for bank in range(BANK_CODES):
+            points = sorted((row["vtune"], row["f_ghz"]) for row in rows if row["bank"] == bank)
+            if len(points) < 2:
+                raise DataError(f"{shown(files[corner])} holds {len(points)} points of bank code {bank}")
+            middles = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:])]
+            slopes = [(b[1] - a[1]) * 1e3 / (b[0] - a[0]) for a, b in zip(points, points[1:])]
+            axes.plot(middles, slopes, "-", linewidth=0.9, color=colours(bank / (BANK_CODES - 1)),
+                      label=f"bank {bank}" if corner == CORNERS[0] and bank in (0, BANK_CODES - 1) else None)
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("VTUNE (V)")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("KVCO (MHz/V)")
+    panels[0].legend(fontsize=7)
+    figure.suptitle("KVCO against VTUNE in every band, tail code 23", fontsize=10)
+    path = out / "plot_kvco.png"
+    finish(figure, f"extracted core, transistors, make pll-records, {shown(records)}/tune_CORNER.txt", path)
+    return path, [files[corner] for corner in CORNERS]
+
+
 PLOTS = {
     "frequency": lambda arguments: plot_frequency(arguments.plots, arguments.out),
     "startup": lambda arguments: plot_startup(arguments.plots, arguments.out),
     "amplitude": lambda arguments: plot_amplitude(arguments.sweeps, arguments.out),
+    "kvco": lambda arguments: plot_kvco(arguments.records, arguments.out),
 }
 
 
@@ -259,6 +316,8 @@ def main():
                         help="folder of the tuning runs and the start-up wave (build/plots)")
     parser.add_argument("--sweeps", type=Path, default=ROOT / "build" / "model",
                         help="folder of the model's sweeps_CORNER.txt (build/model)")
+    parser.add_argument("--records", type=Path, default=ROOT / "build" / "pll",
+                        help="folder of the transistors' tune_CORNER.txt (build/pll)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNGs (doc)")
     parser.add_argument("--only", choices=sorted(PLOTS), action="append",
                         help="make this plot alone; may be given more than once")

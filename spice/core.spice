@@ -7,24 +7,15 @@ xbank OUTP OUTN B0 B1 B2 B3 VDD VSS bank
 xvaractor OUTP OUTN VTUNE VDD VSS varactor
 
 * ESTIMATED WIRING
-* Each drawn leaf's own wiring comes from its extracted layout. The wiring between leaves
-* and the varactor's own stay estimates until they are drawn.
+* Each leaf's own wiring comes from its extracted layout. The wiring between leaves stays an
+* estimate until the core is assembled.
 xwire_between OUTP OUTN TAIL IREF VSS wires_between
-xwire_varactor OUTP OUTN VTUNE VSS wires_varactor
 .ends
 
 .subckt wires_between OUTP OUTN TAIL IREF VSS
-* pair to bank to inductor ports, and tail to pair
-cp OUTP VSS 50f
-cn OUTN VSS 50f
+* pair, bank and varactor to the inductor ports, and tail to pair
+cp OUTP VSS 60f
+cn OUTN VSS 60f
 ct TAIL VSS 20f
 ci IREF VSS 10f
-.ends
-
-.subckt wires_varactor OUTP OUTN VTUNE VSS
-* straps from the tank ports to the coupling caps
-cp OUTP VSS 15f
-cn OUTN VSS 15f
-* VTUNE from its pin to both n-wells
-ct VTUNE VSS 20f
 .ends

@@ -55,12 +55,14 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l16 lab=VSS}
 T {W/L 5.5 against 4 of the VBN diode
 gives near 100 uA from 22 um2 of gate} 90 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 -60 0 0 {name=R1 W=1 L=11.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 -60 0 0 {name=R1 L=16.66 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l17 lab=PEAK}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l18 lab=DET}
 C {devices/lab_pin.sym} 400 -60 0 0 {name=l19 lab=VSS}
-T {about 4 kohm with the MIM
-sets tau near 4 ns} 510 -80 0 0 0.2 0.2 {}
+T {about 4.1 kohm with the MIM
+sets tau near 4 ns; W 1.41 because
+the kit's layout generator draws
+res_high_po at fixed widths only} 510 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 100 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l20 lab=DET}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l21 lab=VSS}
@@ -105,7 +107,7 @@ C {devices/lab_pin.sym} 880 220 0 0 {name=l35 lab=VBN}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l37 lab=VSS}
 T {same sink as M4} 990 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 -60 0 0 {name=R2 W=1 L=11.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1320 -60 0 0 {name=R2 L=16.66 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 -90 0 1 {name=l38 lab=PEAKR}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l39 lab=REF}
 C {devices/lab_pin.sym} 1300 -60 0 0 {name=l40 lab=VSS}
