@@ -22,7 +22,7 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
                                                   |
        CLK, RST_N, TRIM, CODE_IN[4:0] --> joilc_trim --> CODE_OUT[4:0], DONE
 
-The pair, the tail DAC and the bank form the drawn core (Magic layout, extracted with its capacitance). The varactor sits in the core as a schematic with an estimate of its wiring until it is drawn. The detector, the comparator and the kit's standard-cell drivers are schematics, and the inductor is a lumped model outside the core.
+The pair, the tail DAC, the bank and the varactor form the drawn core, and the detector and comparator are drawn beside it (Magic layouts, extracted with their capacitance). The wiring between the leaves is an estimate until the core is assembled. The kit's standard-cell drivers are schematics, and the inductor is a lumped model outside the core.
 
 The varactor is two halves a side of the kit's cap_var_hvt (43 fingers of 5 x 0.18 um each), with the n-wells on VTUNE. Each half's gate couples to the tank through an 18.3 um MIM and takes its bias through 20 kohm of res_high_po from a divider tap, at 0.50 VDD for one half and 0.77 VDD for the other. The two C-V steps overlap into one wider step, so the trim point stays near the middle of each band's fine range at every corner.
 
@@ -326,6 +326,98 @@ The per-band trim at the edge channels, from the channels bench (band chosen wit
 
 KVCO falls at the ends of the span because each half's C-V flattens there, most at ff_hot's low end, where the low half is already in accumulation. A PLL's loop gain therefore moves about 8 to 1 across the span at ff_hot and about 3 to 1 at tt.
 
+For a PLL
+~~~~~~~~~
+
+``make pll-records`` reads the transistors' oscillating frequency at tail code 23 in every band at nine VTUNE points from 0.3 V to VDD - 0.3 V, at tt, ss_cold and ff_hot, and at tt it reads the drift and the pushing of the band that the production sequence chooses. We ran it on the circuit of commit 6fe26fc, with all six leaves extracted, and its files are in build/pll/.
+
+.. figure:: plot_kvco.png
+   :width: 90%
+
+   KVCO against VTUNE in every band at tail code 23, from the oscillating frequency at points an eighth of the span apart. Extracted core, ``make pll-records``.
+
+KVCO has two humps, one for each half's C-V step, with a dip between them near the trim point. In the band nearest 2.44 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band
+     - Frequency at 0.3 V and VDD - 0.3 V
+     - KVCO at the trim point
+     - KVCO over the span
+     - KVCO over all 16 bands
+   * - tt, 6
+     - 2.4104, 2.4735 GHz
+     - 58 MHz/V
+     - 20 to 75 MHz/V
+     - 15 to 88 MHz/V
+   * - ss_cold, 2
+     - 2.4210, 2.4781 GHz
+     - 63 MHz/V
+     - 21 to 71 MHz/V
+     - 12 to 76 MHz/V
+   * - ff_hot, 11
+     - 2.4063, 2.4707 GHz
+     - 61 MHz/V
+     - 9 to 74 MHz/V
+     - 8 to 97 MHz/V
+
+The loop gain of a PLL therefore moves about 4 to 1 across the span at tt and 8 to 1 at ff_hot, most of it in the first and last eighth of the span. Between those, from about 0.6 V to VDD - 0.45 V, KVCO stays within 46 to 75 MHz/V at every corner.
+
+Drift and pushing at tt, bank code 6, tail code 23, VTUNE held at 0.9 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - -40 C
+     - -15 C
+     - 10 C
+     - 27 C
+     - 50 C
+     - 85 C
+   * - Frequency
+     - 2.4433 GHz
+     - 2.4423 GHz
+     - 2.4415 GHz
+     - 2.4410 GHz
+     - 2.4403 GHz
+     - 2.4393 GHz
+   * - Amplitude at a fixed code
+     - 0.816 V
+     - 0.807 V
+     - 0.797 V
+     - 0.790 V
+     - 0.779 V
+     - 0.760 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - 1.62 V
+     - 1.71 V
+     - 1.80 V
+     - 1.89 V
+     - 1.98 V
+   * - Frequency
+     - 2.4463 GHz
+     - 2.4434 GHz
+     - 2.4410 GHz
+     - 2.4387 GHz
+     - 2.4362 GHz
+   * - Amplitude at a fixed code
+     - 0.774 V
+     - 0.783 V
+     - 0.790 V
+     - 0.795 V
+     - 0.800 V
+
+The band drifts 4.0 MHz from -40 to 85 C, -13 ppm/C, which VTUNE takes up with about 0.07 V at 58 MHz/V. The inductor model is ideal with a fixed series resistance, so the drift is that of the transistors, varactor and MIMs alone, and the inductor's own drift on silicon comes on top. Pushing is -28 MHz/V with VTUNE held while the varactor's bias taps follow VDD. We have not split it between the taps and the pair. A PLL sees it as about 0.5 V of VTUNE for each volt of VDD.
+
+The real-number model carries VTUNE as an input and the frequency as an output, f = 1/(2 pi sqrt(L_d (C_d(bank) + C_v(VTUNE)))). L_d and C_d come from the port fit at the band in use, and C_v from the varactor alone driven by a sine at the band's frequency and 0.8 Vpp at nine VTUNE points, so that it carries the averaging of the swing. The row model_kvco holds the model's KVCO at the trim point within 10% of the transistors'. ``make model-sweeps`` writes the model's frequency against VTUNE for every band into build/model/tune_CORNER.txt.
+
+
 Records of the model
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -408,9 +500,9 @@ Limits of the figures
 
 - Phase noise is a Leeson estimate from a .noise run of the core at each corner's own band with tail code 10111, because ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch figure and gates nothing. The FM term weights the four varactor gates equally, which near an end, where one half does most of the tuning, gives that half's bias noise half its weight.
 - V(c0, c1) of the varactors stays within about 1.85 V, the high tap at 0.77 VDD at ff with VTUNE at 0 V plus about 0.3 V of coupled swing, against the 2.16 V that the kit's model states for short times. This is a calculation. No bench prints it.
-- The varactor is a schematic with an estimate of its wiring (15 fF on each tank node and 20 fF on VTUNE), so its rows are met on the schematic until it is drawn.
-- The detector, comparator and standard-cell drivers are simulated as schematics with no layout parasitics. The extracted core carries capacitance only, with no wire resistance.
-- Magic counts each MIM's plate-to-plate capacitance a second time, and we keep it in the extracted figures. The bands on silicon should sit about 1.6% higher. We have not measured this.
+- The standard-cell drivers are simulated as schematics with no layout parasitics, and the wiring between the leaves is an estimate (60 fF on each tank node, 20 fF on TAIL and 10 fF on IREF). The extracted leaves carry capacitance only, with no wire resistance, so the varactor's Q is somewhat high.
+- The kit models mismatch from device area and no gradient, so the drawn leaves' common-centroid and mirrored patterns show no gain in simulation. They are kept for the gradients of silicon.
+- Magic counts each MIM's plate-to-plate capacitance a second time, and we keep it in the extracted figures. With the bank alone drawn this put the bands about 1.6% low against silicon, and the varactor's four coupling MIMs (about 31 fF each) add to it. We have not measured how much.
 - The model's cubic law does not follow the current-limited pair far from the trimmed code. At code 10000 it is 22%, 18% and 25% above the transistors at tt, ss_cold and ff_hot (0.640 against 0.525, 0.699 against 0.591 and 0.554 against 0.443 Vpp), while at the transistors' trimmed code it is within 4.3%. Amplitudes of the model's records away from the trimmed codes carry that error, and they read high.
 - The model's start-up time is the envelope's growth from 1 mV with the small-signal m, so it leaves out the tail switch edge (0.3 to 0.6 ns in the macro bench).
 - Mismatch figures come from 10 fixed-seed samples a corner (40 for m at ss_cold), not from a yield estimate.

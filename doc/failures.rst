@@ -219,3 +219,74 @@ Noiseless varactor resistance
 - Failure: a `set enable_noisy_r` inside a deck's .control block left the varactor's series resistance noiseless.
 - Cause: ngspice reads the setting only from .spiceinit, before it reads the netlist.
 - Fix: signoff/joilc.toml sets it in its spice init lines, and the command benches write it into their run folder's .spiceinit.
+
+Varactor gates left floating
+----------------------------
+
+- Failure: the first drawn varactor extracted with its gate nets unnamed and its fingers joined to no coupling cap.
+- Cause: the gate buses had metal 2 and metal 3 stacked over the bias column with no via 2 between them.
+- Fix: a via 2 over the bias column. The merged extraction then named GATEP_LOW to GATEN_HIGH and matched the schematic device for device.
+
+Varactor swing lost to its straps
+---------------------------------
+
+- Failure: the first wiring of the drawn varactor read 16% less swing a side than the schematic, with 53.8 fF from the gates to VTUNE.
+- Cause: wide VTUNE straps and metal 3 over the gate buses inside the rows put capacitance from each gate to VTUNE, which does not tune, in series with the varactor.
+- Fix: VTUNE straps of 2 um and no metal 3 over the gate buses inside the rows. Gate to VTUNE fell to 31 fF and the loss to 10% (varactor_swing at tt, 208 fF drawn against 232 fF on the schematic).
+
+Varactor rings and spines too close
+-----------------------------------
+
+- Failure: Magic's DRC gave 928 markers on the divider and 4 of met4.5b between the two halves' metal 4 spines.
+- Cause: the divider's resistor segments shared their generator rings, which Magic refuses between subcells, and the spines were 0.38 um apart where wide metal 4 needs 0.4 um.
+- Fix: rings 0.3 um apart and 0.42 um between the spines.
+
+Band 30 MHz low with the drawn varactor
+---------------------------------------
+
+- Failure: with the varactor and detector drawn, code 0 oscillated at 2.577 GHz at tt, 32 MHz below the schematic varactor's 2.609 GHz, and 2.479 GHz at ss_cold (tuning bench at the three corners).
+- Cause: the extracted varactor puts about 100 fF more on each tank node than the 15 fF estimate: 20.5 fF of straps to VSS and 62 fF from each tank node to its gates, most of it Magic counting each coupling MIM's plate capacitance a second time.
+- Fix: the bank's fixed MIM units from 17.85 to 17.5 um. Code 0 now oscillates at 2.615 GHz at tt, 2.517 at ss_cold and 2.718 at ff_hot, and fine_overlap reads 2.02, 1.73 and 2.87.
+
+Extraction stopped on a fixed-width resistor
+--------------------------------------------
+
+- Failure: the merged extraction of the detector stopped with key "w" not known in dictionary.
+- Cause: the resistor-string pass read every resistor's width from its w, and the kit's fixed-width res_high_po_1p41 carries its width in its model name and has no w.
+- Fix: a resistor with no w is joined only to segments of the same model.
+
+Detector resistor width not drawable
+------------------------------------
+
+- Failure: the detector's filter resistors of res_high_po W 1, L 11.5 could not be drawn at W 1 with the kit's res_high_po_1p41 generator, and the first Magic DRC found met3.6 at the DET and REF via stacks and met3.4 at the ends of the VDD strap.
+- Cause: the kit's fixed-width generators draw res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um only, and the via stacks and strap ends had too little metal 3.
+- Fix: res_high_po_1p41 at L 16.66 um (4114.8 against 4115.2 ohm at tt, detector_trip 0.0036 mV against 0.004 mV), 0.6 um metal 3 pads and a strap of +-5.45 um. The varactor keeps W 1, drawn by the 0p69 generator with its width limit raised, which Magic extracts as res_high_po w=1 and both DRC decks pass.
+
+Comparator devices off their gates
+----------------------------------
+
+- Failure: the first comparator layout gave 44 KLayout m1.2 errors and 152 Magic met1.2 errors.
+- Cause: the generator centres a cell with one gate contact on its bounding box, not on its gate, and select bbox gives internal units where getcell reads lambda.
+- Fix: each device is placed by its gate's measured box, converted to um.
+
+Comparator decisions that followed the last one
+-----------------------------------------------
+
+- Failure: on the sign-off's extraction 16 of 30 offset searches failed, because a decision depended on the previous one.
+- Cause: with the SR latch at the row ends, SET_N ran beside STATE for 12.6 um and read 7.81 fF against RESET_N's 7.20 fF. Part-width input tracks and drain tracks at two heights added 0.15 to 0.3 fF of asymmetry between the sides.
+- Fix: the SR latch over the pfet row, VSS shields beside SET_N, RESET_N and both drain tracks, full-width input tracks that swap at the axis. SET_N and RESET_N read 6.587 fF each, DRAINP and DRAINN 10.633 and 10.635 fF, and 30 of 30 searches end.
+
+Comparator offset search metastable at its first strobe
+--------------------------------------------------------
+
+- Failure: 2 of 10 searches of the first offset bench failed, and a rule that the last two strobes decide both ways failed in 1 of 10 samples of the extraction.
+- Cause: the operating point leaves the SR latch metastable, so the first decision is arbitrary, and about 0.08 mV of decision memory can repeat a decision at the finest step.
+- Fix: the bench discards the first strobe and brackets the flip by the last four strobes, which must decide both ways.
+
+Comparator offset past its row
+------------------------------
+
+- Failure: the first drawn comparator (input pair W 11, latch nfets W 2, L 0.5) read up to +5.56 mV on the schematic and -5.80 mV on the layout at ff_hot, against the comparator_offset row's 5.1 mV (10 samples a corner). A first probe with the latch nfets at W 4, L 1 narrowed the ff_hot spread from 2.6 to 2.1 mV, but 2 of 10 searches failed.
+- Cause: with mismatch switched on one device class at a time, the latch nfets gave 0.83 mV of sigma at tt and 1.70 mV at ff_hot, against the input pair's 1.01 and 1.09 mV. Their 1 um2 of gate reaches the input through a gain of 0.2 at tt and 0.4 at ff_hot, which rises with the pair's overdrive. The L 1 latch failed its searches because each decision leaned 0.24 mV on the one before, past the bench's finest step.
+- Second attempt: latch nfets at W 8, L 0.5 met the row (worst 3.40 mV on the schematic) but put four times the gate capacitance on SET_N and RESET_N. At ss_cold the decision reached the logic 4.87 to 5.20 ns after CLK fell, past the 5 ns that the trim bench's clock leaves, and the trim ended on tail code 19 at 0.680 Vpp instead of 21 at 0.760 Vpp (``signoff sim`` of the trim bench at ss_cold).
+- Fix: the input pair at W 22 and the latch nfets at W 4, L 0.35. More pair gm brings the latch's gain to 0.14 at tt and 0.25 at ff_hot, and the short latch decides within 3.57 to 3.97 ns at ss_cold. The row reads at worst 3.00 mV on the schematic and 2.76 mV on the layout, and the ss_cold trim ends on code 21 at 0.760 Vpp as before. The wider pair loads DET and REF with 64 to 72 fF while precharging, which takes the filter's time constant from 4.24 to 4.39 ns.

@@ -100,55 +100,61 @@ proc port_label {name layer x1 y1 x2 y2} {
 # centre plus or minus l/2 + 0.145.
 set quad_x 1.5
 set dummy_x 4.5
-set quad_y 4.0
+# Input halves are W 11 tall, their rows 1.25 um either side of the channel tracks, and their
+# strips end 0.25 um inside the diffusion.
+set quad_half 5.5
+set quad_y [expr {1.25 + $quad_half}]
+set quad_end [expr {$quad_y + $quad_half - 0.25}]
 set latch_x 2.25
+# The latch nfets' inner strips stand under the pfets' inner strips, l/2 + 0.145 from the gate.
+set latch_n_x [expr {$latch_x - 0.395 + 0.32}]
 set precharge_x 1.0
 set drain_precharge_x 6.72
 set riser_x 6.5
-# The latch nfets are one finger of W 8, with strips latch_reach either side of nfet_y.
-set nfet_y 12.0
-set latch_reach 3.9
-set pfet_y 21.4
-set tail_y -10.6
+set nfet_y 15.5
+# Strips of the W 4 latch nfets reach this far either side of nfet_y.
+set latch_reach 1.9
+set pfet_y 22.9
+set tail_y -16.1
 set edge 8.1
 
 # Tracks of metal 3 between the latch nfets and pfets, from the bottom. SET_N and RESET_N lie
 # between two VSS shields, so each sees the other and one shield, and the clock lies beyond.
-set shield_y {16.8 18.9}
-set reset_y 17.5
-set set_y 18.2
-set clock_y 19.6
+set shield_y {18.3 20.4}
+set reset_y 19.0
+set set_y 19.7
+set clock_y 21.1
 # The bottom drains of the quad reach their risers on two tracks under the quad.
-set drainp_y -7.6
-set drainn_y -8.4
-set drain_shield_y {-6.9 -9.1}
+set drainp_y -13.1
+set drainn_y -13.9
+set drain_shield_y {-12.4 -14.6}
 
 # The SR latch lies over the pfets, its NANDs mirrored about the axis with the driver beside.
 # Inner columns take SET_N or RESET_N straight up from the latch, outer columns the other
 # NAND's output.
-set sr_pfet_y 25.4
-set sr_nfet_y 28.6
+set sr_pfet_y 26.9
+set sr_nfet_y 30.1
 set nand_inner 1.855
 set nand_outer 3.355
 set driver_x 5.0
-set state_y 26.5
-set state_n_y 27.2
-set jog_y 27.8
+set state_y 28.0
+set state_n_y 28.7
+set jog_y 29.3
 
 # Taps, each 0.6 um high: VSS under the tail switch, VSS between the quad and the latch, VDD
 # between the two pfet rows and VSS over the SR latch.
-set bottom_tap {-12.6 -12.0}
-set middle_tap {7.1 7.7}
-set vdd_tap {23.2 23.8}
-set top_tap {29.6 30.2}
+set bottom_tap {-18.1 -17.5}
+set middle_tap {12.6 13.2}
+set vdd_tap {24.7 25.3}
+set top_tap {31.1 31.7}
 
 # DEVICES
-# Each input half is one finger of W 5.5, L 2, so two halves give the schematic's W 11 in two
+# Each input half is one finger of W 11, L 2, so two halves give the schematic's W 22 in two
 # fingers. The halves of one row take their gate contacts on the side of the channel between
 # the rows.
-set half_top [device sky130_fd_pr__nfet_01v8 {w 5.5 l 2 nf 1 topc 0 botc 1}]
-set half_bottom [device sky130_fd_pr__nfet_01v8 {w 5.5 l 2 nf 1 topc 1 botc 0}]
-set latch_n [device sky130_fd_pr__nfet_01v8 {w 8 l 0.5 nf 1 topc 1 botc 0}]
+set half_top [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 0 botc 1}]
+set half_bottom [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 1 botc 0}]
+set latch_n [device sky130_fd_pr__nfet_01v8 {w 4 l 0.35 nf 1 topc 1 botc 0}]
 set latch_p [device sky130_fd_pr__pfet_01v8 {w 2 l 0.5 nf 1 topc 0 botc 1}]
 set precharge [device sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1}]
 set tail [device sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1}]
@@ -164,7 +170,7 @@ foreach side {-1 1} {
     place $half_bottom [expr {$side * $quad_x}] -$quad_y
     place $half_top [expr {$side * $dummy_x}] $quad_y
     place $half_bottom [expr {$side * $dummy_x}] -$quad_y
-    place $latch_n [expr {$side * $latch_x}] $nfet_y
+    place $latch_n [expr {$side * $latch_n_x}] $nfet_y
     place $latch_p [expr {$side * $latch_x}] $pfet_y
     place $precharge [expr {$side * $precharge_x}] $pfet_y
     place $precharge [expr {$side * $drain_precharge_x}] $pfet_y
@@ -180,7 +186,7 @@ place $tail 0 $tail_y 90
 
 # WELL AND TAPS
 # One well holds both pfet rows around the VDD tap between them.
-rect nwell -7.4 19.9 7.4 27.2
+rect nwell -7.4 [expr {$pfet_y - 1.5}] 7.4 [expr {$sr_pfet_y + 1.8}]
 tap nsub -7.0 [lindex $vdd_tap 0] 7.0 [lindex $vdd_tap 1]
 tap psub -$edge [lindex $bottom_tap 0] $edge [lindex $bottom_tap 1]
 tap psub -$edge [lindex $middle_tap 0] $edge [lindex $middle_tap 1]
@@ -202,7 +208,7 @@ foreach side {-1 1} {
 foreach side {-1 1} {
     foreach row {-1 1} {
         set y [expr {$row * $quad_y}]
-        rect m1 [expr {$side * 3.24}] [expr {$y + $row * 2.75}] [expr {$side * 5.76}] [expr {$y - $row * 3.14}]
+        rect m1 [expr {$side * 3.24}] [expr {$y + $row * $quad_half}] [expr {$side * 5.76}] [expr {$y - $row * ($quad_half + 0.39)}]
         rect m1 [expr {$side * 5.76}] [expr {$y - 0.25}] [expr {$side * 7.5}] [expr {$y + 0.25}]
     }
 }
@@ -212,9 +218,9 @@ foreach side {-1 1} {
 # switch's drain strip.
 foreach side {-1 1} {
     set x [expr {$side * 0.355}]
-    strip_via $x 1.5 6.5
-    strip_via $x -6.5 -1.5
-    rect m2 [expr {$x - 0.13}] [expr {$tail_y + 0.06}] [expr {$x + 0.13}] 6.5
+    strip_via $x 1.5 $quad_end
+    strip_via $x -$quad_end -1.5
+    rect m2 [expr {$x - 0.13}] [expr {$tail_y + 0.06}] [expr {$x + 0.13}] $quad_end
     rect m1 [expr {$x - 0.16}] [expr {$tail_y + 0.09}] [expr {$x + 0.16}] [expr {$tail_y + 0.35}]
     rect via1 [expr {$x - 0.13}] [expr {$tail_y + 0.09}] [expr {$x + 0.13}] [expr {$tail_y + 0.35}]
 }
@@ -257,10 +263,10 @@ set drain_x 2.645
 foreach side {-1 1} {
     set x [expr {$side * $drain_x}]
     set riser [expr {$side * $riser_x}]
-    strip_via $x 1.5 6.5
-    strip_via $x -6.5 -1.5
-    rect m2 [expr {$x - 0.13}] 6.5 [expr {$x + 0.13}] [expr {$nfet_y + $latch_reach}]
-    rect m2 [expr {$x - 0.13}] [expr {$drainn_y - 0.2}] [expr {$x + 0.13}] -6.5
+    strip_via $x 1.5 $quad_end
+    strip_via $x -$quad_end -1.5
+    rect m2 [expr {$x - 0.13}] $quad_end [expr {$x + 0.13}] [expr {$nfet_y + $latch_reach}]
+    rect m2 [expr {$x - 0.13}] [expr {$drainn_y - 0.2}] [expr {$x + 0.13}] -$quad_end
     rect m2 [expr {$riser - 0.13}] [expr {$drainn_y - 0.2}] [expr {$riser + 0.13}] [expr {$pfet_y + 0.45}]
     via2 $x $middle_y
     via2 $riser $middle_y
@@ -280,15 +286,19 @@ foreach y $drain_shield_y {
 # LATCH
 # Each latch nfet sits under its pfet: outer strips DRAINP and VDD, inner strips SET_N, joined
 # in metal 2 and carried up to the SR latch, and one metal 1 link between the gate contacts.
+# The nfet's shorter gate leaves its outer strip 0.15 um inside the drain riser, which overlaps
+# it in metal 2.
 foreach side {-1 1} {
     set centre [expr {$side * $latch_x}]
-    set outer [expr {$centre + $side * 0.395}]
+    set n_centre [expr {$side * $latch_n_x}]
+    set outer [expr {$n_centre + $side * 0.32}]
     set inner [expr {$centre - $side * 0.395}]
     strip_via $outer [expr {$nfet_y - $latch_reach}] [expr {$nfet_y + $latch_reach}]
     strip_via $inner [expr {$nfet_y - $latch_reach}] [expr {$nfet_y + $latch_reach}]
     strip_via $inner [expr {$pfet_y - 0.9}] [expr {$pfet_y + 0.9}]
     rect m2 [expr {$inner - 0.13}] $nfet_y [expr {$inner + 0.13}] [expr {$sr_pfet_y + 0.86}]
-    rect m1 [expr {$centre - 0.23}] [expr {$nfet_y + $latch_reach + 0.26}] [expr {$centre + 0.23}] [expr {$pfet_y - 1.205}]
+    rect m1 [expr {min($centre, $n_centre) - 0.23}] [expr {$nfet_y + $latch_reach + 0.26}] \
+        [expr {max($centre, $n_centre) + 0.23}] [expr {$pfet_y - 1.205}]
 }
 
 # CROSS COUPLING

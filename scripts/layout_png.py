@@ -9,6 +9,7 @@ import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 WIDTH = 640
+TALLEST = 800
 
 
 def draw(gds, out):
@@ -17,10 +18,15 @@ def draw(gds, out):
     view.load_layer_props(LAYERS)
     view.max_hier()
     box = view.active_cellview().layout().top_cell().dbbox()
-    height = max(160, int(WIDTH * box.height() / box.width()) + 40)
-    view.resize(WIDTH, height)
+    # A tall cell keeps the height and gives up width, so its picture stays small.
+    width = WIDTH
+    height = max(160, int(width * box.height() / box.width()) + 40)
+    if height > TALLEST:
+        height = TALLEST
+        width = max(160, int((height - 40) * box.width() / box.height()))
+    view.resize(width, height)
     view.zoom_fit()
-    view.save_image(out, WIDTH, height)
+    view.save_image(out, width, height)
 
 
 def main():

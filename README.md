@@ -9,19 +9,19 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
             |            |
    OUTP ----+------------+---- OUTN ----> LO buffer
             |   bank     |            4-bit MIM bank, BANK[3:0]           drawn
-            |   varactor |  <-------- VTUNE, cap_var_hvt fine tuning      schematic
+            |   varactor |  <-------- VTUNE, cap_var_hvt fine tuning      drawn
             |   pair     |            nfet_01v8 cross-coupled pair        drawn
             +---- TAIL --+
                    |
                tail_dac  <---- IREF 50 uA, SW[4:0] = CODE_OUT AND EN    drawn
                    |
-   OUTP, OUTN --> detector --> DET, REF --> comparator --> DECISION
+   OUTP, OUTN --> detector --> DET, REF --> comparator --> DECISION  both drawn
                    ^ VREF                     ^ CLK inverted
                                               |
    CLK, RST_N, TRIM, CODE_IN[4:0] --> joilc_trim (SystemVerilog) --> CODE_OUT[4:0], DONE
 ```
 
-The drawn core is the pair, the tail DAC and the bank, each laid out by one Magic script and extracted. The varactor sits in the core as a schematic with estimated wiring, and the detector, comparator and drivers stay schematics. A PLL tunes the band in use through VTUNE, and the production trim runs in the band of each channel.
+Six analog leaves are drawn: the pair, the tail DAC, the bank and the varactor of the core, and the detector and comparator beside it. Each is laid out by one Magic script and extracted, and every bench simulates it extracted. The wiring between the leaves keeps an estimate until the core is assembled, and the kit's standard-cell drivers stay schematics. A PLL tunes the band in use through VTUNE, and the production trim runs in the band of each channel.
 
 ## Blocks
 
@@ -30,16 +30,16 @@ The drawn core is the pair, the tail DAC and the bank, each laid out by one Magi
 | pair | xschem leaf | xschem/pair.sch | layout/pair.tcl, A B B A B A A B with end dummies |
 | tail_dac | xschem leaf | xschem/tail_dac.sch | layout/tail_dac.tcl, 8 x 8 common centroid in a dummy ring |
 | bank | xschem leaf | xschem/bank.sch | layout/bank.tcl, two mirrored 4 x 4 arrays about the switches |
-| detector | xschem leaf | xschem/detector.sch | |
-| comparator | xschem leaf | xschem/comparator.sch | |
-| varactor | xschem leaf, two cap_var_hvt halves a side on two bias taps | xschem/varactor.sch | |
+| detector | xschem leaf | xschem/detector.sch | layout/detector.tcl, followers A B B A with end dummies, sinks and filters mirrored |
+| comparator | xschem leaf | xschem/comparator.sch | layout/comparator.tcl, cross-quad input pair with dummies, latch and precharge mirrored |
+| varactor | xschem leaf, two cap_var_hvt halves a side on two bias taps | xschem/varactor.sch | layout/varactor.tcl, both sides mirrored about the tank's axis, divider on the axis |
 | core | SPICE, leaves and the estimated wiring between them | spice/core.spice | |
 | ind_2n | SPICE inductor model | spice/ind_2n.spice | |
 | joilc | SPICE top with kit standard-cell drivers | spice/joilc.spice | |
 | joilc_trim | SystemVerilog trim logic, run in ngspice by d_cosim and Icarus | rtl/joilc_trim.sv, spice/joilc_logic.spice | flow/run_flow.tcl, stock OpenROAD flow on sky130hd |
 | joilc_model | real-number SystemVerilog model around joilc_trim | model/joilc_model.sv | |
 
-Pictures of the three layouts are in doc/ (layout_pair.png, layout_tail_dac.png, layout_bank.png).
+Pictures of the six layouts are in doc/ (layout_pair.png, layout_tail_dac.png, layout_bank.png, layout_varactor.png, layout_detector.png, layout_comparator.png).
 
 ## Results
 
