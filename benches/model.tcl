@@ -45,12 +45,14 @@ set detector [model::detector $setup [expr {[dict get $band band_f_ghz] * 1e9}]]
 set varactor [model::varactor $setup [expr {[dict get $band band_f_ghz] * 1e9}]]
 
 # TRANSISTOR KVCO
-# From the oscillating frequency at the searched code, one varactor point either side of the
-# trim point.
+# From the oscillating frequency one varactor point either side of the trim point, at tail
+# code 23, which starts at every corner. The searched code would leave no frequency to read
+# where a fault stops the search on a dead tank.
+set kvco_code 23
 set tunes [model::varactor_points $vdd]
 set kvco_low [lindex $tunes 3]
 set kvco_high [lindex $tunes 5]
-set swings [bench::tank_swings $setup $bank $code [dict create below $kvco_low above $kvco_high] kvco]
+set swings [bench::tank_swings $setup $bank $kvco_code [dict create below $kvco_low above $kvco_high] kvco]
 set transistor_kvco [expr {([dict get $swings f_above_ghz] - [dict get $swings f_below_ghz]) * 1e3
     / ($kvco_high - $kvco_low)}]
 
@@ -61,7 +63,7 @@ set parameters [file join $dir model.parameters]
 model::write_parameters $parameters $temperature $detector [dict get $pair codes] [dict get $port codes] $varactor
 set image [model::compile $setup model_search]
 set output [model::simulate $image [list +parameters=$parameters +law_code=$code \
-    +kvco_low=$kvco_low +kvco_high=$kvco_high +fit_vtune=[dict get $varactor fit_vtune]]]
+    +kvco_code=$kvco_code +kvco_low=$kvco_low +kvco_high=$kvco_high +fit_vtune=[dict get $varactor fit_vtune]]]
 set channel [open [file join $dir model_search.log] w]
 puts $channel $output
 close $channel

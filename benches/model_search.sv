@@ -26,6 +26,7 @@ module model_search;
 
     string parameters;
     int law_code;
+    int kvco_code;
     real kvco_low;
     real kvco_high;
     real fit_vtune;
@@ -39,9 +40,10 @@ module model_search;
         if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "model_search: give +parameters=FILE");
         if (!$value$plusargs("law_code=%d", law_code)) $fatal(1, "model_search: give +law_code=N");
         if (law_code < 0 || law_code > 31) $fatal(1, "model_search: law_code %0d is not a tail code", law_code);
-        if (!$value$plusargs("kvco_low=%f", kvco_low) || !$value$plusargs("kvco_high=%f", kvco_high)
-            || !$value$plusargs("fit_vtune=%f", fit_vtune))
-            $fatal(1, "model_search: give +kvco_low=V, +kvco_high=V and +fit_vtune=V");
+        if (!$value$plusargs("kvco_code=%d", kvco_code) || !$value$plusargs("kvco_low=%f", kvco_low)
+            || !$value$plusargs("kvco_high=%f", kvco_high) || !$value$plusargs("fit_vtune=%f", fit_vtune))
+            $fatal(1, "model_search: give +kvco_code=N, +kvco_low=V, +kvco_high=V and +fit_vtune=V");
+        if (kvco_code < 0 || kvco_code > 31) $fatal(1, "model_search: kvco_code %0d is not a tail code", kvco_code);
         if (!(kvco_high > kvco_low)) $fatal(1, "model_search: kvco_high is not above kvco_low");
         vtune = fit_vtune;
         model.load(parameters);
@@ -78,12 +80,11 @@ module model_search;
         $display("law_vpp = %.6f", model.steady_vpp(law_code));
         $display("law_m = %.6f", model.margin(law_code));
 
-        // KVCO at the searched code
+        // FREQUENCY AND KVCO
+        // The output at the searched code, and KVCO at the transistors' code from the same equation.
         $display("f_ghz = %.6f", frequency * 1e-9);
-        vtune = kvco_low;
-        #1 frequency_low = frequency;
-        vtune = kvco_high;
-        #1 frequency_high = frequency;
+        frequency_low = model.tank_frequency(kvco_code, kvco_low);
+        frequency_high = model.tank_frequency(kvco_code, kvco_high);
         $display("kvco_mhz_v = %.6f", (frequency_high - frequency_low) * 1e-6 / (kvco_high - kvco_low));
         $finish;
     end

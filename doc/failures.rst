@@ -290,3 +290,10 @@ Comparator offset past its row
 - Cause: with mismatch switched on one device class at a time, the latch nfets gave 0.83 mV of sigma at tt and 1.70 mV at ff_hot, against the input pair's 1.01 and 1.09 mV. Their 1 um2 of gate reaches the input through a gain of 0.2 at tt and 0.4 at ff_hot, which rises with the pair's overdrive. The L 1 latch failed its searches because each decision leaned 0.24 mV on the one before, past the bench's finest step.
 - Second attempt: latch nfets at W 8, L 0.5 met the row (worst 3.40 mV on the schematic) but put four times the gate capacitance on SET_N and RESET_N. At ss_cold the decision reached the logic 4.87 to 5.20 ns after CLK fell, past the 5 ns that the trim bench's clock leaves, and the trim ended on tail code 19 at 0.680 Vpp instead of 21 at 0.760 Vpp (``signoff sim`` of the trim bench at ss_cold).
 - Fix: the input pair at W 22 and the latch nfets at W 4, L 0.35. More pair gm brings the latch's gain to 0.14 at tt and 0.25 at ff_hot, and the short latch decides within 3.57 to 3.97 ns at ss_cold. The row reads at worst 3.00 mV on the schematic and 2.76 mV on the layout, and the ss_cold trim ends on code 21 at 0.760 Vpp as before. The wider pair loads DET and REF with 64 to 72 fF while precharging, which takes the filter's time constant from 4.24 to 4.39 ns.
+
+Model bench voided by its planted fault
+---------------------------------------
+
+- Failure: in the CI run of commit ed4217a the planted fault circuit_model_det_ref was not caught. The model bench stopped at every corner with "measure t1_below when: out of interval", so model_agreement had no value instead of failing.
+- Cause: the bench read the transistors' KVCO at the searched code. With DET and REF exchanged the search ends on code 0, whose tank does not oscillate, so no frequency could be read.
+- Fix: both KVCOs are read at tail code 23, which starts at every corner. With the fault the bench now reports model_agreement at 286,642% at tt, and without it 1.6%, with model_kvco at 4.5% in both (``signoff sim`` at tt).
