@@ -100,7 +100,7 @@ Operating conditions
 Results
 -------
 
-Figures from the CI run of commit a2a080d (``.ci/run`` on a clean clone, ``signoff run signoff/joilc.toml``), which ended SIGNOFF PASS. The source column says what was simulated: "extracted core" means the pair, tail DAC and bank as extracted from their layouts (capacitance only) with the varactor, detector, comparator and drivers as schematics.
+Figures from the CI run of commit 7a299d2 (``.ci/run`` on a clean clone, ``signoff run signoff/joilc.toml``), which ended SIGNOFF OPEN with every row met and one planted fault in signoff/pending. Every bench simulates the six analog leaves as extracted from their layouts (capacitance only) and the drivers as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -114,106 +114,112 @@ Figures from the CI run of commit a2a080d (``.ci/run`` on a clean clone, ``signo
      - Source
    * - Amplitude after the production trim, OUTP - OUTN
      - 0.68 to 0.92 Vpp
-     - 0.786
-     - 0.758
-     - 0.826
-     - extracted core, macro bench
+     - 0.793
+     - 0.765
+     - 0.813
+     - macro bench
    * - Amplitude after trim, 10 mismatch samples a corner
      - 0.68 to 0.92 Vpp
-     - 0.778 to 0.824
-     - 0.746 to 0.780
-     - 0.789 to 0.866
-     - extracted core, trim bench
+     - 0.784 to 0.816
+     - 0.746 to 0.782
+     - 0.808 to 0.837
+     - trim bench
    * - Amplitude at VTUNE = 0.3 V and VDD - 0.3 V, same samples
      - 0.68 to 0.92 Vpp
-     - 0.747 to 0.861
+     - 0.755 to 0.851
      - 0.712 to 0.812
-     - 0.764 to 0.906
-     - extracted core, trim bench
+     - 0.785 to 0.874
+     - trim bench
    * - Band nearest 2.44 GHz at tail code 11000, VTUNE at the trim point
      - 2.40 to 2.48 GHz
-     - 2.437
-     - 2.447
-     - 2.430
-     - extracted core, tuning bench
+     - 2.442
+     - 2.454
+     - 2.434
+     - tuning bench
    * - Frequency after the production sequence
      - 2.40 to 2.48 GHz
-     - 2.437
-     - 2.445
-     - 2.451
-     - extracted core, macro bench
+     - 2.443
+     - 2.452
+     - 2.436
+     - macro bench
    * - Bank code chosen, trimmed tail code
      -
      - 6, 23
      - 2, 21
-     - 10, 25
-     - extracted core, trim bench
+     - 11, 25
+     - trim bench
    * - Start-up margin m at the trimmed code
      - 1.3 to 3
-     - 1.95
-     - 2.12
-     - 1.81
-     - extracted core, trim bench
+     - 1.97
+     - 2.14
+     - 1.79
+     - trim bench
    * - m at both VTUNE ends, 10 mismatch samples a corner
      - 1.3 to 3
-     - 1.88 to 2.08
-     - 2.04 to 2.24
-     - 1.72 to 1.92
-     - extracted core, trim bench
+     - 1.90 to 2.07
+     - 2.04 to 2.25
+     - 1.74 to 1.88
+     - trim bench
    * - m over 40 mismatch samples
      - at least 1.15
      -
      - 2.08 to 2.18
      -
-     - extracted core, trim bench
+     - trim bench
    * - Tail codes left above the trimmed code, 10 mismatch samples a corner
      - at least 3
-     - 6 to 8
-     - 9 to 10
-     - 4 to 7
-     - extracted core, trim bench
+     - 7 to 8
+     - 9 to 11
+     - 5 to 6
+     - trim bench
    * - Start-up time, EN to 90% of final amplitude
      - at most 200 ns
      - 7.9 ns
-     - 8.1 ns
-     - 8.5 ns
-     - extracted core, macro bench
+     - 7.9 ns
+     - 8.7 ns
+     - macro bench
    * - Supply current at the programmed code, IREF included
      - at most 5 mA
-     - 2.54 mA
+     - 2.55 mA
      -
      -
-     - extracted core, macro bench
+     - macro bench
    * - Phase noise at 1 MHz offset (stretch), Leeson estimate from .noise, VTUNE at the trim point
      - below -105 dBc/Hz
-     - -116.8
+     - -116.7
      - -117.4
-     - -116.3
-     - extracted core, noise bench
+     - -116.4
+     - noise bench
    * - Comparator trip against the balancing VREF
      - within 1 mV
-     - 0.004 mV
+     - -0.002 mV
      -
      -
-     - schematic, detector_trip bench
+     - detector_trip bench
    * - Detector ripple at 2f0 before the strobe
      - at most 1.2 mV
-     - 0.29 mV
-     - 0.27 mV
-     - 0.33 mV
-     - schematic, detector_trip bench
+     - 0.25 mV
+     - 0.24 mV
+     - 0.28 mV
+     - detector_trip bench
    * - Model against transistors, trimmed amplitude
      - within 10%
-     - 2.19%
-     - 1.03%
-     - 0.12%
-     - model against extracted core, model bench
+     - 1.62%
+     - 0.38%
+     - 1.08%
+     - model bench
    * - Model law at the transistors' trimmed code
      - within 10%
-     - 1.56%
-     - 1.03%
-     - 4.01%
-     - model against extracted core, model bench
+     - 2.08%
+     - 0.38%
+     - 3.17%
+     - model bench
+   * - Model KVCO at the trim point against the transistors', tail code 23
+     - within 10%
+     - 4.53%
+     - 6.57%
+     - 3.61%
+     - model bench
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -227,12 +233,38 @@ Figures from the CI run of commit a2a080d (``.ci/run`` on a clean clone, ``signo
      -
      - OpenROAD flow on sky130hd, flow bench
 
-The drawn core passes its own configuration (signoff/core.toml): no DRC error, an LVS match for the pair, tail DAC and bank, and one row on each block alone, in the same CI run.
+The drawn leaves pass their own configuration (signoff/core.toml) in the same CI run: no DRC error in any of the six, an LVS match for five, and one row on each block alone. signoff's LVS reads the varactor's finger count wrongly, so its LVS stands in signoff/pending and tests/varactor_lvs.tcl checks it in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row on the block alone
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Varactor swing a side, VTUNE 0.3 V to VDD - 0.3 V, 10 mismatch samples
+     - at least 165 fF
+     - 203 to 211 fF
+     - 181 to 189 fF
+     - 211 to 218 fF
+   * - Detector DET - REF at a 0.8 Vpp tone, VREF at VDD + 77.5 mV, 10 mismatch samples
+     - within 9.8 mV
+     - -0.69 to 1.17 mV
+     - 4.26 to 6.18 mV
+     - -3.49 to -1.69 mV
+   * - Comparator input offset at VDD - 0.82 V, 10 mismatch samples
+     - within 5.1 mV
+     - -1.56 to 2.20 mV
+     - -1.40 to 2.28 mV
+     - -1.96 to 2.76 mV
+
+The detector's figure moves with the corner because VREF is held at tt's balance. At ss_cold it reads the amplitude 4.5% high against tt, inside the 5% that the amplitude budget gives the detector's gain over corners.
 
 Fine tuning
 ~~~~~~~~~~~
 
-A PLL holds the channel with VTUNE while the bank code stays where the band choice put it. The frequency rises with VTUNE. Figures from the same CI run, on the extracted core with the varactor as a schematic. The tuning bench reads every band at tail code 11000 with VTUNE at the trim point and at each end, and judges the bands whose trim-point frequency lies from 2.40 to 2.48 GHz. The noise bench reads KVCO from the oscillating frequency 0.1 V apart in its chosen band at tail code 10111.
+A PLL holds the channel with VTUNE while the bank code stays where the band choice put it. The frequency rises with VTUNE. Figures from the same CI run, with every leaf extracted. The tuning bench reads every band at tail code 11000 with VTUNE at the trim point and at each end, and judges the bands whose trim-point frequency lies from 2.40 to 2.48 GHz. The noise bench reads KVCO from the oscillating frequency 0.1 V apart in its chosen band at tail code 10111.
 
 .. list-table::
    :header-rows: 1
@@ -242,39 +274,39 @@ A PLL holds the channel with VTUNE while the bank code stays where the band choi
      - ss_cold
      - ff_hot
    * - Fine range of the bands from 2.40 to 2.48 GHz
-     - 67.0 to 71.2 MHz (codes 5 to 7)
-     - 60.3 to 64.7 MHz (codes 1 to 3)
-     - 68.6 to 74.1 MHz (codes 9 to 12)
+     - 61.2 to 65.0 MHz (codes 5 to 7)
+     - 55.2 to 57.2 MHz (codes 2 to 3)
+     - 62.8 to 67.9 MHz (codes 9 to 12)
    * - fine_overlap, range over the larger adjacent step (limit at least 1.5)
-     - 2.23
-     - 1.90
-     - 3.15
+     - 2.02
+     - 1.73
+     - 2.87
    * - Trim point's place in the fine range, 0 at VTUNE = 0.3 V
      - 0.48
      - 0.55
      - 0.42
    * - Amplitude from the trim point to the ends, at tail code 11000
-     - -4.1% to +4.7%
-     - -4.8% to +4.2%
-     - -3.3% to +5.0%
+     - -3.8% to +4.4%
+     - -4.3% to +3.8%
+     - -3.1% to +4.6%
    * - KVCO at 0.3 V, at the trim point and at VDD - 0.3 V
-     - 18.5, 58.6, 27.3 MHz/V
-     - 46.7, 66.6, 20.5 MHz/V
-     - 8.0, 69.1, 36.0 MHz/V
+     - 17.2, 53.2, 24.2 MHz/V
+     - 42.9, 60.3, 18.4 MHz/V
+     - 7.3, 61.6, 31.2 MHz/V
    * - Tuning noise at 1 MHz that the varactor sees, trim point
-     - 21.7 nV/rtHz
-     - 18.9 nV/rtHz
-     - 23.7 nV/rtHz
+     - 20.8 nV/rtHz
+     - 18.1 nV/rtHz
+     - 22.8 nV/rtHz
    * - FM term at 1 MHz, KVCO^2 S_v / (2 f_m^2), at 0.3 V, trim point, VDD - 0.3 V
-     - -131.6, -120.9, -127.1 dBc/Hz
-     - -124.6, -121.0, -130.9 dBc/Hz
-     - -138.1, -118.7, -123.9 dBc/Hz
+     - -132.5, -122.1, -128.5 dBc/Hz
+     - -125.7, -122.2, -132.2 dBc/Hz
+     - -139.2, -120.1, -125.4 dBc/Hz
    * - Phase noise with the FM term at 0.3 V, trim point, VDD - 0.3 V
-     - -116.8, -115.4, -116.2 dBc/Hz
-     - -116.8, -115.9, -117.1 dBc/Hz
-     - -116.4, -114.3, -115.4 dBc/Hz
+     - -116.8, -115.6, -116.3 dBc/Hz
+     - -117.0, -116.2, -117.1 dBc/Hz
+     - -116.5, -114.8, -115.7 dBc/Hz
 
-At tt and the trim point the tuning noise of 21.7 nV/rtHz is 17.2 nV/rtHz from the bias divider, 11.3 from the loop filter's 10 kohm and 6.7 from the four gate resistors (the .noise summary of each device in the varactor's C-V deck, benches/varactor_cv.sp, at 0.9 V at commit 4f0f763's circuit). A larger divider current is the lever for the FM term. The phase noise row keeps the Leeson estimate alone, and the FM term is printed beside it.
+With the schematic varactor at commit 4f0f763 the tuning noise at tt and the trim point, 21.7 nV/rtHz, was 17.2 nV/rtHz from the bias divider, 11.3 from the loop filter's 10 kohm and 6.7 from the four gate resistors (the .noise summary of each device in the varactor's C-V deck, benches/varactor_cv.sp, at 0.9 V). The drawn varactor reads 20.8 nV/rtHz in the noise bench, with the same divider and resistors. A larger divider current is the lever for the FM term. The phase noise row keeps the Leeson estimate alone, and the FM term is printed beside it.
 
 The per-band trim at the edge channels, from the channels bench (band chosen with VTUNE at the trim point, search in that band, then the tank at both ends of VTUNE):
 
@@ -288,41 +320,41 @@ The per-band trim at the edge channels, from the channels bench (band chosen wit
      - Amplitude at 0.3 V and VDD - 0.3 V
      - m at both ends
    * - 2.40 GHz, tt
-     - 7, 24
-     - 2.380 to 2.447 GHz
-     - 0.29
-     - 0.767, 0.834 Vpp
-     - 1.90, 2.03
+     - 8, 25
+     - 2.361 to 2.420 GHz
+     - 0.67
+     - 0.781, 0.841 Vpp
+     - 1.91, 2.03
    * - 2.48 GHz, tt
-     - 4, 22
-     - 2.451 to 2.524 GHz
-     - 0.40
-     - 0.760, 0.835 Vpp
-     - 1.92, 2.07
+     - 5, 22
+     - 2.434 to 2.499 GHz
+     - 0.70
+     - 0.746, 0.811 Vpp
+     - 1.90, 2.03
    * - 2.40 GHz, ss_cold
      - 4, 23
-     - 2.354 to 2.412 GHz
-     - 0.79
-     - 0.735, 0.795 Vpp
-     - 2.04, 2.17
+     - 2.363 to 2.416 GHz
+     - 0.70
+     - 0.743, 0.800 Vpp
+     - 2.06, 2.18
    * - 2.48 GHz, ss_cold
      - 1, 20
-     - 2.437 to 2.502 GHz
-     - 0.66
-     - 0.707, 0.777 Vpp
-     - 2.04, 2.20
+     - 2.447 to 2.506 GHz
+     - 0.55
+     - 0.717, 0.783 Vpp
+     - 2.07, 2.22
    * - 2.40 GHz, ff_hot
-     - 12, 26
-     - 2.381 to 2.449 GHz
-     - 0.28
-     - 0.795, 0.857 Vpp
-     - 1.74, 1.85
+     - 13, 26
+     - 2.368 to 2.430 GHz
+     - 0.52
+     - 0.785, 0.841 Vpp
+     - 1.73, 1.82
    * - 2.48 GHz, ff_hot
      - 9, 24
-     - 2.440 to 2.515 GHz
-     - 0.53
-     - 0.781, 0.848 Vpp
-     - 1.75, 1.87
+     - 2.447 to 2.515 GHz
+     - 0.48
+     - 0.788, 0.851 Vpp
+     - 1.77, 1.87
 
 KVCO falls at the ends of the span because each half's C-V flattens there, most at ff_hot's low end, where the low half is already in accumulation. A PLL's loop gain therefore moves about 8 to 1 across the span at ff_hot and about 3 to 1 at tt.
 
@@ -415,7 +447,7 @@ Drift and pushing at tt, bank code 6, tail code 23, VTUNE held at 0.9 V:
 
 The band drifts 4.0 MHz from -40 to 85 C, -13 ppm/C, which VTUNE takes up with about 0.07 V at 58 MHz/V. The inductor model is ideal with a fixed series resistance, so the drift is that of the transistors, varactor and MIMs alone, and the inductor's own drift on silicon comes on top. Pushing is -28 MHz/V with VTUNE held while the varactor's bias taps follow VDD. We have not split it between the taps and the pair. A PLL sees it as about 0.5 V of VTUNE for each volt of VDD.
 
-The real-number model carries VTUNE as an input and the frequency as an output, f = 1/(2 pi sqrt(L_d (C_d(bank) + C_v(VTUNE)))). L_d and C_d come from the port fit at the band in use, and C_v from the varactor alone driven by a sine at the band's frequency and 0.8 Vpp at nine VTUNE points, so that it carries the averaging of the swing. The row model_kvco holds the model's KVCO at the trim point within 10% of the transistors'. ``make model-sweeps`` writes the model's frequency against VTUNE for every band into build/model/tune_CORNER.txt.
+The real-number model carries VTUNE as an input and the frequency as an output, f = 1/(2 pi sqrt(L_d (C_d(bank) + C_v(VTUNE)))). L_d and C_d come from the port fit at the band in use, and C_v from the varactor alone driven by a sine at the band's frequency and 0.8 Vpp at nine VTUNE points, so that it carries the averaging of the swing. The row model_kvco holds the model's KVCO at the trim point within 10% of the transistors'. In the CI run of commit 7a299d2 the model read 55.4, 58.7 and 58.7 MHz/V against the transistors' 58.0, 62.9 and 60.9 MHz/V at tt, ss_cold and ff_hot, 3.6 to 6.6% low, both at tail code 23 one varactor point either side of the trim point. ``make model-sweeps`` writes the model's frequency against VTUNE for every band into build/model/tune_CORNER.txt.
 
 
 Records of the model
@@ -503,7 +535,7 @@ Limits of the figures
 - The standard-cell drivers are simulated as schematics with no layout parasitics, and the wiring between the leaves is an estimate (60 fF on each tank node, 20 fF on TAIL and 10 fF on IREF). The extracted leaves carry capacitance only, with no wire resistance, so the varactor's Q is somewhat high.
 - The kit models mismatch from device area and no gradient, so the drawn leaves' common-centroid and mirrored patterns show no gain in simulation. They are kept for the gradients of silicon.
 - Magic counts each MIM's plate-to-plate capacitance a second time, and we keep it in the extracted figures. With the bank alone drawn this put the bands about 1.6% low against silicon, and the varactor's four coupling MIMs (about 31 fF each) add to it. We have not measured how much.
-- The model's cubic law does not follow the current-limited pair far from the trimmed code. At code 10000 it is 22%, 18% and 25% above the transistors at tt, ss_cold and ff_hot (0.640 against 0.525, 0.699 against 0.591 and 0.554 against 0.443 Vpp), while at the transistors' trimmed code it is within 4.3%. Amplitudes of the model's records away from the trimmed codes carry that error, and they read high.
+- The model's cubic law does not follow the current-limited pair far from the trimmed code. At code 10000 it is 24%, 22% and 27% above the transistors at tt, ss_cold and ff_hot (0.627 against 0.504, 0.682 against 0.559 and 0.546 against 0.431 Vpp, model bench in the CI run of commit 7a299d2), while at the transistors' trimmed code it is within 3.2%. Amplitudes of the model's records away from the trimmed codes carry that error, and they read high.
 - The model's start-up time is the envelope's growth from 1 mV with the small-signal m, so it leaves out the tail switch edge (0.3 to 0.6 ns in the macro bench).
 - Mismatch figures come from 10 fixed-seed samples a corner (40 for m at ss_cold), not from a yield estimate.
 - The crossings of the corners (slow_hot, fast_hot_low, fast_cold_high and the two passive crossings) run outside CI, and doc/crossings.rst records them.

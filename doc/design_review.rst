@@ -184,12 +184,12 @@ Findings
      - The varactor's loss and the inductor's f^2 move the trimmed amplitude across VTUNE by more than the amplitude budget has left
      - serious
      - cap_var_hvt at L = 0.18 um in 5 um fingers, two halves a side on bias taps 0.5 V apart so the trim point (0.5 VDD) sits near the middle of each band's fine range at every corner (see Design failures). The trim point splits the excursion, about -4% and +5% at tail code 11000
-     - Rows amplitude_vtune and margin_vtune, 10 mismatch samples a corner, in the CI run of commit a2a080d: amplitude 0.712 to 0.906 V and m 1.72 to 2.24 over both ends. The top, 0.906 V at ff_hot sample 4, is 14 mV inside the limit. The tuning bench prints the excursion and the trim point's place at each corner. At the five crossings (``make crossings`` at commit 4f0f763) the amplitude at the ends is met on both views, highest 0.894 V at fast_passives_high on the extracted core
+     - Rows amplitude_vtune and margin_vtune, 10 mismatch samples a corner, in the CI run of commit a2a080d: amplitude 0.712 to 0.906 V and m 1.72 to 2.24 over both ends. The top, 0.906 V at ff_hot sample 4, is 14 mV inside the limit. The tuning bench prints the excursion and the trim point's place at each corner. At the five crossings (``make crossings`` at commit 4f0f763) the amplitude at the ends is met on both views, highest 0.894 V at fast_passives_high on the extracted core. With every leaf drawn (CI run of commit 7a299d2) the ends read 0.712 to 0.874 V and m 1.74 to 2.25
    * - E2
      - One trimmed code serves bands in which it was never trimmed
      - serious
      - The production sequence trims the band of each channel (2.40, 2.44 and 2.48 GHz) with VTUNE at the trim point, and the system programs the code of the band in use (datasheet, Production trim)
-     - Command bench channels and rows amplitude_vtune_channels and margin_vtune_channels at every corner in the same run: 0.707 to 0.857 V and m 1.74 to 2.20. Each edge channel lies inside its band's fine range, at 0.28 to 0.79 of it
+     - Command bench channels and rows amplitude_vtune_channels and margin_vtune_channels at every corner in the same run: 0.707 to 0.857 V and m 1.74 to 2.20. Each edge channel lies inside its band's fine range, at 0.28 to 0.79 of it. With every leaf drawn (CI run of commit 7a299d2): 0.717 to 0.851 V and m 1.73 to 2.22, the channels at 0.48 to 0.70 of their ranges
    * - E3
      - The CPU of CI would pass its limit with the fine-tuning mode
      - serious
@@ -208,18 +208,18 @@ Findings
    * - E6
      - A small-signal C_v reads KVCO high where the C-V is steep
      - minor
-     - KVCO in the noise bench comes from the oscillating frequency. The model's VTUNE belongs to the drawn-varactor work and is not built yet
-     - benches/varactor_cv.sp prints the capacitance from the fundamental of a 0.8 Vpp drive beside the small-signal one. On the first single-varactor cut at tt it read 349.9 fF at mid span against 357.6 fF small-signal. With the two halves (``signoff sim`` at tt on commit 4f0f763's circuit) it reads 368.1 fF against 366.6 fF, because the wider step leaves the swing little curvature to average
+     - KVCO in the noise bench comes from the oscillating frequency. The model's C_v comes from the varactor alone driven by a sine at the band's frequency and 0.8 Vpp at nine VTUNE points, so it carries the averaging of the swing, and the row model_kvco holds the model's KVCO within 10% of the transistors'
+     - benches/varactor_cv.sp prints the capacitance from the fundamental of a 0.8 Vpp drive beside the small-signal one. On the first single-varactor cut at tt it read 349.9 fF at mid span against 357.6 fF small-signal. With the two halves (``signoff sim`` at tt on commit 4f0f763's circuit) it reads 368.1 fF against 366.6 fF, because the wider step leaves the swing little curvature to average. Row model_kvco in the CI run of commit 7a299d2: the model reads 3.6 to 6.6% below the transistors at the three corners
    * - E7
      - At a trimmed amplitude the varactor's loss costs tail current, not m
      - minor
      - The trim bench prints tail_headroom, 31 minus the trimmed code
-     - Row tail_headroom, 10 mismatch samples a corner, in the same run: 4 at least (ff_hot sample 10). At the crossings it is 5 at fast_hot_low on the extracted core and 3 on the schematic, at the limit
+     - Row tail_headroom, 10 mismatch samples a corner, in the same run: 4 at least (ff_hot sample 10). At the crossings it is 5 at fast_hot_low on the extracted core and 3 on the schematic, at the limit. With every leaf drawn (CI run of commit 7a299d2) it is 5 at least (ff_hot)
    * - E8
      - Drawing the detector and comparator cannot lower their simulated offsets
      - minor
-     - Belongs to the drawn detector and comparator, which are not built yet
-     - None yet
+     - The rows detector_offset and comparator_offset on each block alone, 10 mismatch samples a corner, say so in their text. The detector's followers sit in one A B B A row with dummies and the comparator's input pair in a cross-quad, for the gradients of silicon
+     - Standalone ``signoff run`` of each block alone before commit ed4217a, layout against schematic: with mismatch off the drawn detector moves DET - REF by +0.14 mV at tt (12 fF more on PEAK reproduces it on the schematic), and the drawn comparator's offset by +0.08 mV at every corner. With 40 samples at tt the detector's sigma is 0.69 mV drawn against 0.73 mV on the schematic, and with 30 samples the comparator's 1.01 mV against 1.13 mV, within the spread of draws that differ with the device lists. The drawn rows add 0.08 to 0.17 mV of parasitic asymmetry and lower nothing
 
 Amplitude and m with mismatch
 -----------------------------
@@ -606,3 +606,64 @@ Times of the CI run of commit a2a080d (``.ci/run`` on a clean clone under ``/usr
      - 261 s of wall time
 
 The spec check of signoff/joilc.toml took 1,142 s of wall time and its faults 261 s, and the build, ``make test`` and signoff/core.toml about 75 s. The varactor made each ngspice time point dearer: the macro bench, whose search is unchanged, went from about 380 s to 453 s. On a 2-core machine kept busy, the same work would take about 80 minutes of wall time.
+
+CPU record, drawn varactor, detector and comparator
+---------------------------------------------------
+
+Times of the CI run of commit 7a299d2 (``.ci/run`` on a clean clone under ``/usr/bin/time``, 8 cores, nothing else running). The run took 9,489 CPU s (9,346 s user and 143 s system) and 26.7 minutes of wall time, against 9,644 CPU s at commit a2a080d and the 11,000 s that CI may spend. Bench times come as before from the commands' wall_s figures and from the run folders' file times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - One run, commit a2a080d
+     - One run now
+     - Total now
+   * - trim
+     - 63
+     - 80 to 103 s, mean 87.5 s
+     - 77 to 96 s, mean 84.3 s: band choice 9.2 s, search 59.7 s, I-V, AC and extraction 2.8 s, power-up and VTUNE ends 12.4 s
+     - 5,309 s
+   * - macro
+     - 3
+     - 449 to 458 s
+     - 432 to 439 s
+     - 1,304 s
+   * - model
+     - 3
+     - 132 to 139 s
+     - 142 to 150 s, of which the varactor at the tank's swing takes 4.8 s and the transistors' KVCO 8.0 s
+     - 435 s
+   * - channels
+     - 3
+     - 163 to 170 s
+     - 153 to 164 s
+     - 477 s
+   * - tuning
+     - 3
+     - 134 to 137 s
+     - 138 to 143 s
+     - 422 s
+   * - noise
+     - 3
+     - 35 to 37 s
+     - 33 to 35 s
+     - 102 s
+   * - detector_trip
+     - 3
+     - 14 to 15 s
+     - 15 to 16 s
+     - 46 s
+   * - signoff/core.toml: DRC, LVS, extraction and rows of six leaves, 30 mismatch runs a new row
+     - 1
+     - about 10 s of wall time
+     - 12 s for the rows, 0.4 to 1.2 s a run
+     - 15 s of wall time
+   * - faults of signoff/joilc.toml
+     - 5
+     - 261 s of wall time
+     - circuit_varactor_pins added
+     - 411 s of wall time
+
+The six extracted leaves cost the benches nothing measurable: the trim bench's mean fell from 87.5 s to 84.3 s, within the spread between runs of a shared machine, and the macro bench from 453 s to 435 s. The spec check of signoff/joilc.toml took 1,111 s of wall time. On a 2-core machine kept busy the same work would take about 80 minutes of wall time.

@@ -43,46 +43,50 @@ Pictures of the six layouts are in doc/ (layout_pair.png, layout_tail_dac.png, l
 
 ## Results
 
-The datasheet (doc/datasheet.rst) describes the pins, the production trim procedure, the fine tuning and the limits of the figures, with the plots of its main curves. The figures below come from the CI run of commit a2a080d (``.ci/run`` on a clean clone, 8 cores, signoff 1.6c), which ended SIGNOFF PASS on signoff/core.toml and on signoff/joilc.toml with signoff/pending empty. In signoff/joilc.toml every bench simulates pair, tail_dac and bank as extracted from their layouts by the project's own extraction (parallel fingers merged, all of Magic's capacitance kept), with the varactor, detector, comparator and drivers as schematics. signoff labels these rows "met on the schematic", and its notes say that the varactor, detector and comparator are simulated from their SPICE netlists with no layout. Rows of signoff/core.toml simulate each drawn leaf alone as the sign-off extracts it, one device a finger.
+The datasheet (doc/datasheet.rst) describes the pins, the production trim procedure, the fine tuning and its pages for a PLL, and the limits of the figures, with the plots of its main curves. The figures below come from the CI run of commit 7a299d2 (``.ci/run`` on a clean clone, 8 cores, signoff 1.6c). It ended SIGNOFF OPEN on signoff/core.toml and on signoff/joilc.toml, with every row met and two items in signoff/pending: the varactor's LVS, which signoff reads wrongly (tests/varactor_lvs.tcl stands in), and the schematic varactor fault that the drawn varactor no longer lets a bench reach. In signoff/joilc.toml every bench simulates all six leaves as extracted from their layouts by the project's own extraction (parallel fingers and resistor segments merged, all of Magic's capacitance kept), with the drivers as schematics. Rows of signoff/core.toml simulate each drawn leaf alone as the sign-off extracts it, one device a finger.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function_tt, amplitude after production trim | 0.68 to 0.92 V | 0.786 V | | | extracted core |
-| function, amplitude after production trim | 0.68 to 0.92 V | 0.786 V | 0.758 V | 0.826 V | extracted core |
-| frequency, code nearest 2.44 GHz | 2.40 to 2.48 GHz | 2.437 GHz | 2.447 GHz | 2.430 GHz | extracted core |
-| production_frequency, macro after the production sequence | 2.40 to 2.48 GHz | 2.437 GHz | 2.445 GHz | 2.451 GHz | extracted core |
-| margin, m at the trimmed code | 1.3 to 3 | 1.95 | 2.12 | 1.81 | extracted core |
-| startup_time, t90 from EN | at most 200 ns | 7.9 ns | 8.1 ns | 8.5 ns | extracted core |
-| amplitude, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.778 to 0.824 V | 0.746 to 0.780 V | 0.789 to 0.866 V | extracted core |
-| mismatch_margin, 40 samples | at least 1.15 | | 2.08 to 2.18 | | extracted core |
-| supply_current, programmed code | at most 5 mA | 2.54 mA | | | extracted core |
-| model_agreement, trimmed amplitude, model against transistors | at most 10% | 2.19% | 1.03% | 0.12% | model against extracted core |
-| model_law, model at the transistors' trimmed code | at most 10% | 1.56% | 1.03% | 4.01% | model against extracted core |
-| phase_noise (stretch), Leeson estimate from .noise | at most -105 dBc/Hz | -116.8 | -117.4 | -116.3 | extracted core |
-| detector_trip, trip against balance | within 1 mV | 0.004 mV | | | schematic |
-| detector_ripple | at most 1.2 mV | 0.29 mV | 0.27 mV | 0.33 mV | schematic |
+| function_tt, amplitude after production trim | 0.68 to 0.92 V | 0.793 V | | | extracted |
+| function, amplitude after production trim | 0.68 to 0.92 V | 0.793 V | 0.765 V | 0.813 V | extracted |
+| frequency, code nearest 2.44 GHz | 2.40 to 2.48 GHz | 2.442 GHz | 2.454 GHz | 2.434 GHz | extracted |
+| production_frequency, macro after the production sequence | 2.40 to 2.48 GHz | 2.443 GHz | 2.452 GHz | 2.436 GHz | extracted |
+| margin, m at the trimmed code | 1.3 to 3 | 1.97 | 2.14 | 1.79 | extracted |
+| startup_time, t90 from EN | at most 200 ns | 7.9 ns | 7.9 ns | 8.7 ns | extracted |
+| amplitude, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.784 to 0.816 V | 0.746 to 0.782 V | 0.808 to 0.837 V | extracted |
+| mismatch_margin, 40 samples | at least 1.15 | | 2.08 to 2.18 | | extracted |
+| supply_current, programmed code | at most 5 mA | 2.55 mA | | | extracted |
+| model_agreement, trimmed amplitude, model against transistors | at most 10% | 1.62% | 0.38% | 1.08% | model against extracted |
+| model_law, model at the transistors' trimmed code | at most 10% | 2.08% | 0.38% | 3.17% | model against extracted |
+| phase_noise (stretch), Leeson estimate from .noise | at most -105 dBc/Hz | -116.7 | -117.4 | -116.4 | extracted |
+| detector_trip, trip against balance | within 1 mV | -0.002 mV | | | extracted |
+| detector_ripple | at most 1.2 mV | 0.25 mV | 0.24 mV | 0.28 mV | extracted |
 | logic_bench, failures of the self-checking bench | 0 | 0 | | | RTL around the model, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL around the model, Icarus |
 | flow_routing, route violations | 0 | 0 | | | stock OpenROAD flow, sky130hd |
 | flow_setup, worst setup slack at slow and fast Liberty, 5% derate | at least 0 ns | 8.01 ns | | | stock OpenROAD flow, sky130hd |
 | flow_hold, worst hold slack at slow and fast Liberty, 5% derate | at least 0 ns | 0.27 ns | | | stock OpenROAD flow, sky130hd |
-| pair_g0, g0 at a 2.3 mA bench tail | 4.7 to 10.3 mA/V | 7.18 mA/V | 8.03 mA/V | 6.33 mA/V | pair extracted |
-| dac_monotonic, smallest step, 10 mismatch samples a corner | at least 50 uA | 81.1 to 94.7 uA | 77.4 to 93.8 uA | 82.8 to 95.1 uA | tail_dac extracted |
-| bank_step_min, smallest step in LSB | at least 0.5 | 0.91 | 0.91 | 0.90 | bank extracted |
-| bank_step_max, largest step in LSB | at most 1.5 | 1.20 | 1.18 | 1.23 | bank extracted |
+| pair_g0, g0 at a 2.3 mA bench tail | 4.7 to 10.3 mA/V | 7.18 mA/V | 8.03 mA/V | 6.33 mA/V | pair alone |
+| dac_monotonic, smallest step, 10 mismatch samples a corner | at least 50 uA | 81.1 to 94.7 uA | 77.4 to 93.8 uA | 82.8 to 95.1 uA | tail_dac alone |
+| bank_step_min, smallest step in LSB | at least 0.5 | 0.91 | 0.91 | 0.90 | bank alone |
+| bank_step_max, largest step in LSB | at most 1.5 | 1.20 | 1.18 | 1.23 | bank alone |
 
-The rows of the fine-tuning mode are the project's own (signoff/joilc.toml, not locked), from the same run:
+The rows past the specification are the project's own (signoff/joilc.toml and signoff/core.toml, not locked), from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| fine_overlap, smallest fine range over the larger adjacent band step, bands from 2.40 to 2.48 GHz | at least 1.5 | 2.23 | 1.90 | 3.15 | extracted core, schematic varactor |
-| amplitude_vtune, trimmed code at VTUNE = 0.3 V and VDD - 0.3 V, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.747 to 0.861 V | 0.712 to 0.812 V | 0.764 to 0.906 V | extracted core, schematic varactor |
-| margin_vtune, m at both VTUNE ends, 10 mismatch samples a corner | 1.3 to 3 | 1.88 to 2.08 | 2.04 to 2.24 | 1.72 to 1.92 | extracted core, schematic varactor |
-| amplitude_vtune_channels, both VTUNE ends in the bands of the 2.40 and 2.48 GHz channels | 0.68 to 0.92 V | 0.760 to 0.835 V | 0.707 to 0.795 V | 0.781 to 0.857 V | extracted core, schematic varactor |
-| margin_vtune_channels | 1.3 to 3 | 1.90 to 2.07 | 2.04 to 2.20 | 1.74 to 1.87 | extracted core, schematic varactor |
-| tail_headroom, 31 minus the trimmed code, 10 mismatch samples a corner | at least 3 | 6 to 8 | 9 to 10 | 4 to 7 | extracted core, schematic varactor |
+| fine_overlap, smallest fine range over the larger adjacent band step, bands from 2.40 to 2.48 GHz | at least 1.5 | 2.02 | 1.73 | 2.87 | extracted |
+| amplitude_vtune, trimmed code at VTUNE = 0.3 V and VDD - 0.3 V, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.755 to 0.851 V | 0.712 to 0.812 V | 0.785 to 0.874 V | extracted |
+| margin_vtune, m at both VTUNE ends, 10 mismatch samples a corner | 1.3 to 3 | 1.90 to 2.07 | 2.04 to 2.25 | 1.74 to 1.88 | extracted |
+| amplitude_vtune_channels, both VTUNE ends in the bands of the 2.40 and 2.48 GHz channels | 0.68 to 0.92 V | 0.746 to 0.841 V | 0.717 to 0.800 V | 0.785 to 0.851 V | extracted |
+| margin_vtune_channels | 1.3 to 3 | 1.90 to 2.03 | 2.06 to 2.22 | 1.73 to 1.87 | extracted |
+| tail_headroom, 31 minus the trimmed code, 10 mismatch samples a corner | at least 3 | 7 to 8 | 9 to 11 | 5 to 6 | extracted |
+| model_kvco, model KVCO at the trim point against the transistors' | at most 10% | 4.53% | 6.57% | 3.61% | model against extracted |
+| varactor_swing, capacitance swing a side between the VTUNE ends, 10 mismatch samples a corner | at least 165 fF | 203 to 211 fF | 181 to 189 fF | 211 to 218 fF | varactor alone |
+| detector_offset, DET - REF at a fixed 0.8 Vpp tone, 10 mismatch samples a corner | within 9.8 mV | -0.69 to 1.17 mV | 4.26 to 6.18 mV | -3.49 to -1.69 mV | detector alone |
+| comparator_offset, input offset, 10 mismatch samples a corner | within 5.1 mV | -1.56 to 2.20 mV | -1.40 to 2.28 mV | -1.96 to 2.76 mV | comparator alone |
 
-All five planted faults are caught in the same run: the tail DAC's switch bits in reverse order fail frequency at every corner, one DAC finger on the wrong group fails LVS, DET and REF exchanged at the comparator fail model_agreement at every corner, the trial bit cleared on a low decision fails logic_bench, and the varactors' gates and n-wells exchanged fail fine_overlap at every corner (the frequency falls as VTUNE rises). pair, tail_dac and bank have no DRC error and match their schematics. The search ends on tail code 23 at tt (bank code 6), 21 at ss_cold (bank code 2) and 25 at ff_hot (bank code 10). At the five crossings of the corners every row is met on the schematic and on the extracted core (``make crossings`` at commit 4f0f763, doc/crossings.rst). The whole CI run took 9,644 CPU s and 24.6 minutes on 8 cores. The design notes are in doc/design_review.rst and doc/failures.rst.
+Of the seven planted faults, six are caught in the same run. The tail DAC's switch bits in reverse order fail frequency at every corner, one DAC finger on the wrong group fails LVS of tail_dac, and one detector follower's source on the replica's filter fails LVS of the detector. DET and REF exchanged at the comparator fail model_agreement at every corner, the trial bit cleared on a low decision fails logic_bench, and the varactor's VTUNE and VDD pins exchanged in the core fail fine_overlap at every corner. The varactors' gates and n-wells exchanged in the schematic are no longer caught by fine_overlap: the benches simulate the drawn varactor, whose extraction no longer matches the patched schematic, so signoff gives the row no value, and the fault stands in signoff/pending. All six leaves have no DRC error, and five match their schematics under signoff's LVS. The search ends on tail code 23 at tt (bank code 6), 21 at ss_cold (bank code 2) and 25 at ff_hot (bank code 11). The crossings of the corners (``make crossings`` at commit 4f0f763, doc/crossings.rst) were run with the varactor, detector and comparator as schematics and have not been run again. The whole CI run took 9,489 CPU s and 26.7 minutes on 8 cores. The design notes are in doc/design_review.rst and doc/failures.rst.
 
 ## Commands
 
@@ -102,11 +106,15 @@ The layout pictures in doc/, with a Python that has the klayout module ($PYTHON_
 
     make pictures
 
-The model's amplitude, m and start-up time at every tail and bank code of each corner, outside CI, into build/model/sweeps_CORNER.txt (about 100 s a corner):
+The model's amplitude, m and start-up time at every tail and bank code of each corner, and its frequency against VTUNE in every band, outside CI, into build/model/sweeps_CORNER.txt and tune_CORNER.txt (about 100 s a corner):
 
     make model-sweeps
 
-The datasheet's plots in doc/. `make plots` creates a Python venv under build/plot-env and installs matplotlib from PyPI into it the first time, because the machine has no plotting package. It then runs the model's sweeps, the tuning bench at tt, ss_cold and ff_hot, a start-up run at tt and the plotting:
+The transistors' frequency against VTUNE in every band at each corner, and the drift and pushing at tt, outside CI, into build/pll/ (about 10 minutes a corner, three side by side):
+
+    make -j 3 pll-records
+
+The datasheet's plots in doc/. `make plots` creates a Python venv under build/plot-env and installs matplotlib from PyPI into it the first time, because the machine has no plotting package. It then runs the model's sweeps, the PLL records, the tuning bench at tt, ss_cold and ff_hot, a start-up run at tt and the plotting:
 
     make plots
 
@@ -114,7 +122,7 @@ The stock OpenROAD flow of the trim logic by hand, into build/flow/ (about 70 s)
 
     make flow
 
-The tests (trim logic in Icarus, extraction scripts, the flow's report reading, the logic bench against its mutants, logic and tester in ngspice):
+The tests (trim logic in Icarus, extraction scripts, the flow's report reading, the varactor's own LVS, the logic bench against its mutants, logic and tester in ngspice):
 
     make test
 
