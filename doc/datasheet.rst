@@ -453,7 +453,7 @@ The real-number model carries VTUNE as an input and the frequency as an output, 
 Records of the model
 ~~~~~~~~~~~~~~~~~~~~
 
-``make model-sweeps`` runs the model at every tail and bank code at each corner from block benches on the extracted core. We ran it at commit 05c2772 (the circuit of commit 4f0f763, VTUNE at the trim point), and its files are in build/model/. In each corner's chosen band:
+``make model-sweeps`` runs the model at every tail and bank code at each corner from block benches on the extracted core. We ran it at commit 05f27d9, with all six leaves extracted, and its files are in build/model/. In each corner's chosen band:
 
 .. list-table::
    :header-rows: 1
@@ -465,27 +465,29 @@ Records of the model
      - t90 at the trimmed code
    * - tt, 6
      - 10
-     - 1.52, 2.36
-     - 0.623, 0.875
-     - 8.3 ns at 23
+     - 1.53, 2.38
+     - 0.627, 0.877
+     - 8.2 ns at 23
    * - ss_cold, 2
      - 8
-     - 1.77, 2.69
-     - 0.679, 0.871
-     - 7.2 ns at 21
-   * - ff_hot, 10
-     - 11
-     - 1.33, 2.07
-     - 0.556, 0.884
-     - 9.5 ns at 25
+     - 1.79, 2.71
+     - 0.682, 0.873
+     - 7.1 ns at 21
+   * - ff_hot, 11
+     - 12
+     - 1.31, 2.05
+     - 0.546, 0.879
+     - 9.7 ns at 25
 
-Over all 16 bands m at code 31 runs from 1.90 (bank 15 at ff_hot) to 2.88 (bank 0 at ss_cold). The record also shows where the 200 ns start-up limit fails. Of the 512 band and tail codes at each corner, 5 at tt and ss_cold and 7 at ff_hot start but take longer, from 203 ns to 2.0 us, and each is the first code above start-up in its band (1.2 us at code 11 in ff_hot's chosen band, and none in the chosen bands of tt and ss_cold). No trimmed or programmed code comes near them, because the search's result lies 13 or more codes higher at every corner.
+Over all 16 bands m at code 31 runs from 1.91 (bank 15 at ff_hot) to 2.90 (bank 0 at ss_cold). The record also shows where the 200 ns start-up limit fails. Of the 512 band and tail codes at each corner, 6 at tt and ss_cold and 7 at ff_hot start but take longer, from 207 ns to 3.3 us, and each is the first code above start-up in its band, none of them in a chosen band. No trimmed or programmed code comes near them, because the search's result lies 13 or more codes higher at every corner.
+
+The model's frequency against VTUNE (build/model/tune_CORNER.txt, at the tail code whose steady swing lies nearest 0.8 Vpp) gives each chosen band a fine range of 60.1, 53.7 and 62.4 MHz at tt, ss_cold and ff_hot, against the transistors' 63.0, 57.2 and 64.5 MHz at tail code 23 in the PLL records. At the trim point it lies 4.6 and 10.0 MHz below the transistors at tt and ss_cold and 0.8 MHz above at ff_hot, because the port fit's C_d is the small-signal one.
 
 
 Curves
 ------
 
-We made these plots with ``make plots`` at commit 05c2772.
+We made these plots with ``make plots`` at commit 05f27d9, with all six leaves extracted.
 
 .. figure:: plot_frequency.png
 
@@ -502,6 +504,11 @@ We made these plots with ``make plots`` at commit 05c2772.
 .. figure:: layout_tail_dac.png
 
    Layout of the tail DAC, an 8 x 8 common-centroid array in a ring of dummies. The pair and the bank are in layout_pair.png and layout_bank.png. Made by ``make pictures`` from the built GDS.
+
+.. figure:: layout_varactor.png
+   :width: 90%
+
+   Layout of the varactor, 135.6 x 77.8 um. The OUTP side on the left is the mirror of the OUTN side about the tank's axis, with the bias divider on the axis under the VTUNE straps. The detector and comparator are in layout_detector.png and layout_comparator.png. Made by ``make pictures`` from the built GDS.
 
 Production trim
 ---------------
