@@ -57,9 +57,9 @@ C {devices/lab_pin.sym} 20 -250 0 1 {name=l17 lab=SET_N}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l18 lab=RESET_N}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l19 lab=DRAINP}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l20 lab=VSS}
-T {W 4, L 0.35: twice the area of W 2, L 0.5 and
-more gm for its gate charge, which halves the
-latch's share of the offset at ff_hot. W 8, L 0.5
+T {W 4, L 0.35: 1.4 times the area of W 2, L 0.5 and
+more gm for its gate charge, which with the wider
+pair about halves the latch's share of the offset at ff_hot. W 8, L 0.5
 did too but took the decision at ss_cold to 5.2 ns,
 past the 5 ns that the trim bench leaves} 90 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -220 0 0 {name=M4 L=0.35 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X

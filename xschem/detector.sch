@@ -61,8 +61,8 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l18 lab=DET}
 C {devices/lab_pin.sym} 400 -60 0 0 {name=l19 lab=VSS}
 T {about 4.1 kohm with the MIM
 sets tau near 4 ns; W 1.41 because
-the kit's layout generator draws
-res_high_po at fixed widths only} 510 -80 0 0 0.2 0.2 {}
+the kit draws and characterises
+res_high_po at fixed widths} 510 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 100 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l20 lab=DET}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l21 lab=VSS}
