@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 VVP := build/rtl/joilc_trim.vvp
 DRAWN := pair tail_dac bank varactor detector comparator
 ROWS := drivers
-LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(ROWS:%=build/layout/%.gds)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(ROWS:%=build/layout/%.gds) build/layout/joilc_core.gds
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -41,6 +41,9 @@ build/layout/%.gds: layout/%.tcl
 		< /dev/null > magic.log 2>&1 || { echo "magic failed on $<, see build/layout/$*/magic.log"; exit 1; }
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds, see build/layout/$*/magic.log"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# The macro reads every leaf's layout.
+build/layout/joilc_core.gds: $(DRAWN:%=build/layout/%.gds) $(ROWS:%=build/layout/%.gds)
 
 # EXTRACTION
 # The project's own extraction, with parallel fingers merged, which every bench of the
