@@ -1,6 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := pair tail_dac bank detector comparator varactor
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 VVP := build/rtl/joilc_trim.vvp
 DRAWN := pair tail_dac bank varactor detector comparator
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -11,22 +12,36 @@ CONFIGS := $(wildcard signoff/*.toml)
 PLOT_ENV := build/plot-env
 PLOT_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout merged pictures plots flow model-sweeps pll-records test signoff trim crossings clean
+.PHONY: all netlists lvs rtl layout merged pictures plots flow model-sweeps pll-records test signoff trim crossings clean
 
-all: netlists rtl layout merged
+all: netlists lvs rtl layout merged
 
 netlists: $(NETLISTS)
+
+lvs: $(LVS_NETLISTS)
 
 rtl: $(VVP)
 
 # NETLISTS
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
+SUBCIRCUIT_EDIT := -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
+
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 		-o build/netlist -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
-		build/netlist/$*.raw.spice > $@
+	sed $(SUBCIRCUIT_EDIT) build/netlist/$*.raw.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LVS NETLISTS
+# The sign-off's LVS reference of each leaf, from the kit symbols' LVS format. There
+# cap_var_hvt writes its fingers as m, the only count that the sign-off's LVS multiplies,
+# while build/netlist/ writes them as vm alone for ngspice (see signoff/core.toml).
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1' \
+		-o build/lvs -N $*.raw.spice $<
+	sed $(SUBCIRCUIT_EDIT) build/lvs/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # LAYOUT
@@ -107,7 +122,6 @@ test: all
 	sh tests/run_trim_test.sh
 	tclsh tests/test_extract.tcl
 	tclsh tests/test_flow_reports.tcl
-	tclsh tests/varactor_lvs.tcl
 	sh tests/run_logic_mutants.sh
 	sh tests/run_cosim_test.sh
 

@@ -233,7 +233,7 @@ Figures from the CI run of commit 7a299d2 (``.ci/run`` on a clean clone, ``signo
      -
      - OpenROAD flow on sky130hd, flow bench
 
-The drawn leaves pass their own configuration (signoff/core.toml) in the same CI run: no DRC error in any of the six, an LVS match for five, and one row on each block alone. signoff's LVS reads the varactor's finger count wrongly, so its LVS stands in signoff/pending and tests/varactor_lvs.tcl checks it in ``make test``.
+The drawn leaves pass their own configuration (signoff/core.toml) in the same CI run: no DRC error in any of the six, an LVS match for five, and one row on each block alone. signoff's LVS then read the varactor's finger count from the netlist written for simulation. The LVS reference of every leaf is now xschem's LVS netlisting of its schematic, where the varactor's fingers are written as m, and signoff's LVS matches all six.
 
 .. list-table::
    :header-rows: 1

@@ -297,3 +297,10 @@ Model bench voided by its planted fault
 - Failure: in the CI run of commit ed4217a the planted fault circuit_model_det_ref was not caught. The model bench stopped at every corner with "measure t1_below when: out of interval", so model_agreement had no value instead of failing.
 - Cause: the bench read the transistors' KVCO at the searched code. With DET and REF exchanged the search ends on code 0, whose tank does not oscillate, so no frequency could be read.
 - Fix: both KVCOs are read at tail code 23, which starts at every corner. With the fault the bench now reports model_agreement at 286,642% at tt, and without it 1.6%, with model_kvco at 4.5% in both (``signoff sim`` at tt).
+
+Varactor fingers read as one under LVS
+--------------------------------------
+
+- Failure: signoff's LVS of the drawn varactor read each cap_var_hvt as W=5 L=0.18 in the schematic against W=215 in the layout.
+- Cause: the schematic netlist writes the 43 fingers as vm for ngspice, and the sign-off's LVS multiplies a device by m alone, so it read one finger.
+- Fix: the LVS reference of every leaf is xschem's LVS netlisting of its schematic (build/lvs/), where the kit symbol writes the fingers as m. signoff's LVS now matches the varactor's 15 devices and 5 ports, and every simulation keeps the netlist with vm.
