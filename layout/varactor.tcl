@@ -55,8 +55,9 @@ proc label_on {name layer x1 y1 x2 y2} {
 }
 
 # Resistor segments of one generator instance: centres along x, and the y of the lower
-# and upper edges of each end's metal 1 contact.
-set segment_pitch 1.48
+# and upper edges of each end's metal 1 contact, 0.59 um wide.
+set segment_pitch 1.17
+set contact_half 0.295
 proc segments {x count} {
     set centres {}
     for {set index 0} {$index < $count} {incr index} {
@@ -77,15 +78,15 @@ proc ring_half_width {count} {
 }
 
 # DIVIDER GEOMETRY
-# The divider sits on the axis under the VTUNE straps: RBOTTOM as 7 x 44.5 um, RMIDDLE as
-# 5 x 34.9 um and RTOP as 4 x 35.5 um. Segment lengths near 35 to 45 um keep each
-# resistor's contact heads near the same share of its value, so the taps stay within
+# The divider sits on the axis under the VTUNE straps: RBOTTOM as 7 x 30.65 um, RMIDDLE as
+# 5 x 24.01 um and RTOP as 4 x 24.41 um. Segment counts near each resistor's share of the
+# divider keep its contact heads near the same share of its value, so the taps stay within
 # 2 mV of the schematic's with every segment extracted. Magic refuses ring contacts of
 # two generated cells that abut, so the rings keep 0.3 um apart.
 set divider {
-    {RBOTTOM 7 44.5}
-    {RMIDDLE 5 34.9}
-    {RTOP 4 35.5}
+    {RBOTTOM 7 30.65}
+    {RMIDDLE 5 24.01}
+    {RTOP 4 24.41}
 }
 set ring_gap 0.3
 set divider_width [expr {-$ring_gap}]
@@ -93,6 +94,11 @@ foreach part $divider {
     lassign $part name count length
     set divider_width [expr {$divider_width + 2 * [ring_half_width $count] + $ring_gap}]
 }
+# The divider keeps 26.74 um and the bias column 3.78 um, more than their rings need, which
+# holds the rows, the MIMs and every port where the assembled macro meets them. The rings
+# sit centred in that space.
+set divider_span 26.74
+set column_span 3.78
 
 # ROW GEOMETRY
 # The kit's varactor puts each finger in its own n-well, 2.78 um apart. Rows repeat at
@@ -102,7 +108,7 @@ foreach part $divider {
 set finger_pitch 2.78
 set row_pitch 7.18
 set row_fingers {9 8 9 8 9 9 8 9 8 9}
-set inner_edge [expr {-$divider_width / 2.0 - 1.0}]
+set inner_edge [expr {-$divider_span / 2.0 - 1.0}]
 proc row_y {row} {return [expr {($row - 4.5) * $::row_pitch}]}
 proc row_half {row} {return [expr {$row < 5 ? "HIGH" : "LOW"}]}
 proc finger_x {index} {return [expr {$::inner_edge - 1.125 - $index * $::finger_pitch}]}
@@ -131,12 +137,13 @@ for {set row 0} {$row < 10} {incr row} {
 set bus_inner [expr {$inner_edge - 0.53}]
 
 # BIAS COLUMN GEOMETRY
-# Both 62 um bias resistors of a side sit in one generator ring beyond the rows, under the
-# gate spines. The outer one takes the low half.
-set bias_length 62
+# Both 42.45 um bias resistors of a side sit in one generator ring beyond the rows, under
+# the gate spines. The outer one takes the low half.
+set bias_length 42.45
 set column_inner [expr {[row_outer_edge 9] - 1.0}]
-set column_x [expr {$column_inner - [ring_half_width 2]}]
-set column_outer [expr {$column_x - [ring_half_width 2]}]
+set column_x [expr {$column_inner - $column_span / 2.0}]
+set column_outer [expr {$column_inner - $column_span}]
+set column_ring [expr {$column_x - [ring_half_width 2]}]
 lassign [segments $column_x 2] bias_low_x bias_high_x
 
 # MIM GEOMETRY
@@ -231,7 +238,7 @@ foreach side {P N} {
     label_on OUT$side m3 [mx $side [expr {$plate_outer - 2.5}]] $strap_bottom [mx $side [expr {$plate_outer + 0.3}]] $strap_top
 
     # BIAS RESISTORS
-    place RB${side} sky130_fd_pr__res_high_po_0p69 [list w 1 wmax 1 l $bias_length nx 2] [mx $side $column_x] 0
+    place RB${side} sky130_fd_pr__res_high_po_0p69 [list l $bias_length nx 2] [mx $side $column_x] 0
     set low_x $bias_low_x
     set high_x $bias_high_x
     lassign [contact_span $bias_length top] top_inner top_outer
@@ -254,8 +261,8 @@ foreach side {P N} {
 
     # Ring tie to VSS on the column's outer side.
     set ring_top [expr {$bias_length / 2.0 + 2.73}]
-    side_rect $side viali $column_outer [expr {-$ring_top + 0.4}] [expr {$column_outer + 0.17}] [expr {$ring_top - 0.4}]
-    side_rect $side m1 [expr {$column_outer - 0.03}] [lindex $vss_line 0] [expr {$column_outer + 0.2}] $ring_top
+    side_rect $side viali $column_ring [expr {-$ring_top + 0.4}] [expr {$column_ring + 0.17}] [expr {$ring_top - 0.4}]
+    side_rect $side m1 [expr {$column_ring - 0.03}] [lindex $vss_line 0] [expr {$column_ring + 0.2}] $ring_top
 }
 
 # DIVIDER
@@ -267,7 +274,7 @@ set chain {}
 foreach part $divider {
     lassign $part name count length
     set centre [expr {$left + [ring_half_width $count]}]
-    place $name sky130_fd_pr__res_high_po_0p69 [list w 1 wmax 1 l $length nx $count] $centre 0
+    place $name sky130_fd_pr__res_high_po_0p69 [list l $length nx $count] $centre 0
     foreach x [segments $centre $count] {
         lappend chain [list $x $length]
     }
@@ -281,8 +288,8 @@ for {set joint 1} {$joint < [llength $chain]} {incr joint} {
     lassign [contact_span $length1 $end] low1 high1
     lassign [contact_span $length2 $end] low2 high2
     # The joint runs along the first contact and climbs the second segment's contact column.
-    rect m1 [expr {$x1 - 0.45}] $low1 [expr {$x2 + 0.45}] $high1
-    rect m1 [expr {$x2 - 0.45}] [expr {min($low1, $low2)}] [expr {$x2 + 0.45}] [expr {max($high1, $high2)}]
+    rect m1 [expr {$x1 - $contact_half}] $low1 [expr {$x2 + $contact_half}] $high1
+    rect m1 [expr {$x2 - $contact_half}] [expr {min($low1, $low2)}] [expr {$x2 + $contact_half}] [expr {max($high1, $high2)}]
     if {[dict exists $taps $joint]} {
         if {$end eq "bottom"} {
             rect m1 [expr {$x2 - 0.25}] [expr {$bias_low_via - 0.16}] [expr {$x2 + 0.25}] $low1
@@ -300,14 +307,20 @@ rect m1 [expr {$x - 0.25}] [lindex [contact_span $length top] 1] [expr {$x + 0.2
 rect viali [expr {$x - 0.25}] [expr {$ring_top - 0.17}] [expr {$x + 0.25}] $ring_top
 rect viali [expr {$x - 0.25}] [expr {-$ring_top}] [expr {$x + 0.25}] [expr {-$ring_top + 0.17}]
 rect m1 [expr {$x - 0.25}] [lindex $vss_line 0] [expr {$x + 0.25}] [expr {-$ring_top + 0.2}]
+# VDD: the last segment's top contact jogs over its ring to the pad, which stays where the
+# assembled macro meets it.
+set vdd_x 12.22
 lassign [lindex $chain end] x length
-rect m1 [expr {$x - 0.25}] [lindex [contact_span $length top] 1] [expr {$x + 0.25}] [lindex $vdd_pad 1]
+set jog [expr {$length / 2.0 + 3.73}]
+rect m1 [expr {$x - 0.25}] [lindex [contact_span $length top] 1] [expr {$x + 0.25}] [expr {$jog + 0.25}]
+rect m1 [expr {$x - 0.25}] [expr {$jog - 0.25}] [expr {$vdd_x + 0.25}] [expr {$jog + 0.25}]
+rect m1 [expr {$vdd_x - 0.25}] [expr {$jog - 0.25}] [expr {$vdd_x + 0.25}] [lindex $vdd_pad 1]
 
 # EDGE LINES AND PORTS
 label_on BIAS_HIGH m2 [expr {$bias_high_x - 0.25}] [lindex $bias_high_line 0] [expr {-$bias_high_x + 0.25}] [lindex $bias_high_line 1]
 label_on BIAS_LOW m2 [expr {$bias_low_x - 0.25}] [lindex $bias_low_line 0] [expr {-$bias_low_x + 0.25}] [lindex $bias_low_line 1]
 label_on VSS m1 [expr {$column_outer - 0.03}] [lindex $vss_line 0] [expr {-$column_outer + 0.03}] [lindex $vss_line 1]
-label_on VDD m1 [expr {$x - 0.75}] [lindex $vdd_pad 0] [expr {$x + 0.75}] [lindex $vdd_pad 1]
+label_on VDD m1 [expr {$vdd_x - 0.75}] [lindex $vdd_pad 0] [expr {$vdd_x + 0.75}] [lindex $vdd_pad 1]
 label_on VTUNE m3 -1.0 [expr {[row_y 0] - 2.0}] 1.0 [expr {[row_y 9] + 2.0}]
 
 select top cell
