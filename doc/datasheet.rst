@@ -24,7 +24,7 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
 
 The pair, the tail DAC, the bank and the varactor form the drawn core, and the detector and comparator are drawn beside it (Magic layouts, extracted with their capacitance). The wiring between the leaves is an estimate until the core is assembled. The kit's standard-cell drivers are schematics, and the inductor is a lumped model outside the core.
 
-The varactor is two halves a side of the kit's cap_var_hvt (43 fingers of 5 x 0.18 um each), with the n-wells on VTUNE. Each half's gate couples to the tank through an 18.3 um MIM and takes its bias through 20 kohm of res_high_po from a divider tap, at 0.50 VDD for one half and 0.77 VDD for the other. The two C-V steps overlap into one wider step, so the trim point stays near the middle of each band's fine range at every corner.
+The varactor is two halves a side of the kit's cap_var_hvt (43 fingers of 5 x 0.18 um each), with the n-wells on VTUNE. Each half's gate couples to the tank through an 18.3 um MIM and takes its bias through 20 kohm of res_high_po at W 0.69, a width that the kit characterises, from a divider tap, at 0.50 VDD for one half and 0.77 VDD for the other. The two C-V steps overlap into one wider step, so the trim point stays near the middle of each band's fine range at every corner.
 
 Pins
 ----

@@ -260,7 +260,7 @@ Detector resistor width not drawable
 
 - Failure: the detector's filter resistors of res_high_po W 1, L 11.5 could not be drawn at W 1 with the kit's res_high_po_1p41 generator, and the first Magic DRC found met3.6 at the DET and REF via stacks and met3.4 at the ends of the VDD strap.
 - Cause: the kit's fixed-width generators draw res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um only, and the via stacks and strap ends had too little metal 3.
-- Fix: res_high_po_1p41 at L 16.66 um (4114.8 against 4115.2 ohm at tt, detector_trip 0.0036 mV against 0.004 mV), 0.6 um metal 3 pads and a strap of +-5.45 um. The varactor keeps W 1, drawn by the 0p69 generator with its width limit raised, which Magic extracts as res_high_po w=1 and both DRC decks pass.
+- Fix: res_high_po_1p41 at L 16.66 um (4114.8 against 4115.2 ohm at tt, detector_trip 0.0036 mV against 0.004 mV), 0.6 um metal 3 pads and a strap of +-5.45 um. The varactor kept W 1 then, drawn by the 0p69 generator with its width limit raised, which Magic extracts as res_high_po w=1 and both DRC decks pass (see Varactor resistors at an uncharacterised width).
 
 Comparator devices off their gates
 ----------------------------------
@@ -304,3 +304,10 @@ Varactor fingers read as one under LVS
 - Failure: signoff's LVS of the drawn varactor read each cap_var_hvt as W=5 L=0.18 in the schematic against W=215 in the layout.
 - Cause: the schematic netlist writes the 43 fingers as vm for ngspice, and the sign-off's LVS multiplies a device by m alone, so it read one finger.
 - Fix: the LVS reference of every leaf is xschem's LVS netlisting of its schematic (build/lvs/), where the kit symbol writes the fingers as m. signoff's LVS now matches the varactor's 15 devices and 5 ports, and every simulation keeps the netlist with vm.
+
+Varactor resistors at an uncharacterised width
+----------------------------------------------
+
+- Failure: the varactor's gate resistors and bias divider were res_high_po at W 1, so their value, temperature coefficient and mismatch came from the kit's generic model alone.
+- Cause: the kit characterises res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um only. At 1.41 um the same values need 1.42 times the length, and a 62 um gate resistor becomes 88 um, taller than the varactor's 77.8 um outline, which the assembled macro keeps.
+- Fix: res_high_po_0p69 at L 42.45 um for the gate resistors and 97.64, 120.05 and 214.55 um for the divider, each within 0.015% of its old value at tt. The narrower rings sit centred in the old space, and the VDD riser jogs to its old pad, so the outline and every port are unchanged. On the schematic the taps moved by 2 uV, and the sign-off's extraction, one device a segment, puts them 1.95 and 0.24 mV below the schematic's. At tt varactor_swing reads 202.8 to 214.0 fF against 202.9 to 210.9 fF before (10 samples), and varactor_cv reads 210.24 fF of swing against 210.29 fF (``signoff sim`` at commit d8b5510 and at its parent). fine_overlap reads 2.02 at tt, as in the CI run of commit 7a299d2. Runs of 40 samples read a swing sigma of 3.44 fF against 2.91 fF before. A tap moves the capacitance at VTUNE = 0.3 V by at most 0.044 fF a mV (schematic, tt), so the divider's mismatch, an estimated 1.4 mV of sigma at W 0.69, adds under 0.1 fF. We read the difference as other mismatch draws, which moved with the extracted device list.

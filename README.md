@@ -86,7 +86,7 @@ The rows past the specification are the project's own (signoff/joilc.toml and si
 | detector_offset, DET - REF at a fixed 0.8 Vpp tone, 10 mismatch samples a corner | within 9.8 mV | -0.69 to 1.17 mV | 4.26 to 6.18 mV | -3.49 to -1.69 mV | detector alone |
 | comparator_offset, input offset, 10 mismatch samples a corner | within 5.1 mV | -1.56 to 2.20 mV | -1.40 to 2.28 mV | -1.96 to 2.76 mV | comparator alone |
 
-Of the seven planted faults, six are caught in the same run. The tail DAC's switch bits in reverse order fail frequency at every corner, one DAC finger on the wrong group fails LVS of tail_dac, and one detector follower's source on the replica's filter fails LVS of the detector. DET and REF exchanged at the comparator fail model_agreement at every corner, the trial bit cleared on a low decision fails logic_bench, and the varactor's VTUNE and VDD pins exchanged in the core fail fine_overlap at every corner. The varactors' gates and n-wells exchanged in the schematic are no longer caught by fine_overlap: the benches simulate the drawn varactor, whose extraction no longer matches the patched schematic, so signoff gives the row no value, and the fault stands in signoff/pending. All six leaves have no DRC error, and five match their schematics under signoff's LVS. The leaves' LVS reference is now xschem's LVS netlisting of each schematic (build/lvs/, built by `make all`), where the kit writes the varactor's fingers as m, and `signoff extract signoff/core.toml` matches all six, the varactor included. The search ends on tail code 23 at tt (bank code 6), 21 at ss_cold (bank code 2) and 25 at ff_hot (bank code 11). The crossings of the corners (``make crossings`` at commit 4f0f763, doc/crossings.rst) were run with the varactor, detector and comparator as schematics and have not been run again. The whole CI run took 9,489 CPU s and 26.7 minutes on 8 cores. The design notes are in doc/design_review.rst and doc/failures.rst.
+Of the seven planted faults, six are caught in the same run. The tail DAC's switch bits in reverse order fail frequency at every corner, one DAC finger on the wrong group fails LVS of tail_dac, and one detector follower's source on the replica's filter fails LVS of the detector. DET and REF exchanged at the comparator fail model_agreement at every corner, the trial bit cleared on a low decision fails logic_bench, and the varactor's VTUNE and VDD pins exchanged in the core fail fine_overlap at every corner. The varactors' gates and n-wells exchanged in the schematic are no longer caught by fine_overlap: the benches simulate the drawn varactor, whose extraction no longer matches the patched schematic, so signoff gives the row no value, and the fault stands in signoff/pending. All six leaves have no DRC error, and five match their schematics under signoff's LVS. The leaves' LVS reference is now xschem's LVS netlisting of each schematic (build/lvs/, built by `make all`), where the kit writes the varactor's fingers as m, and `signoff extract signoff/core.toml` matches all six, the varactor included. At commit d8b5510 the varactor's gate resistors and divider moved from res_high_po at W 1, which the kit does not characterise, to res_high_po_0p69 at the same values, in the same outline and ports. After it, at tt, ``signoff sim`` read varactor_swing at 202.8 to 214.0 fF (10 samples), fine_overlap at 2.02 and the frequency row at 2.442 GHz. The other corners and the rest of CI have not been run on it. The search ends on tail code 23 at tt (bank code 6), 21 at ss_cold (bank code 2) and 25 at ff_hot (bank code 11). The crossings of the corners (``make crossings`` at commit 4f0f763, doc/crossings.rst) were run with the varactor, detector and comparator as schematics and have not been run again. The whole CI run took 9,489 CPU s and 26.7 minutes on 8 cores. The design notes are in doc/design_review.rst and doc/failures.rst.
 
 ## Commands
 
