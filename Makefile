@@ -13,9 +13,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 PLOT_ENV := build/plot-env
 PLOT_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists lvs rtl layout merged pictures plots flow model-sweeps pll-records test signoff trim crossings clean
+.PHONY: all netlists lvs rtl layout merged lef pictures plots flow model-sweeps pll-records test signoff trim crossings clean
 
-all: netlists lvs rtl layout merged
+all: netlists lvs rtl layout merged lef
 
 netlists: $(NETLISTS)
 
@@ -71,6 +71,17 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice scripts/extract_l
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/extract_layout.tcl \
 		< /dev/null > magic.log 2>&1 || { echo "magic failed on $*, see build/merged/$*/magic.log"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@, see build/merged/$*/magic.log"; rm -f $@; exit 1; }
+
+# LEF
+# Magic writes the macro's LEF from its layout, with everything but the pins hidden.
+lef: build/lef/joilc_core.lef
+
+build/lef/joilc_core.lef: build/layout/joilc_core.gds scripts/lef.tcl
+	@mkdir -p build/lef
+	cd build/lef && CELL=joilc_core GDS=../layout/joilc_core.gds OUT=joilc_core \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/lef.tcl < /dev/null > lef.log 2>&1 \
+		|| { echo "magic failed on the LEF, see build/lef/lef.log"; exit 1; }
+	@grep -q '^MACRO joilc_core' $@ || { echo "no LEF macro in $@, see build/lef/lef.log"; rm -f $@; exit 1; }
 
 # Layout pictures of the leaves for doc/, from the built GDS.
 pictures: layout

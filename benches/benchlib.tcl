@@ -340,7 +340,7 @@ proc bench::loop_filter {} {
 proc bench::loaded_tank {} {
     return {venable enable 0 {vdd}
 vref vref 0 {vdd + 0.3}
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
 xind outp outn vdd ind_2n
 xdetector outp outn vref iref enable det ref vdd 0 detector
 xloadp outp 0 lo_load
@@ -487,7 +487,7 @@ rsw4 en_source sw4 100
 rsw0 sw0 0 100
 rsw1 sw1 0 100
 rsw2 sw2 0 100
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
 xind outp outn vdd ind_2n} "vref vref 0 {vdd + $bench::vrefOffset}" \
         {xdetector outp outn vref iref sw4 det ref vdd 0 detector
 xloadp outp 0 lo_load
@@ -541,7 +541,7 @@ proc bench::core_lines {setup bank code} {
     foreach level [bits $code 5] index {0 1 2 3 4} {
         lappend lines "vsw$index sw$index 0 [expr {$level ? {{vdd}} : 0}]"
     }
-    return [linsert $lines 0 "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core"]
+    return [linsert $lines 0 "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core"]
 }
 
 # Pair I-V, and port admittance of the loaded tank at each point of the span, read by the
@@ -619,7 +619,7 @@ proc bench::tank_swings_with {setup bank code settings name} {
     foreach level [bits $code 5] index {0 1 2 3 4} {
         lappend lines "rsw$index [expr {$level ? {en_source} : 0}] sw$index 100"
     }
-    lappend lines "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core" \
+    lappend lines "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core" \
         "xind outp outn vdd ind_2n" "vref vref 0 {vdd + $vrefOffset}" \
         "xdetector outp outn vref iref enable det ref vdd 0 detector" \
         "xloadp outp 0 lo_load" "xloadn outn 0 lo_load" \

@@ -40,7 +40,7 @@ proc model::core_lines {setup bank} {
     foreach index {0 1 2 3 4} {
         lappend lines "vsw$index sw$index 0 0"
     }
-    lappend lines "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core"
+    lappend lines "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core"
     return $lines
 }
 

@@ -36,7 +36,7 @@ vref vref 0 {vdd + 0.078}
 vloop loop 0 {vtune}
 rloop loop vtune 10k
 
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
 xind outp outn vdd ind_2n
 xdetector outp outn vref iref high det ref vdd 0 detector
 xloadp outp 0 lo_load

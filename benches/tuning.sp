@@ -41,7 +41,7 @@ rsw1 sw1 0 100
 rsw2 sw2 0 100
 
 * CORE, INDUCTOR, DETECTOR AND LOAD
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core
+xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
 xind outp outn vdd ind_2n
 vref vref 0 {vdd + 0.078}
 xdetector outp outn vref iref sw4 det ref vdd 0 detector

@@ -34,7 +34,7 @@ lappend lines [bench::pin en en [list 0 0 $enable 1]]
 foreach level [bench::bits $tail 5] index {0 1 2 3 4} {
     lappend lines "rsw$index [expr {$level ? {en_source} : 0}] sw$index 100"
 }
-lappend lines {xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 joilc_core
+lappend lines {xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
 xind outp outn vdd ind_2n
 xdetector outp outn vref iref en det ref vdd 0 detector
 xloadp outp 0 lo_load

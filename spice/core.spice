@@ -1,4 +1,4 @@
-.subckt joilc_core OUTP OUTN B0 B1 B2 B3 IREF SW0 SW1 SW2 SW3 SW4 VTUNE VDD VSS
+.subckt tank_core OUTP OUTN B0 B1 B2 B3 IREF SW0 SW1 SW2 SW3 SW4 VTUNE VDD VSS
 
 * LEAVES
 xpair OUTP OUTN TAIL VSS pair

@@ -3,7 +3,7 @@
 + DONE VDD VSS
 
 * CORE AND INDUCTOR
-xcore OUTP OUTN b0 b1 b2 b3 IREF sw0 sw1 sw2 sw3 sw4 VTUNE VDD VSS joilc_core
+xcore OUTP OUTN b0 b1 b2 b3 IREF sw0 sw1 sw2 sw3 sw4 VTUNE VDD VSS tank_core
 xind OUTP OUTN VDD ind_2n
 
 * AMPLITUDE DETECTOR
