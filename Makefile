@@ -83,9 +83,9 @@ build/lef/joilc_core.lef: build/layout/joilc_core.gds scripts/lef.tcl
 		|| { echo "magic failed on the LEF, see build/lef/lef.log"; exit 1; }
 	@grep -q '^MACRO joilc_core' $@ || { echo "no LEF macro in $@, see build/lef/lef.log"; rm -f $@; exit 1; }
 
-# Layout pictures of the leaves for doc/, from the built GDS.
+# Layout pictures of the leaves and the macro for doc/, from the built GDS.
 pictures: layout
-	$(PYTHON_EXE) scripts/layout_png.py doc $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON_EXE) scripts/layout_png.py doc $(DRAWN:%=build/layout/%.gds) build/layout/joilc_core.gds
 
 # PLOTS
 # The datasheet's plots in doc/, from the tuning runs, a start-up run, the model's sweeps and the

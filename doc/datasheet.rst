@@ -78,6 +78,64 @@ Pins
 
 Every digital input is a 1.8 V CMOS level that reaches the analog blocks through the kit's sky130_fd_sc_hd buffers and and2 gates. The benches drive each one through 100 ohm with 100 ps edges.
 
+Hard macro
+----------
+
+joilc_core is the drawn hard macro: the six analog leaves and the kit's driver cells in one cell, 168 x 307 um (0.0516 mm2) without the inductor. layout/joilc_core.tcl places the leaves about one vertical axis, OUTP on the left and OUTN on the right. From the top edge down are the bank, the varactor, the pair (turned a quarter turn), the tail DAC, the detector with the comparator beside it, and one row of sky130_fd_sc_hd cells with four taps along the bottom edge. Stacked metal 4 and metal 5 tank straps run down the outer edges from the OUTP and OUTN pins to the pair and carry the bank's plates and the varactor's outer bars, and a narrow metal 4 tap on each side runs down to the detector. VDD runs in a channel along the left edge and VSS along the right, and both cross the top above the bank. ``make lef`` writes the LEF (build/lef/joilc_core.lef) from the layout with everything but the pins hidden.
+
+.. image:: layout_joilc_core.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 12 50
+
+   * - Pin
+     - Edge
+     - Layer
+     - Place, x from the left edge
+   * - OUTP, OUTN
+     - top
+     - metal 5
+     - 10 to 40 um and 128 to 158 um, 30 um wide each, where the inductor lands
+   * - VDD (centre tap)
+     - top
+     - metal 5
+     - 81 to 87 um, between OUTP and OUTN
+   * - VDD
+     - bottom
+     - metal 4
+     - 0 to 8 um, the foot of the supply channel
+   * - VSS
+     - bottom
+     - metal 3
+     - 160 to 168 um, the foot of the ground channel
+   * - IREF
+     - bottom
+     - metal 2
+     - 84.2 to 84.8 um
+   * - DECISION
+     - bottom
+     - metal 2
+     - 111.9 to 112.1 um
+   * - CLK, EN, CODE[4:0], BANK[3:0]
+     - bottom
+     - metal 2
+     - 114.6 to 142.0 um, 0.28 um wide at the driver row's inputs, in the order CLK, EN, CODE0 to CODE4, BANK0 to BANK3
+   * - VREF
+     - left
+     - metal 3
+     - 76.9 to 77.5 um from the bottom edge
+   * - VTUNE
+     - left
+     - metal 3
+     - 215.2 to 216.0 um from the bottom edge
+
+CODE[4:0] is the tail code in use, which the chip's logic (joilc_trim) drives, and DECISION is the comparator's buffered decision, which that logic samples. The VDD pins are one net inside the macro.
+
+The macro has no DRC error in the kit's KLayout deck and in Magic's full rules, and its extraction matches spice/joilc_core.spice under the sign-off's LVS (``signoff run signoff/core.toml``). Its own rows hold the differential capacitance at the pins at 2.44 GHz with the pair off and the pins held at VDD: at most 2.059 pF at bank code 0 and at least 2.199 pF at bank code 15, the capacitances that put the 2 nH tank at 2.48 and 2.40 GHz. ``signoff sim`` at tt read 1800.7 fF and 2429.9 fF on the sign-off's extraction.
+
+The benches of the whole circuit do not simulate the macro's extraction yet. They take the leaves' own extractions with the estimated wiring between them, and the drivers as schematics (signoff/pending, macro_benches).
+
 Operating conditions
 --------------------
 

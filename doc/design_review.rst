@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here the findings of the plan's design review (R1 to R16), the case C1, the findings of its second review (D1 to D16) and those of its third review (E1 to E8), with the fix we carry and the test or run that covers each. Unless a row names another run, figures come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c, 8 cores), which differ only in signoff/core.toml. In the first, pair, tail_dac and bank are simulated as extracted by the project's own extraction (``make merged``), and the detector and comparator as schematics.
+We keep here the findings of the plan's design review (R1 to R16), the case C1, the findings of its second review (D1 to D16) those of its third review (E1 to E8) and those of its fourth review (F1 to F11), with the fix we carry and the test or run that covers each. Unless a row names another run, figures come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c, 8 cores), which differ only in signoff/core.toml. In the first, pair, tail_dac and bank are simulated as extracted by the project's own extraction (``make merged``), and the detector and comparator as schematics.
 
 Findings
 --------
@@ -220,6 +220,61 @@ Findings
      - minor
      - The rows detector_offset and comparator_offset on each block alone, 10 mismatch samples a corner, say so in their text. The detector's followers sit in one A B B A row with dummies and the comparator's input pair in a cross-quad, for the gradients of silicon
      - Standalone ``signoff run`` of each block alone before commit ed4217a, layout against schematic: with mismatch off the drawn detector moves DET - REF by +0.14 mV at tt (12 fF more on PEAK reproduces it on the schematic), and the drawn comparator's offset by +0.08 mV at every corner. With 40 samples at tt the detector's sigma is 0.69 mV drawn against 0.73 mV on the schematic, and with 30 samples the comparator's 1.01 mV against 1.13 mV, within the spread of draws that differ with the device lists. The drawn rows add 0.08 to 0.17 mV of parasitic asymmetry and lower nothing
+   * - F1
+     - Once joilc_core is extracted as one, a circuit fault that patches its schematic netlist alone meets the match of extraction against schematic, not a bench
+     - serious
+     - Each circuit fault inside the macro is one slip in both views, built by make layout merged
+     - Not built yet: the benches do not simulate the macro yet, and the faults still patch the netlists alone (signoff/pending, macro_faults and joilc:faults:circuit_varactor_gate_well)
+   * - F2
+     - The trimmed swing is the capacitor end's, not the pins'
+     - serious
+     - The pins are the leads' outer node, where the benches attach the inductor and the LO load and read the swing, and VREF is re-centred there
+     - Not built yet (signoff/pending, macro_benches)
+   * - F3
+     - signoff's LVS reads the varactor's fingers as one
+     - serious
+     - The LVS reference of every leaf and of joilc_core is xschem's LVS netlisting, where the kit writes the fingers as m. Simulation keeps vm
+     - ``signoff extract signoff/core.toml`` at commit 0577bcd matches all six leaves, and ``signoff run`` of the leaves and joilc_core with drc, lvs and lef at commit 08001f1 passed 7 of 7 LVS items (a configuration in build/ that lists the same cells as signoff/core.toml)
+   * - F4
+     - The stored code's m is lowest at fast_hot_low
+     - minor
+     - margin_stored runs at every crossing outside CI
+     - Not built yet, with the stored code
+   * - F5
+     - margin_stored in all 63 trim runs would cost about 4,700 CPU s
+     - minor
+     - It runs in the plain run at each corner only
+     - Not built yet, with the stored code
+   * - F6
+     - The band given back by the fixed MIM raises Rp,d, so the trimmed tail current falls slightly
+     - minor
+     - Noted in the plan
+     - Not built yet, with the macro in the benches
+   * - F7
+     - The leaves must stay listed in signoff/joilc.toml for the benches that hold them alone
+     - minor
+     - The leaves stay listed
+     - signoff/joilc.toml lists all six leaves
+   * - F8
+     - The pair's OUTP and OUTN straps run along its row, one above the other
+     - minor
+     - The pair turns a quarter turn in the macro, so OUTP lies left of the axis and OUTN right
+     - layout/joilc_core.tcl places the pair turned, and the macro's LVS matches OUTP and OUTN
+   * - F9
+     - The trim bench's low phase leaves 1.0 to 1.4 ns past the slowest decision, and DECISION now leaves the macro
+     - minor
+     - A row on the comparator's decision time against the trim bench's low phase, and DECISION's delay in the datasheet
+     - Not built yet (signoff/pending, trim_decision_margin)
+   * - F10
+     - A re-trim in the system needs VREF about 78 mV above VDD
+     - minor
+     - The datasheet names that source as the condition
+     - Not built yet, with the stored code
+   * - F11
+     - VREF follows VDD, so each millivolt dropped on the route to the centre tap moves the trimmed swing by about 6 mVpp
+     - minor
+     - The route's resistance goes in the leads subcircuit. The macro's VDD enters at its bottom-left pin and reaches the centre-tap pin through the left channel (metal 4 under metal 5, 8 um wide) and the metal 4 bar above the bank
+     - Not built yet (signoff/pending, macro_benches)
 
 Amplitude and m with mismatch
 -----------------------------

@@ -311,3 +311,24 @@ Varactor resistors at an uncharacterised width
 - Failure: the varactor's gate resistors and bias divider were res_high_po at W 1, so their value, temperature coefficient and mismatch came from the kit's generic model alone.
 - Cause: the kit characterises res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um only. At 1.41 um the same values need 1.42 times the length, and a 62 um gate resistor becomes 88 um, taller than the varactor's 77.8 um outline, which the assembled macro keeps.
 - Fix: res_high_po_0p69 at L 42.45 um for the gate resistors and 97.64, 120.05 and 214.55 um for the divider, each within 0.015% of its old value at tt. The narrower rings sit centred in the old space, and the VDD riser jogs to its old pad, so the outline and every port are unchanged. On the schematic the taps moved by 2 uV, and the sign-off's extraction, one device a segment, puts them 1.95 and 0.24 mV below the schematic's. At tt varactor_swing reads 202.8 to 214.0 fF against 202.9 to 210.9 fF before (10 samples), and varactor_cv reads 210.24 fF of swing against 210.29 fF (``signoff sim`` at commit d8b5510 and at its parent). fine_overlap reads 2.02 at tt, as in the CI run of commit 7a299d2. Runs of 40 samples read a swing sigma of 3.44 fF against 2.91 fF before. A tap moves the capacitance at VTUNE = 0.3 V by at most 0.044 fF a mV (schematic, tt), so the divider's mismatch, an estimated 1.4 mV of sigma at W 0.69, adds under 0.1 fF. We read the difference as other mismatch draws, which moved with the extracted device list.
+
+Macro vias on a MIM's own metal 4
+---------------------------------
+
+- Failure: in the first assembly of joilc_core, Magic's DRC reported "this layer can't abut or partially overlap between subcells" at the via 4 stacks that took DET and REF off their filter MIMs and IREF off the tail DAC's decoupling MIM. With the stacks moved just off the MIMs' plates, DRC passed but LVS left DET, REF and the tail DAC's reference net unconnected.
+- Cause: the metal 4 that the MIM generator draws over and beside its top plate belongs to the MIM's own cell, and a via in the macro neither may overlap it nor connects to it there.
+- Fix: each stack lands on metal that the leaf's own script draws. DET and REF leave by the detector's metal 4 bridges from the resistor heads onto the top plates, below the MIMs, and IREF reaches the tail DAC's metal 2 spine through a metal 3 jog beside the array.
+
+Comparator inputs taken at the wrong line
+-----------------------------------------
+
+- Failure: LVS of the first assembly put DET and REF both on the comparator's INN.
+- Cause: INP and INN cross inside the comparator's cross-quad as two metal 3 lines, so at each end the upper line is the one labelled there. We took DET from the lower line at the left end, which is INN.
+- Fix: DET lands on the upper line at the left end (INP) and REF on the upper line at the right end (INN), and LVS matches.
+
+Switch tracks crossing their own risers
+---------------------------------------
+
+- Failure: LVS of the first assembly found sw0 to sw4 as one net.
+- Cause: each switch line ran right on its own metal 3 track under the comparator and rose on metal 3, the lowest track to the innermost riser, so every higher track crossed the risers of the lower ones.
+- Fix: the lowest track takes the outermost riser, so no track reaches past a riser that has already turned up. The bank bits, which also cross the switch risers, leave their metal 3 tracks for metal 2 first.

@@ -21,7 +21,7 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
    CLK, RST_N, TRIM, CODE_IN[4:0] --> joilc_trim (SystemVerilog) --> CODE_OUT[4:0], DONE
 ```
 
-Six analog leaves are drawn: the pair, the tail DAC, the bank and the varactor of the core, and the detector and comparator beside it. Each is laid out by one Magic script and extracted, and every bench simulates it extracted. The wiring between the leaves keeps an estimate until the core is assembled, and the kit's standard-cell drivers stay schematics. A PLL tunes the band in use through VTUNE, and the production trim runs in the band of each channel.
+Six analog leaves are drawn, each laid out by one Magic script and extracted. joilc_core, the hard macro, places all six and a row of the kit's driver cells in one drawn cell of 168 x 307 um, with its pins on the edges and a LEF written by Magic. It has no DRC error and matches its schematic under the sign-off's LVS. The benches of the whole circuit still simulate each leaf as extracted on its own, with an estimate of the wiring between the leaves and the drivers as schematics, until they take the macro's extraction with its tank leads (signoff/pending, macro_benches). A PLL tunes the band in use through VTUNE, and the production trim runs in the band of each channel.
 
 ## Blocks
 
@@ -33,13 +33,15 @@ Six analog leaves are drawn: the pair, the tail DAC, the bank and the varactor o
 | detector | xschem leaf | xschem/detector.sch | layout/detector.tcl, followers A B B A with end dummies, sinks and filters mirrored |
 | comparator | xschem leaf | xschem/comparator.sch | layout/comparator.tcl, cross-quad input pair with dummies, latch and precharge mirrored |
 | varactor | xschem leaf, two cap_var_hvt halves a side on two bias taps | xschem/varactor.sch | layout/varactor.tcl, both sides mirrored about the tank's axis, divider on the axis |
-| core | SPICE, leaves and the estimated wiring between them | spice/core.spice | |
+| drivers | kit standard cells: clock inverter, decision, enable and bank buffers, unit-switch AND gates | spice/drivers.spice | layout/drivers.tcl, one row of sky130_fd_sc_hd cells with four taps |
+| joilc_core | SPICE hard macro: the six leaves and the drivers | spice/joilc_core.spice | layout/joilc_core.tcl, leaves about one axis, tank straps on the outer edges, driver row along the bottom edge, LEF by ``make lef`` |
+| tank_core | SPICE, pair, tail DAC, bank and varactor with the estimated wiring between them, which the benches simulate | spice/core.spice | |
 | ind_2n | SPICE inductor model | spice/ind_2n.spice | |
 | joilc | SPICE top with kit standard-cell drivers | spice/joilc.spice | |
 | joilc_trim | SystemVerilog trim logic, run in ngspice by d_cosim and Icarus | rtl/joilc_trim.sv, spice/joilc_logic.spice | flow/run_flow.tcl, stock OpenROAD flow on sky130hd |
 | joilc_model | real-number SystemVerilog model around joilc_trim | model/joilc_model.sv | |
 
-Pictures of the six layouts are in doc/ (layout_pair.png, layout_tail_dac.png, layout_bank.png, layout_varactor.png, layout_detector.png, layout_comparator.png).
+Pictures of the layouts are in doc/ (layout_joilc_core.png, layout_pair.png, layout_tail_dac.png, layout_bank.png, layout_varactor.png, layout_detector.png, layout_comparator.png).
 
 ## Results
 
@@ -85,6 +87,8 @@ The rows past the specification are the project's own (signoff/joilc.toml and si
 | varactor_swing, capacitance swing a side between the VTUNE ends, 10 mismatch samples a corner | at least 165 fF | 203 to 211 fF | 181 to 189 fF | 211 to 218 fF | varactor alone |
 | detector_offset, DET - REF at a fixed 0.8 Vpp tone, 10 mismatch samples a corner | within 9.8 mV | -0.69 to 1.17 mV | 4.26 to 6.18 mV | -3.49 to -1.69 mV | detector alone |
 | comparator_offset, input offset, 10 mismatch samples a corner | within 5.1 mV | -1.56 to 2.20 mV | -1.40 to 2.28 mV | -1.96 to 2.76 mV | comparator alone |
+| core_cap_top, differential capacitance at the pins at 2.44 GHz, bank code 0, pair off | at most 2059 fF | 1800.7 fF | | | joilc_core alone, ``signoff sim`` at tt at commit 08001f1 |
+| core_cap_bottom, the same at bank code 15 | at least 2199 fF | 2429.9 fF | | | joilc_core alone, the same run |
 
 Of the seven planted faults, six are caught in the same run. The tail DAC's switch bits in reverse order fail frequency at every corner, one DAC finger on the wrong group fails LVS of tail_dac, and one detector follower's source on the replica's filter fails LVS of the detector. DET and REF exchanged at the comparator fail model_agreement at every corner, the trial bit cleared on a low decision fails logic_bench, and the varactor's VTUNE and VDD pins exchanged in the core fail fine_overlap at every corner. The varactors' gates and n-wells exchanged in the schematic are no longer caught by fine_overlap: the benches simulate the drawn varactor, whose extraction no longer matches the patched schematic, so signoff gives the row no value, and the fault stands in signoff/pending. All six leaves have no DRC error, and five match their schematics under signoff's LVS. The leaves' LVS reference is now xschem's LVS netlisting of each schematic (build/lvs/, built by `make all`), where the kit writes the varactor's fingers as m, and `signoff extract signoff/core.toml` matches all six, the varactor included. At commit d8b5510 the varactor's gate resistors and divider moved from res_high_po at W 1, which the kit does not characterise, to res_high_po_0p69 at the same values, in the same outline and ports. After it, at tt, ``signoff sim`` read varactor_swing at 202.8 to 214.0 fF (10 samples), fine_overlap at 2.02 and the frequency row at 2.442 GHz. The other corners and the rest of CI have not been run on it. The search ends on tail code 23 at tt (bank code 6), 21 at ss_cold (bank code 2) and 25 at ff_hot (bank code 11). The crossings of the corners (``make crossings`` at commit 4f0f763, doc/crossings.rst) were run with the varactor, detector and comparator as schematics and have not been run again. The whole CI run took 9,489 CPU s and 26.7 minutes on 8 cores. The design notes are in doc/design_review.rst and doc/failures.rst.
 
@@ -101,6 +105,10 @@ Each command bench of benches/ runs alone at one corner of its table (tt, ss_col
 The corner crossings, outside CI, which rewrite doc/crossings.rst (about 15 minutes a view on 8 cores):
 
     make crossings
+
+The macro's LEF, into build/lef/joilc_core.lef (also part of `make all`):
+
+    make lef
 
 The layout pictures in doc/, with a Python that has the klayout module ($PYTHON_EXE on this machine):
 
