@@ -3,7 +3,8 @@ LEAVES := pair tail_dac bank detector comparator varactor
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 VVP := build/rtl/joilc_trim.vvp
 DRAWN := pair tail_dac bank varactor detector comparator
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+ROWS := drivers
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(ROWS:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -53,9 +54,9 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice scripts/extract_l
 		< /dev/null > magic.log 2>&1 || { echo "magic failed on $*, see build/merged/$*/magic.log"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@, see build/merged/$*/magic.log"; rm -f $@; exit 1; }
 
-# Layout pictures for doc/, from the built GDS.
+# Layout pictures of the leaves for doc/, from the built GDS.
 pictures: layout
-	$(PYTHON_EXE) scripts/layout_png.py doc $(LAYOUTS)
+	$(PYTHON_EXE) scripts/layout_png.py doc $(DRAWN:%=build/layout/%.gds)
 
 # PLOTS
 # The datasheet's plots in doc/, from the tuning runs, a start-up run, the model's sweeps and the
