@@ -111,6 +111,13 @@ test: all
 	tclsh tests/varactor_lvs.tcl
 	sh tests/run_logic_mutants.sh
 	sh tests/run_cosim_test.sh
+	iverilog -g2012 -Wall -o /dev/null rtl/joilc_core.v
+	@mkdir -p build/rtl
+	yosys -q -p 'read_verilog rtl/joilc_core.v; write_verilog -blackboxes -noattr build/rtl/joilc_core_stub.v'
+	@ports=$$(sed -n 's/^module joilc_core(\(.*\));$$/\1/p' build/rtl/joilc_core_stub.v | tr -d ,); \
+	pins=$$(sed -n 's/^B 5 .*{name=\([A-Z0-9]*\) .*/\1/p' xschem/joilc_core.sym | tr '\n' ' '); \
+	test -n "$$ports" && test "$$ports" = "$$(echo $$pins)" || \
+		{ echo "the ports of rtl/joilc_core.v differ from the pins of xschem/joilc_core.sym"; exit 1; }
 
 signoff: all
 	@for config in $(CONFIGS); do \
