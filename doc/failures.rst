@@ -297,3 +297,10 @@ Model bench voided by its planted fault
 - Failure: in the CI run of commit ed4217a the planted fault circuit_model_det_ref was not caught. The model bench stopped at every corner with "measure t1_below when: out of interval", so model_agreement had no value instead of failing.
 - Cause: the bench read the transistors' KVCO at the searched code. With DET and REF exchanged the search ends on code 0, whose tank does not oscillate, so no frequency could be read.
 - Fix: both KVCOs are read at tail code 23, which starts at every corner. With the fault the bench now reports model_agreement at 286,642% at tt, and without it 1.6%, with model_kvco at 4.5% in both (``signoff sim`` at tt).
+
+Driver row's supply ports lost and a pin label shrunk to a point
+----------------------------------------------------------------
+
+- Failure: the first driver row came out of Magic with VDD and VSS labelled only on metal 3 and not as ports, and the label of the enable output cut down to a 0.01 um box.
+- Cause: a second label given over the same box as a port label replaces it, so the metal 3 label of each strap took the place of the metal 1 rail's port. The enable stub's label began inside its via2, which is no longer metal 2, so Magic shrank it.
+- Fix: each strap's metal 3 label is 0.04 um narrower than its rail and takes the same port number, and every stub is labelled from its via to the row's edge. The row then has 26 ports, no DRC error and an LVS match under signoff's drc and lvs.
