@@ -131,6 +131,8 @@ foreach {name rail_y} {VSS 0.0 VDD 2.72} {
         rect via1 [expr {$x - 0.13}] [expr {$rail_y - 0.13}] [expr {$x + 0.13}] [expr {$rail_y + 0.13}]
         via2 $x $rail_y
     }
+    # The strap's label is kept narrower than the rail's, because Magic replaces a label
+    # given over the same box.
     set index [expr {[lsearch $ports $name] + 1}]
     port_label $name $index m1 0 [expr {$rail_y - 0.24}] $length [expr {$rail_y + 0.24}]
     port_label $name $index m3 0 [expr {$rail_y - 0.2}] $length [expr {$rail_y + 0.2}]
