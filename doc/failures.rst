@@ -332,3 +332,10 @@ Switch tracks crossing their own risers
 - Failure: LVS of the first assembly found sw0 to sw4 as one net.
 - Cause: each switch line ran right on its own metal 3 track under the comparator and rose on metal 3, the lowest track to the innermost riser, so every higher track crossed the risers of the lower ones.
 - Fix: the lowest track takes the outermost riser, so no track reaches past a riser that has already turned up. The bank bits, which also cross the switch risers, leave their metal 3 tracks for metal 2 first.
+
+Driver row's supply ports lost and a pin label shrunk to a point
+----------------------------------------------------------------
+
+- Failure: the first driver row came out of Magic with VDD and VSS labelled only on metal 3 and not as ports, and the label of the enable output cut down to a 0.01 um box.
+- Cause: a second label given over the same box as a port label replaces it, so the metal 3 label of each strap took the place of the metal 1 rail's port. The enable stub's label began inside its via2, which is no longer metal 2, so Magic shrank it.
+- Fix: each strap's metal 3 label is 0.04 um narrower than its rail and takes the same port number, and every stub is labelled from its via to the row's edge. The row then has 26 ports, no DRC error and an LVS match under signoff's drc and lvs.
