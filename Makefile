@@ -6,7 +6,7 @@ VVP := build/rtl/joilc_trim.vvp
 DRAWN := pair tail_dac bank varactor detector comparator
 ROWS := drivers
 LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(ROWS:%=build/layout/%.gds) build/layout/joilc_core.gds
-MERGED := $(DRAWN:%=build/merged/%.spice)
+MERGED := $(DRAWN:%=build/merged/%.spice) build/merged/joilc_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -65,12 +65,16 @@ build/layout/joilc_core.gds: $(DRAWN:%=build/layout/%.gds) $(ROWS:%=build/layout
 # whole macro simulates. The drawn core's own rows take the sign-off's extraction.
 merged: $(MERGED)
 
-build/merged/%.spice: build/layout/%.gds build/netlist/%.spice scripts/extract_layout.tcl
+# The schematic whose ports the extraction takes is the one .spice prerequisite.
+build/merged/%.spice: build/layout/%.gds scripts/extract_layout.tcl
 	@rm -rf build/merged/$* && mkdir -p build/merged/$*
-	cd build/merged/$* && CELL=$* GDS=../../layout/$*.gds SCHEMATIC=../../netlist/$*.spice OUT=../$*.spice \
+	cd build/merged/$* && CELL=$* GDS=../../layout/$*.gds SCHEMATIC=$(abspath $(filter %.spice,$^)) OUT=../$*.spice \
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/extract_layout.tcl \
 		< /dev/null > magic.log 2>&1 || { echo "magic failed on $*, see build/merged/$*/magic.log"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@, see build/merged/$*/magic.log"; rm -f $@; exit 1; }
+
+$(DRAWN:%=build/merged/%.spice): build/merged/%.spice: build/netlist/%.spice
+build/merged/joilc_core.spice: spice/joilc_core.spice
 
 # LEF
 # Magic writes the macro's LEF from its layout, with everything but the pins hidden.

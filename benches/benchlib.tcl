@@ -336,16 +336,36 @@ proc bench::loop_filter {} {
     return ".param vtune = {$trimPoint * vdd}\nvloop loop 0 {vtune}\nrloop loop vtune 10k"
 }
 
-# The core with every load the tank sees, an AC port across it and the detector enabled.
-proc bench::loaded_tank {} {
-    return {venable enable 0 {vdd}
-vref vref 0 {vdd + 0.3}
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
-xind outp outn vdd ind_2n
-xdetector outp outn vref iref enable det ref vdd 0 detector
+# The macro with its leads, the inductor and the LO load. OUTP and OUTN are the pins, where
+# the swing is read, and TANKP and TANKN the drawn cell's tank ports, where the pair meets the
+# tank and the start charge, the noise source and the AC probe go. The macro is the deck's
+# first instance wherever a search's mismatch draw must be repeated.
+proc bench::core_instance {} {
+    return {xcore tankp tankn en bank0 bank1 bank2 bank3 code0 code1 code2 code3 code4 clk decision
++ iref vref vtune vdd 0 joilc_core}
+}
+
+proc bench::macro {} {
+    return "[core_instance]\n[tank_load]"
+}
+
+# Leads, inductor and LO load of the macro's pins.
+proc bench::tank_load {} {
+    return {xleads outp outn tankp tankn vdd tap leads
+xind outp outn tap ind_2n
 xloadp outp 0 lo_load
-xloadn outn 0 lo_load
-iprobe outn outp dc 0 ac 1}
+xloadn outn 0 lo_load}
+}
+
+# The files that a deck of the macro includes, beside the cells that signoff gives it.
+proc bench::macro_files {} {
+    return {spice/leads.spice spice/ind_2n.spice benches/lo_load.spice}
+}
+
+# The macro with every load the tank sees, an AC port across its tank ports and the detector
+# enabled with EN. The deck sets the bank and code pins.
+proc bench::loaded_tank {} {
+    return "ven en 0 {vdd}\nvref vref 0 {vdd + 0.3}\nvclock clk 0 0\n[macro]\niprobe tankn tankp dc 0 ac 1"
 }
 
 # A deck of benches/ run from a command bench: the header and cells go in after its title line.
@@ -368,18 +388,17 @@ proc bench::band_choice {setup tick {target 2.44}} {
     set seconds 0.0
 
     # small-signal resonance of every code
-    set lines [list "joilc band resonance" \
-        [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
+    set lines [list "joilc band resonance" [includes $setup [macro_files]]]
     lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter] [loaded_tank]
-    foreach name {b0 b1 b2 b3 sw0 sw1 sw2} {
+    foreach name {bank0 bank1 bank2 bank3 code0 code1 code2} {
         lappend lines "v$name $name 0 0"
     }
-    lappend lines "vsw3 sw3 0 {vdd}" "vsw4 sw4 0 {vdd}" .control
+    lappend lines "vcode3 code3 0 {vdd}" "vcode4 code4 0 {vdd}" .control
     for {set code 0} {$code < 16} {incr code} {
         foreach bit [bits $code 4] index {0 1 2 3} {
-            lappend lines "alter vb$index dc = [expr {$bit * $vdd}]"
+            lappend lines "alter vbank$index dc = [expr {$bit * $vdd}]"
         }
-        lappend lines "ac lin 181 1.6e9 3.4e9" "let yim = imag(1 / (v(outp) - v(outn)))" \
+        lappend lines "ac lin 181 1.6e9 3.4e9" "let yim = imag(1 / (v(tankp) - v(tankn)))" \
             "meas ac resonance$code when yim=0 cross=1" "echo \"resonance$code = \$&resonance$code\""
     }
     lappend lines .endc .end
@@ -439,20 +458,17 @@ proc bench::band_choice {setup tick {target 2.44}} {
     set band [dict create f_best_ghz $best]
 
     # tank noise at the chosen code, tail off
-    set lines [list "joilc tank noise" \
-        [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
+    set lines [list "joilc tank noise" [includes $setup [macro_files]]]
     lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]
     foreach bit [bits $code 4] index {0 1 2 3} {
-        lappend lines "vb$index b$index 0 [expr {$bit ? {{vdd}} : 0}]"
+        lappend lines "vbank$index bank$index 0 [expr {$bit ? {{vdd}} : 0}]"
     }
-    lappend lines {vsw4 sw4 0 0
-vsw3 sw3 0 0
-vsw2 sw2 0 0
-vsw1 sw1 0 0
-vsw0 sw0 0 0}
+    foreach index {0 1 2 3 4} {
+        lappend lines "vcode$index code$index 0 0"
+    }
     set frequency [dict get $band f_best_ghz]e9
     lappend lines [loaded_tank] .control
-    lappend lines "noise v(outp,outn) iprobe lin 1 $frequency $frequency" \
+    lappend lines "noise v(tankp,tankn) iprobe lin 1 $frequency $frequency" \
         "let si = inoise_spectrum" \
         "let hold = pi * $frequency * $tick" \
         "let sigma = si / sqrt(2 * $tick) / (sin(hold) / hold)" \
@@ -469,8 +485,7 @@ vsw0 sw0 0 0}
 proc bench::band_transient {setup codes} {
     set first 60.0
     set window 27.0
-    set lines [list "joilc band oscillation" \
-        [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
+    set lines [list "joilc band oscillation" [includes $setup [macro_files]]]
     lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]
     foreach index {0 1 2 3} {
         set steps {}
@@ -479,21 +494,15 @@ proc bench::band_transient {setup codes} {
             lappend steps $time [expr {($code >> $index) & 1}]
             set time [expr {$time == 0 ? $first : $time + $window}]
         }
-        lappend lines [pin b$index b$index $steps]
+        lappend lines [pin bank$index bank$index $steps]
     }
-    lappend lines {ven en_source 0 pwl(0 0 100p {vdd})
-rsw3 en_source sw3 100
-rsw4 en_source sw4 100
-rsw0 sw0 0 100
-rsw1 sw1 0 100
-rsw2 sw2 0 100
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
-xind outp outn vdd ind_2n} "vref vref 0 {vdd + $bench::vrefOffset}" \
-        {xdetector outp outn vref iref sw4 det ref vdd 0 detector
-xloadp outp 0 lo_load
-xloadn outn 0 lo_load
-* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current.
-istart outn outp pulse(0 210u 0 1p 1p 10p 1)}
+    lappend lines "ven en_source 0 pwl(0 0 100p {vdd})" "ren en_source en 100"
+    foreach level {0 0 0 1 1} index {0 1 2 3 4} {
+        lappend lines [level_pin code$index code$index $level]
+    }
+    lappend lines "vclock clk 0 0" "vref vref 0 {vdd + $bench::vrefOffset}" [macro] \
+        {* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current.
+istart tankn tankp pulse(0 210u 0 1p 1p 10p 1)}
     set stop [expr {$first + ([llength $codes] - 1) * $window}]
     lappend lines ".save v(outp) v(outn)" .control "tran 5p ${stop}n 0 10p" "let vd = v(outp) - v(outn)"
     for {set k 0} {$k < [llength $codes]} {incr k} {
@@ -523,6 +532,45 @@ istart outn outp pulse(0 210u 0 1p 1p 10p 1)}
     return [ngspice $setup band_[join $codes _] [join $lines \n]]
 }
 
+# LEADS
+# Swing at the drawn cell's tank ports over the swing at the pins, from the inductor half and
+# the strap that spice/leads.spice gives for each side, |r + R + jw(L + L_lead)| / |r + jwL|.
+proc bench::lead_ratio {setup f_ghz} {
+    set root [dict get $setup root]
+    set values [dict create]
+    foreach {file names} {spice/ind_2n.spice {lp rp} spice/leads.spice {lp rp}} {
+        foreach line [split [read_file [file join $root $file]] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lindex $words 0] in $names} {
+                dict set values $file,[lindex $words 0] [spice_value [lindex $words 3]]
+            }
+        }
+    }
+    foreach key {spice/ind_2n.spice,lp spice/ind_2n.spice,rp spice/leads.spice,lp spice/leads.spice,rp} {
+        if {![dict exists $values $key]} {
+            fail "no value for $key"
+        }
+    }
+    set w [expr {2 * acos(-1) * $f_ghz * 1e9}]
+    set r [dict get $values spice/ind_2n.spice,rp]
+    set l [dict get $values spice/ind_2n.spice,lp]
+    set rl [dict get $values spice/leads.spice,rp]
+    set ll [dict get $values spice/leads.spice,lp]
+    return [expr {hypot($r + $rl, $w * ($l + $ll)) / hypot($r, $w * $l)}]
+}
+
+proc bench::spice_value {text} {
+    if {![regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $text -> number suffix]} {
+        fail "can't read the value $text"
+    }
+    set scale [dict create {} 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3]
+    set suffix [string tolower $suffix]
+    if {![dict exists $scale $suffix]} {
+        fail "can't read the value $text"
+    }
+    return [expr {$number * [dict get $scale $suffix]}]
+}
+
 # VTUNE ENDS
 # The span that a charge pump drives, and the trim point at its middle.
 proc bench::tune_points {vdd} {
@@ -533,15 +581,17 @@ proc bench::tune_points {vdd} {
 # The core at one bank and tail code with static pins, for the I-V and AC decks.
 # The core is the first instance of every deck, so its mismatch draw is the one of the search.
 proc bench::core_lines {setup bank code} {
-    set lines [list [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}] \
-        "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]]
+    variable vrefOffset
+    set lines [list [includes $setup [macro_files]] \
+        "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter] "ven en 0 {vdd}" "vclock clk 0 0" \
+        "vref vref 0 {vdd + $vrefOffset}"]
     foreach level [bits $bank 4] index {0 1 2 3} {
-        lappend lines "vb$index b$index 0 [expr {$level ? {{vdd}} : 0}]"
+        lappend lines "vbank$index bank$index 0 [expr {$level ? {{vdd}} : 0}]"
     }
     foreach level [bits $code 5] index {0 1 2 3 4} {
-        lappend lines "vsw$index sw$index 0 [expr {$level ? {{vdd}} : 0}]"
+        lappend lines "vcode$index code$index 0 [expr {$level ? {{vdd}} : 0}]"
     }
-    return [linsert $lines 0 "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core"]
+    return [linsert $lines 0 [core_instance]]
 }
 
 # Pair I-V, and port admittance of the loaded tank at each point of the span, read by the
@@ -554,9 +604,9 @@ proc bench::tank_at_points {setup bank code prefix} {
 
     # pair I-V
     set lines [list "joilc pair I-V" {*}[core_lines $setup $bank $code]]
-    lappend lines "vdiff d 0 dc 0" "ep outp vdd d 0 0.5" "en vdd outn d 0 0.5" \
+    lappend lines "vdiff d 0 dc 0" "eplus tankp vdd d 0 0.5" "eminus vdd tankn d 0 0.5" \
         ".control" "dc vdiff -0.3 0.3 0.002" \
-        "let id = -(ep#branch + en#branch) / 2" "wrdata [file join $dir ${prefix}iv.data] id" \
+        "let id = -(eplus#branch + eminus#branch) / 2" "wrdata [file join $dir ${prefix}iv.data] id" \
         ".endc" ".end"
     set run [ngspice $setup ${prefix}iv [join $lines \n]]
     set seconds [expr {$seconds + [dict get $run seconds]}]
@@ -566,14 +616,10 @@ proc bench::tank_at_points {setup bank code prefix} {
 
     # port admittance
     set lines [list "joilc port admittance" {*}[core_lines $setup $bank $code]]
-    lappend lines "venable enable 0 {vdd}" "vref vref 0 {vdd + $vrefOffset}" \
-        "xind outp outn vdd ind_2n" \
-        "xdetector outp outn vref iref enable det ref vdd 0 detector" \
-        "xloadp outp 0 lo_load" "xloadn outn 0 lo_load" \
-        "iprobe outn outp dc 0 ac 1" ".control"
+    lappend lines [tank_load] "iprobe tankn tankp dc 0 ac 1" ".control"
     dict for {point tune} $points {
         lappend lines "alterparam vtune = $tune" "reset" "ac lin 281 1.6e9 3.4e9" \
-            "let y = 1 / (v(outp) - v(outn))" "let yre = real(y)" "let yim = imag(y)" \
+            "let y = 1 / (v(tankp) - v(tankn))" "let yre = real(y)" "let yim = imag(y)" \
             "wrdata [file join $dir ${prefix}ac_$point.data] yre yim" "destroy all"
     }
     lappend lines ".endc" ".end"
@@ -610,24 +656,24 @@ proc bench::tank_swings {setup bank code points name} {
 # temperature goes in by option after the reset, because reset restores the deck's .temp.
 proc bench::tank_swings_with {setup bank code settings name} {
     variable vrefOffset
-    set lines [list "joilc tank at VTUNE points" [includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}] \
+    set lines [list "joilc tank at VTUNE points" [includes $setup [macro_files]] \
         "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]]
     foreach level [bits $bank 4] index {0 1 2 3} {
-        lappend lines "vb$index b$index 0 [expr {$level ? {{vdd}} : 0}]"
+        lappend lines [level_pin bank$index bank$index $level]
     }
-    lappend lines "ven en_source 0 pwl(0 0 100p {vdd})" "ren en_source enable 100"
+    lappend lines "ven en_source 0 pwl(0 0 100p {vdd})" "ren en_source en 100"
     foreach level [bits $code 5] index {0 1 2 3 4} {
-        lappend lines "rsw$index [expr {$level ? {en_source} : 0}] sw$index 100"
+        lappend lines [level_pin code$index code$index $level]
     }
-    lappend lines "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core" \
-        "xind outp outn vdd ind_2n" "vref vref 0 {vdd + $vrefOffset}" \
-        "xdetector outp outn vref iref enable det ref vdd 0 detector" \
-        "xloadp outp 0 lo_load" "xloadn outn 0 lo_load" \
+    lappend lines "vclock clk 0 0" "vref vref 0 {vdd + $vrefOffset}" [macro] \
         "* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current." \
-        "istart outn outp pulse(0 210u 0 1p 1p 10p 1)" ".save v(outp) v(outn)" ".control"
+        "istart tankn tankp pulse(0 210u 0 1p 1p 10p 1)" ".save v(outp) v(outn) v(tankp) v(tankn)" ".control"
     dict for {point setting} $settings {
         lappend lines {*}$setting "tran 5p 60n 0 10p" \
-            "let vd = v(outp) - v(outn)" \
+            "let vd = v(outp) - v(outn)" "let vt = v(tankp) - v(tankn)" \
+            "meas tran tank_high_$point max vt from=49.5n to=60n" "meas tran tank_low_$point min vt from=49.5n to=60n" \
+            "let vpp_tank_$point = tank_high_$point - tank_low_$point" \
+            "echo \"vpp_tank_$point = \$&vpp_tank_$point\"" \
             "meas tran high_$point max vd from=49.5n to=60n" "meas tran low_$point min vd from=49.5n to=60n" \
             "meas tran early_high_$point max vd from=39.5n to=49.5n" \
             "meas tran early_low_$point min vd from=39.5n to=49.5n" \
@@ -643,7 +689,7 @@ proc bench::tank_swings_with {setup bank code settings name} {
     set run [ngspice $setup $name [join $lines \n]]
     set names {}
     foreach point [dict keys $settings] {
-        lappend names vpp_$point settled_$point f_${point}_ghz
+        lappend names vpp_$point vpp_tank_$point settled_$point f_${point}_ghz
     }
     return [dict merge [figures $run $names] [dict create seconds [dict get $run seconds]]]
 }
@@ -679,7 +725,7 @@ proc bench::search_lines {setup band} {
         lappend clock_steps $rise 1 [expr {$rise + $high}] 0
     }
     set lines [list "joilc trim search" \
-        [includes $setup {spice/core.spice spice/ind_2n.spice spice/joilc.spice spice/joilc_logic.spice benches/lo_load.spice}]]
+        [includes $setup {spice/leads.spice spice/ind_2n.spice spice/joilc.spice spice/joilc_logic.spice benches/lo_load.spice}]]
     lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter] "vref vref 0 {vdd + $vrefOffset}"
     lappend lines [pin clk clk $clock_steps]
     lappend lines [pin rst_n rst_n {0 0 1 1}]
@@ -696,11 +742,13 @@ proc bench::search_lines {setup band} {
 + done vdd 0 joilc
 xloadp outp 0 lo_load
 xloadn outn 0 lo_load}
+    lappend lines "* The start charge and the noise source sit at the drawn cell's tank ports, which ngspice"
+    lappend lines "* names xjoilc.tankp and xjoilc.tankn inside the top level."
     lappend lines "* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current."
-    lappend lines "istart outn outp pulse(0 210u ${enable}n 1p 1p 10p 1)"
+    lappend lines "istart xjoilc.tankn xjoilc.tankp pulse(0 210u ${enable}n 1p 1p 10p 1)"
     lappend lines "* The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run."
     lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 7.3p 1 0)"
-    lappend lines "bnoise outn outp i = [dict get $band noise_sigma] * v(unit)"
-    lappend lines ".save v(outp) v(outn) v(xjoilc.det) v(xjoilc.ref) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(done)"
+    lappend lines "bnoise xjoilc.tankn xjoilc.tankp i = [dict get $band noise_sigma] * v(unit)"
+    lappend lines ".save v(outp) v(outn) v(xjoilc.tankp) v(xjoilc.tankn) v(xjoilc.xcore.det) v(xjoilc.xcore.ref) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(done)"
     return $lines
 }

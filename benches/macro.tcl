@@ -48,7 +48,7 @@ puts [format "macro: production sequence at bank code %d (%.0f s)" $bank \
     [expr {([clock milliseconds] - $started) / 1000.0}]]
 flush stdout
 set lines [list "joilc production sequence" \
-    [bench::includes $setup {spice/core.spice spice/ind_2n.spice spice/joilc.spice
+    [bench::includes $setup {spice/leads.spice spice/ind_2n.spice spice/joilc.spice
         spice/joilc_logic.spice spice/tester.spice benches/lo_load.spice}]]
 lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [bench::loop_filter] "vref vref 0 {vdd + $vref_offset}"
 lappend lines {xjoilc outp outn en bank0 bank1 bank2 bank3 iref vref vtune clk rst_n trim
@@ -58,11 +58,13 @@ xtester done code_out0 code_out1 code_out2 code_out3 code_out4 clk rst_n trim en
 + code_in0 code_in1 code_in2 code_in3 code_in4 bank0 bank1 bank2 bank3 timeout vdd 0 joilc_tester
 xloadp outp 0 lo_load
 xloadn outn 0 lo_load}
+lappend lines "* The start charge and the noise source sit at the drawn cell's tank ports, which ngspice"
+lappend lines "* names xjoilc.tankp and xjoilc.tankn inside the top level."
 lappend lines "* Each rising EN edge puts a charge of C_d times 1 mV on the tank, with no inductor current."
-lappend lines "bstart outn outp i = 2.1e-15 / {vdd} * max(ddt(v(en)), 0)"
+lappend lines "bstart xjoilc.tankn xjoilc.tankp i = 2.1e-15 / {vdd} * max(ddt(v(en)), 0)"
 lappend lines "* The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run."
 lappend lines "vunit unit 0 dc 0 trrandom(2 $tick 7.3p 1 0)"
-lappend lines "bnoise outn outp i = [dict get $band noise_sigma] * v(unit)"
+lappend lines "bnoise xjoilc.tankn xjoilc.tankp i = [dict get $band noise_sigma] * v(unit)"
 # The tail current is read in the two inductor halves, whose sum carries the pair's current
 # and no swing, because the pair's devices lose their names once the pair is extracted.
 set tail "@r.xjoilc.xind.rp\[i\] @r.xjoilc.xind.rn\[i\]"

@@ -26,22 +26,13 @@ proc model::code_loop {vdd body} {
     set lines [list "let code = 0" "while code < 32"]
     foreach index {0 1 2 3 4} {
         lappend lines "let level = $vdd * (floor(code / [expr {1 << $index}]) - 2 * floor(code / [expr {2 << $index}]))" \
-            "alter vsw$index dc = \$&level"
+            "alter vcode$index dc = \$&level"
     }
     return [list {*}$lines {*}$body "destroy" "let code = code + 1" "end"]
 }
 
 proc model::core_lines {setup bank} {
-    set lines [list [bench::includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}] \
-        "vdd vdd 0 {vdd}" "iref vdd iref 50u" [bench::loop_filter]]
-    foreach level [bench::bits $bank 4] index {0 1 2 3} {
-        lappend lines "vb$index b$index 0 [expr {$level ? {{vdd}} : 0}]"
-    }
-    foreach index {0 1 2 3 4} {
-        lappend lines "vsw$index sw$index 0 0"
-    }
-    lappend lines "xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core"
-    return $lines
+    return [bench::core_lines $setup $bank 0]
 }
 
 # Pair I-V at every tail code, with g0 from the slope window and V0 from the cubic span.
@@ -50,9 +41,9 @@ proc model::pair {setup} {
     variable cubicSpan
     set dir [dict get $setup dir]
     set lines [list "joilc pair I-V at every tail code" {*}[core_lines $setup 0]]
-    lappend lines "vdiff d 0 dc 0" "ep outp vdd d 0 0.5" "en vdd outn d 0 0.5" ".control"
+    lappend lines "vdiff d 0 dc 0" "eplus tankp vdd d 0 0.5" "eminus vdd tankn d 0 0.5" ".control"
     lappend lines {*}[code_loop [dict get $setup vdd] [list "dc vdiff -0.4 0.4 0.002" \
-        "let id = -(ep#branch + en#branch) / 2" "wrdata iv_{\$&code}.data id"]]
+        "let id = -(eplus#branch + eminus#branch) / 2" "wrdata iv_{\$&code}.data id"]]
     lappend lines ".endc" ".end"
     set run [bench::ngspice $setup pair [join $lines \n]]
 
@@ -78,13 +69,9 @@ proc model::pair {setup} {
 proc model::port {setup bank pair} {
     set dir [dict get $setup dir]
     set lines [list "joilc port admittance at every tail code" {*}[core_lines $setup $bank]]
-    lappend lines "venable enable 0 {vdd}" "vref vref 0 {vdd + $bench::vrefOffset}" \
-        "xind outp outn vdd ind_2n" \
-        "xdetector outp outn vref iref enable det ref vdd 0 detector" \
-        "xloadp outp 0 lo_load" "xloadn outn 0 lo_load" \
-        "iprobe outn outp dc 0 ac 1" ".control"
+    lappend lines [bench::tank_load] "iprobe tankn tankp dc 0 ac 1" ".control"
     lappend lines {*}[code_loop [dict get $setup vdd] [list "ac lin 281 1.6e9 3.4e9" \
-        "let y = 1 / (v(outp) - v(outn))" "let yre = real(y)" "let yim = imag(y)" \
+        "let y = 1 / (v(tankp) - v(tankn))" "let yre = real(y)" "let yim = imag(y)" \
         "wrdata ac_{\$&code}.data yre yim"]]
     lappend lines ".endc" ".end"
     set run [bench::ngspice $setup port_$bank [join $lines \n]]

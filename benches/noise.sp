@@ -1,5 +1,5 @@
 joilc noise: Leeson estimate from .noise of the core at its band and tail code 10111
-.include $ROOT/spice/core.spice
+.include $ROOT/spice/leads.spice
 .include $ROOT/spice/ind_2n.spice
 .include $ROOT/benches/lo_load.spice
 
@@ -23,11 +23,13 @@ rb0 b0_source b0 100
 rb1 b1_source b1 100
 rb2 b2_source b2 100
 rb3 b3_source b3 100
-rsw0 tail_on sw0 100
-rsw1 tail_on sw1 100
-rsw2 tail_on sw2 100
-rsw3 sw3 0 100
-rsw4 tail_on sw4 100
+rcode0 tail_on code0 100
+rcode1 tail_on code1 100
+rcode2 tail_on code2 100
+rcode3 code3 0 100
+rcode4 tail_on code4 100
+ren high en 100
+rclock clk 0 100
 vref vref 0 {vdd + 0.078}
 
 * LOOP FILTER
@@ -36,12 +38,16 @@ vref vref 0 {vdd + 0.078}
 vloop loop 0 {vtune}
 rloop loop vtune 10k
 
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
-xind outp outn vdd ind_2n
-xdetector outp outn vref iref high det ref vdd 0 detector
+* MACRO
+* The AC probe and the noise read sit at the drawn cell's tank ports, where the pair meets the
+* tank, and the inductor and the LO load at the pins behind the leads.
+xcore tankp tankn en b0 b1 b2 b3 code0 code1 code2 code3 code4 clk decision
++ iref vref vtune vdd 0 joilc_core
+xleads outp outn tankp tankn vdd tap leads
+xind outp outn tap ind_2n
 xloadp outp 0 lo_load
 xloadn outn 0 lo_load
-iprobe outp outn dc 0 ac 1
+iprobe tankp tankn dc 0 ac 1
 
 * TUNING NOISE
 * The varactor tunes through each gate's voltage against its n-well. The four gates are weighted
@@ -69,21 +75,21 @@ while point < 3
   alterparam tail = 0
   reset
   ac lin 201 2.0e9 2.9e9
-  let y = 1 / (v(outn) - v(outp))
+  let y = 1 / (v(tankn) - v(tankp))
   let yim = imag(y)
   let yre = real(y)
   meas ac f0 when yim=0
   meas ac g_tank find yre when yim=0
   set resonance = "$&f0"
   set conductance = "$&g_tank"
-  noise v(outp,outn) iprobe lin 1 $resonance $resonance
+  noise v(tankp,tankn) iprobe lin 1 $resonance $resonance
   let si = inoise_spectrum
   set si_tank = "$&si"
 
   * TAIL ON
   alterparam tail = 1
   reset
-  noise v(outp,outn) iprobe lin 1 $resonance $resonance
+  noise v(tankp,tankn) iprobe lin 1 $resonance $resonance
   let si = inoise_spectrum
   set si_total = "$&si"
   noise v(tune_noise) iprobe lin 1 1e6 1e6

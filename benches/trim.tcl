@@ -30,7 +30,7 @@ foreach name {start_mv swing_1ns_mv} {
 # DET minus REF just before each falling CLK edge, with the trial code and the swing of the
 # 20 ns before it, so the amplitude at which the comparator balances in the whole macro can be read.
 # These come before the final codes, whose measures take the names of the code nodes.
-lappend lines "let balance = v(xjoilc.det) - v(xjoilc.ref)"
+lappend lines "let balance = v(xjoilc.xcore.det) - v(xjoilc.xcore.ref)"
 for {set k 0} {$k < 5} {incr k} {
     set strobe [expr {$first_edge + $k * $bit + $high - 0.3}]
     lappend lines "meas tran strobe${k}_balance find balance at=${strobe}n" \
@@ -116,6 +116,12 @@ dict for {point figures} $tank {
         rpd_$point [dict get $figures rpd]]
 }
 bench::report [dict remove $ends seconds]
+
+# The swing at the cell's tank ports over the swing at the pins, against the leads' formula.
+set swing_ratio [expr {[dict get $ends vpp_tank_mid] / [dict get $ends vpp_mid]}]
+set lead_ratio [bench::lead_ratio $setup [dict get $ends f_mid_ghz]]
+bench::report [dict create swing_ratio $swing_ratio lead_ratio $lead_ratio \
+    lead_ratio_error_pct [expr {100.0 * ($swing_ratio / $lead_ratio - 1.0)}]]
 bench::report [dict create tail_headroom [expr {31 - $code}] band_cpu_s [dict get $band seconds] \
     search_cpu_s [dict get $search seconds] \
     iv_ac_cpu_s [dict get $points seconds] ends_cpu_s [dict get $ends seconds] \

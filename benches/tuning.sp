@@ -1,5 +1,5 @@
 joilc tuning: the core at tail code 11000 through the 16 bank codes
-.include $ROOT/spice/core.spice
+.include $ROOT/spice/leads.spice
 .include $ROOT/spice/ind_2n.spice
 .include $ROOT/benches/lo_load.spice
 
@@ -33,34 +33,41 @@ rb0 b0_src b0 100
 rb1 b1_src b1 100
 rb2 b2_src b2 100
 rb3 b3_src b3 100
+* EN rises at the start, with tail code 11000 held on the code pins.
 ven en_src 0 pwl(0 0 {edge} {vdd})
-rsw3 en_src sw3 100
-rsw4 en_src sw4 100
-rsw0 sw0 0 100
-rsw1 sw1 0 100
-rsw2 sw2 0 100
+ren en_src en 100
+vhigh high 0 {vdd}
+rcode3 high code3 100
+rcode4 high code4 100
+rcode0 code0 0 100
+rcode1 code1 0 100
+rcode2 code2 0 100
+rclock clk 0 100
 
-* CORE, INDUCTOR, DETECTOR AND LOAD
-xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
-xind outp outn vdd ind_2n
+* MACRO, LEADS, INDUCTOR AND LOAD
+* The swing is read at the pins (outp, outn), and the start, the noise and the AC probe sit at
+* the drawn cell's tank ports (tankp, tankn).
+xcore tankp tankn en b0 b1 b2 b3 code0 code1 code2 code3 code4 clk decision
++ iref vref vtune vdd 0 joilc_core
 vref vref 0 {vdd + 0.078}
-xdetector outp outn vref iref sw4 det ref vdd 0 detector
+xleads outp outn tankp tankn vdd tap leads
+xind outp outn tap ind_2n
 xloadp outp 0 lo_load
 xloadn outn 0 lo_load
 
 * START AND NOISE
 * The 1 mV start is a charge of C_d times 1 mV at the enable edge, so the inductor starts with no current.
-istart outn outp pulse(0 210u 0 1p 1p 10p 1)
-iprobe outp outn dc 0 ac 1
+istart tankn tankp pulse(0 210u 0 1p 1p 10p 1)
+iprobe tankp tankn dc 0 ac 1
 * The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run.
 vunit unit 0 dc 0 trrandom(2 {tick} 7.3p 1 0)
-bnoise outn outp i = {isigma} * v(unit)
+bnoise tankn tankp i = {isigma} * v(unit)
 
 .control
 * TANK NOISE
 * The noise current is the tank's own, referred to the port with the tail off, at 2.44 GHz.
 * The source holds each value for one tick, so its density at f0 is 2 sigma^2 tick sinc^2(pi f0 tick).
-noise v(outp,outn) iprobe lin 1 2.44e9 2.44e9
+noise v(tankp,tankn) iprobe lin 1 2.44e9 2.44e9
 let si = inoise_spectrum
 let hold = pi * 2.44e9 * 100e-12
 let sigma = si / sqrt(2 * 100e-12) / (sin(hold) / hold)

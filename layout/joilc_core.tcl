@@ -18,9 +18,18 @@ proc both {layer x1 y1 x2 y2} {
     rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
 }
 
-proc place {cell x y {orientation {}}} {
+# Each leaf takes its instance name from spice/joilc_core.spice, so a probe of a node inside a
+# leaf has one name in the schematic and in the flattened extraction.
+proc place {name cell x y {orientation {}}} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y] {*}$orientation
+    identify $name
+    select clear
+}
+
+proc net {name layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
 }
 
 # Vias from one metal to another over one rectangle. Each metal is drawn 0.1 um wider
@@ -65,13 +74,13 @@ set comparator_y 34.2
 set row_x 30.0
 set row_y 6.0
 
-place bank 0 $bank_y
-place varactor 0 $varactor_y
-place pair 0 $pair_y 270
-place tail_dac $tail_x $tail_y
-place detector 0 $detector_y
-place comparator $comparator_x $comparator_y
-place drivers $row_x $row_y
+place xbank bank 0 $bank_y
+place xvaractor varactor 0 $varactor_y
+place xpair pair 0 $pair_y 270
+place xtail tail_dac $tail_x $tail_y
+place xdetector detector 0 $detector_y
+place xcomparator comparator $comparator_x $comparator_y
+place xdrivers drivers $row_x $row_y
 
 # TANK STRAPS
 # Metal 5 along the outer edges from the pins down to the pair, with metal 4 under it where
@@ -80,6 +89,8 @@ place drivers $row_x $row_y
 both metal5 -74.0 117.0 -65.6 $top
 both metal4 -74.0 117.0 -65.9 214.5
 both metal4 -74.0 223.5 -65.9 301.5
+both via4 -73.6 117.4 -66.3 214.1
+both via4 -73.6 223.9 -66.3 301.1
 both metal5 -74.0 226.5 -59.0 301.0
 both metal5 -74.0 301.0 -44.0 $top
 foreach side {-1 1} {
@@ -126,11 +137,13 @@ rect metal2 -0.8 13.4 -0.2 61.13
 stack 4 5 -5.2 21.0 -3.0 22.8
 rect metal5 -5.4 16.5 -2.8 23.0
 rect metal5 -5.4 16.5 35.0 18.5
+net det metal5 -5.0 16.7 -3.2 18.3
 rect metal5 33.0 16.5 35.0 35.0
 stack 3 5 33.2 33.2 34.8 34.8
 rect metal3 34.0 34.35 37.2 34.75
 stack 4 5 3.0 21.0 5.2 22.8
 rect metal5 2.8 20.8 5.4 39.0
+net ref metal5 3.2 24.0 5.0 26.0
 rect metal5 2.8 37.0 55.8 39.0
 stack 3 5 54.0 37.2 55.6 38.8
 rect metal3 54.0 34.35 54.6 37.2

@@ -5,12 +5,18 @@ set cell $env(CELL)
 # schematic's ports in the schematic's order, and each must name a net of the layout.
 set channel [open $env(SCHEMATIC) r]
 set ports ""
+set reading 0
 foreach line [split [read $channel] \n] {
     if {[regexp "^\\.subckt $cell (.*)$" $line -> ports]} {
+        set reading 1
+    } elseif {$reading && [regexp {^\+(.*)$} $line -> more]} {
+        append ports " $more"
+    } elseif {$reading} {
         break
     }
 }
 close $channel
+set ports [join $ports " "]
 if {$ports eq ""} {
     error "$env(SCHEMATIC) has no subcircuit $cell"
 }
@@ -34,6 +40,15 @@ ext2spice cthresh 0
 ext2spice merge aggressive
 ext2spice -o $env(OUT).merged
 
+# Magic writes a large value with a SPICE suffix, as the shared source area of the dummies
+# does in the assembled macro (ps=1.13122k).
+proc spice_number {text} {
+    if {![regexp {^(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)([kmunpf]?)$} $text -> number suffix]} {
+        error "can't read the number $text"
+    }
+    return [expr {$number * [dict get {k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 {} 1.0} $suffix]}]
+}
+
 # ONE DEVICE A GROUP
 # Magic writes merged fingers as M copies, and copies made with M share one mismatch draw.
 # A merged MOS becomes one device of M fingers with its widths, areas and perimeters summed,
@@ -48,7 +63,7 @@ while {[gets $input line] >= 0} {
         foreach parameter $parameters {
             lassign [split $parameter =] name value
             if {$name in {w ad as pd ps}} {
-                set value [format %.6g [expr {$value * $copies}]]
+                set value [format %.6g [expr {[spice_number $value] * $copies}]]
             }
             lappend scaled $name=$value
         }

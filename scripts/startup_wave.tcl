@@ -25,32 +25,27 @@ set tick 100e-12
 
 # DECK
 set lines [list "joilc start-up wave" \
-    [bench::includes $setup {spice/core.spice spice/ind_2n.spice benches/lo_load.spice}]]
+    [bench::includes $setup [bench::macro_files]]]
 lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [bench::loop_filter] "vref vref 0 {vdd + $bench::vrefOffset}"
 foreach level [bench::bits $bank 4] index {0 1 2 3} {
-    lappend lines [bench::level_pin b$index b$index $level]
+    lappend lines [bench::level_pin bank$index bank$index $level]
 }
 lappend lines [bench::pin en en [list 0 0 $enable 1]]
 foreach level [bench::bits $tail 5] index {0 1 2 3 4} {
-    lappend lines "rsw$index [expr {$level ? {en_source} : 0}] sw$index 100"
+    lappend lines [bench::level_pin code$index code$index $level]
 }
-lappend lines {xcore outp outn b0 b1 b2 b3 iref sw0 sw1 sw2 sw3 sw4 vtune vdd 0 tank_core
-xind outp outn vdd ind_2n
-xdetector outp outn vref iref en det ref vdd 0 detector
-xloadp outp 0 lo_load
-xloadn outn 0 lo_load
-iprobe outp outn dc 0 ac 1}
+lappend lines "vclock clk 0 0" [bench::macro] "iprobe tankp tankn dc 0 ac 1"
 lappend lines "* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current."
-lappend lines "istart outn outp pulse(0 210u ${enable}n 1p 1p 10p 1)"
+lappend lines "istart tankn tankp pulse(0 210u ${enable}n 1p 1p 10p 1)"
 lappend lines "* The noise steps start 7.3 ps late, because a step that falls on a source breakpoint stops the run."
 lappend lines ".param isigma = 0" "vunit unit 0 dc 0 trrandom(2 $tick 7.3p 1 0)" \
-    "bnoise outn outp i = {isigma} * v(unit)"
+    "bnoise tankn tankp i = {isigma} * v(unit)"
 
 # TANK NOISE AND TRANSIENT
 # The operating point precedes the enable edge, so the noise analysis sees the tank with the
 # tail off, as the band choice does. The source holds each value for one tick, so its density
 # at f0 is 2 sigma^2 tick sinc^2(pi f0 tick).
-lappend lines ".control" "noise v(outp,outn) iprobe lin 1 2.44e9 2.44e9" \
+lappend lines ".control" "noise v(tankp,tankn) iprobe lin 1 2.44e9 2.44e9" \
     "let current = inoise_spectrum" "let hold = pi * 2.44e9 * $tick" \
     "let sigma = current / sqrt(2 * $tick) / (sin(hold) / hold)" \
     {echo "noise_sigma = $&sigma"} "alterparam isigma = \$&sigma" "reset" "destroy all" \

@@ -2,33 +2,15 @@
 + CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4
 + DONE VDD VSS
 
-* CORE AND INDUCTOR
-xcore OUTP OUTN b0 b1 b2 b3 IREF sw0 sw1 sw2 sw3 sw4 VTUNE VDD VSS tank_core
-xind OUTP OUTN VDD ind_2n
-
-* AMPLITUDE DETECTOR
-* IREF is the mirror gate of the tail DAC, so the detector sinks mirror the same reference.
-xdetector OUTP OUTN VREF IREF enable det ref VDD VSS detector
-xcomparator det ref clkc decision_raw VDD VSS comparator
+* MACRO, LEADS AND INDUCTOR
+* OUTP and OUTN are the macro's pins, where the inductor and the LO buffer land, and tankp and
+* tankn the drawn cell's tank ports behind the straps.
+xcore tankp tankn EN BANK0 BANK1 BANK2 BANK3 CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4
++ CLK decision IREF VREF VTUNE VDD VSS joilc_core
+xleads OUTP OUTN tankp tankn VDD tap leads
+xind OUTP OUTN tap ind_2n
 
 * TRIM LOGIC
 xlogic CLK RST_N TRIM decision CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
 + CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4 DONE VDD VSS joilc_logic
-
-* DRIVERS
-xclock CLK VSS VSS VDD VDD clkc sky130_fd_sc_hd__inv_2
-xdecision decision_raw VSS VSS VDD VDD decision sky130_fd_sc_hd__buf_2
-xenable EN VSS VSS VDD VDD enable sky130_fd_sc_hd__buf_4
-xbank0 BANK0 VSS VSS VDD VDD b0 sky130_fd_sc_hd__buf_2
-xbank1 BANK1 VSS VSS VDD VDD b1 sky130_fd_sc_hd__buf_2
-xbank2 BANK2 VSS VSS VDD VDD b2 sky130_fd_sc_hd__buf_2
-xbank3 BANK3 VSS VSS VDD VDD b3 sky130_fd_sc_hd__buf_2
-
-* UNIT SWITCH GATING
-* EN gates the unit switches and leaves the mirror gate biased, so the tail returns within the switch edge.
-xswitch0 CODE_OUT0 enable VSS VSS VDD VDD sw0 sky130_fd_sc_hd__and2_2
-xswitch1 CODE_OUT1 enable VSS VSS VDD VDD sw1 sky130_fd_sc_hd__and2_2
-xswitch2 CODE_OUT2 enable VSS VSS VDD VDD sw2 sky130_fd_sc_hd__and2_2
-xswitch3 CODE_OUT3 enable VSS VSS VDD VDD sw3 sky130_fd_sc_hd__and2_4
-xswitch4 CODE_OUT4 enable VSS VSS VDD VDD sw4 sky130_fd_sc_hd__and2_4
 .ends

@@ -1,5 +1,4 @@
-.subckt joilc_core OUTP OUTN EN BANK0 BANK1 BANK2 BANK3 CODE0 CODE1 CODE2 CODE3 CODE4 CLK DECISION
-+ IREF VREF VTUNE VDD VSS
+.subckt joilc_core OUTP OUTN EN BANK0 BANK1 BANK2 BANK3 CODE0 CODE1 CODE2 CODE3 CODE4 CLK DECISION IREF VREF VTUNE VDD VSS
 
 * TANK
 xpair OUTP OUTN TAIL VSS pair
