@@ -4,60 +4,14 @@ cellname create bank
 load bank
 units internal
 snap internal
+source [file join [file dirname [info script]] common.tcl]
 
 # HELPERS
-# Coordinates are given for side P, which lies at negative x. Side N is its mirror
-# image about x = 0.
-proc mx {side x} {
-    if {$side eq "N"} {return [expr {-$x}]}
-    return $x
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    set bottom [expr {min($y1, $y2)}]
-    set top [expr {max($y1, $y2)}]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc side_rect {side layer x1 y1 x2 y2} {
-    rect $layer [mx $side $x1] $y1 [mx $side $x2] $y2
-}
-
 # Cuts where two wires cross, inset so that both metals surround them.
 proc crossing {side via x1 y1 x2 y2} {
     set left [expr {min($x1, $x2) + 0.06}]
     set right [expr {max($x1, $x2) - 0.06}]
     side_rect $side $via $left [expr {min($y1, $y2) + 0.06}] $right [expr {max($y1, $y2) - 0.06}]
-}
-
-# Both metals overlap a via by 0.03 um on two opposite sides, metal 1 along the
-# wire it lands on.
-proc via1 {x y {axis y}} {
-    if {$axis eq "y"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    } else {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc bbox_um {} {
-    return [lmap value [box values] {magic::i2u $value}]
-}
-
-proc generate {name device params} {
-    magic::gencell sky130::$device $name {*}[dict merge [sky130::${device}_defaults] $params]
-    select cell $name
 }
 
 # A capacitor goes in with the lower left of its metal 3 plate at (x, y) on side P.
@@ -74,20 +28,6 @@ proc place_cap {name size coverage side x y} {
     }
     move to ${x}um ${y}um
     select clear
-}
-
-proc place_mos {name device params x y} {
-    box values 0 0 0 0
-    generate $name $device $params
-    lassign [bbox_um] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
-    select clear
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name center $layer
 }
 
 # UNIT ARRAY GEOMETRY
@@ -235,7 +175,7 @@ foreach slice {0 1 2 3} {
     set bit [lindex $slice_bit $slice]
     set y [lindex $slice_y $slice]
     set fingers [expr {2 << $bit}]
-    place_mos MS$bit sky130_fd_pr__nfet_01v8 [list w 6 l 0.15 nf $fingers viagb 100] 0 $y
+    generate_at MS$bit sky130_fd_pr__nfet_01v8 [list w 6 l 0.15 nf $fingers viagb 100] 0 $y
 
     # Source and drain strips alternate: odd ones on APk, even ones on ANk.
     set last [expr {($fingers / 2 - 1) * $finger_pitch}]
@@ -348,8 +288,8 @@ foreach side {P N} {
         set y [lindex $slice_y $slice]
         set up_y [expr {$y + $pull_up_dy}]
         set down_y [expr {$y + $pull_down_dy}]
-        place_mos MU${side}$bit sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 viagt 100} [mx $side $pull_x] $up_y
-        place_mos MD${side}$bit sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 viagb 100} [mx $side $pull_x] $down_y
+        generate_at MU${side}$bit sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 viagt 100} [mx $side $pull_x] $up_y
+        generate_at MD${side}$bit sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 viagb 100} [mx $side $pull_x] $down_y
         side_rect $side li [expr {$pull_x - 1.13}] [expr {$up_y - 0.085}] [expr {$pull_x - 0.73}] [expr {$up_y + 0.085}]
         side_rect $side li [expr {$pull_x - 0.705}] [expr {$down_y - 0.085}] [expr {$pull_x - 0.305}] [expr {$down_y + 0.085}]
         # The pull-down's unused top gate contact is too small alone for the metal 1 area rule.
@@ -394,14 +334,14 @@ rect m4 [lindex $vdd_wire 0] $vdd_bottom [expr {-[lindex $vdd_wire 0]}] $vdd_top
 
 # PORTS
 set spine_middle [expr {($spine_bottom + $spine_top) / 2.0}]
-port_label OUTP m5 $spine_left [expr {$spine_middle - 1.0}] $spine_right [expr {$spine_middle + 1.0}]
-port_label OUTN m5 [expr {-$spine_right}] [expr {$spine_middle - 1.0}] [expr {-$spine_left}] [expr {$spine_middle + 1.0}]
+labelled_rect OUTP m5 $spine_left [expr {$spine_middle - 1.0}] $spine_right [expr {$spine_middle + 1.0}]
+labelled_rect OUTN m5 [expr {-$spine_right}] [expr {$spine_middle - 1.0}] [expr {-$spine_left}] [expr {$spine_middle + 1.0}]
 foreach bit {0 1 2 3} {
     set gate [dict get $gate_x $bit]
-    port_label B$bit m3 [expr {$gate - 0.25}] $block_bottom [expr {$gate + 0.25}] [expr {$block_bottom + 0.5}]
+    labelled_rect B$bit m3 [expr {$gate - 0.25}] $block_bottom [expr {$gate + 0.25}] [expr {$block_bottom + 0.5}]
 }
-port_label VDD m4 -1.0 $vdd_bottom 1.0 $vdd_top
-port_label VSS m3 -1.0 $fixed_bottom 1.0 [expr {$fixed_bottom + 2.0}]
+labelled_rect VDD m4 -1.0 $vdd_bottom 1.0 $vdd_top
+labelled_rect VSS m3 -1.0 $fixed_bottom 1.0 [expr {$fixed_bottom + 2.0}]
 
 select top cell
 gds write bank

@@ -1,77 +1,17 @@
 load detector
+source [file join [file dirname [info script]] common.tcl]
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 # A rectangle given for the left half, painted there and mirrored about x = 0.
 proc both {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
 }
 
-# Generate one device, take its definition and delete the instance, so that every copy
-# is placed by getcell with its centre at a known point.
-proc device {generator parameters} {
-    set before [cellname list children detector]
-    box values 0 0 0 0
-    magic::gencell sky130::$generator scratch {*}[dict merge [sky130::${generator}_defaults] $parameters]
-    foreach child [cellname list children detector] {
-        if {[lsearch $before $child] < 0} {set definition $child}
-    }
-    select cell scratch
-    delete
-    select clear
-    return $definition
-}
-
-proc place {definition x y {transform {}}} {
-    getcell $definition child 0 0 parent [format %.3fum $x] [format %.3fum $y] {*}$transform
-}
-
-# Both metals overlap a via by 0.03 um more on two opposite sides, metal 1 along y.
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 proc via3 {x y} {
     rect metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
     rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc ptap {xa ya xb yb} {
-    set x1 [expr {min($xa, $xb)}]
-    set x2 [expr {max($xa, $xb)}]
-    set y1 [expr {min($ya, $yb)}]
-    set y2 [expr {max($ya, $yb)}]
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect locali $x1 $y1 $x2 $y2
-    rect viali [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
-proc port_label {name index layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make $index
-}
-
-proc net_label {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
 }
 
 # DEVICES

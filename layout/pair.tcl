@@ -1,18 +1,15 @@
 load pair
+source [file join [file dirname [info script]] common.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
+# HELPERS
 # A rectangle given in the frame of an M2 device, turned by 180 degrees for M1 (sign -1).
 proc turned {layer centre sign x1 y1 x2 y2} {
     rect $layer [expr {$centre + $sign * $x1}] [expr {$sign * $y1}] \
         [expr {$centre + $sign * $x2}] [expr {$sign * $y2}]
 }
 
-proc place {name x y parameters} {
-    box ${x}um ${y}um ${x}um ${y}um
+proc place_nfet {name x y parameters} {
+    box_um $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name \
         {*}[dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $parameters {guard 0}]
 }
@@ -27,7 +24,7 @@ set index 0
 foreach kind $order {
     set centre [expr {($index - 3.5) * $pitch}]
     set device [expr {$kind eq "A" ? "M1" : "M2"}]
-    place ${device}_$index [expr {$centre - $half_width}] -$half_height {w 5 l 0.15 nf 4}
+    place_nfet ${device}_$index [expr {$centre - $half_width}] -$half_height {w 5 l 0.15 nf 4}
     lappend centres $kind $centre
     incr index
 }
@@ -37,7 +34,7 @@ foreach kind $order {
 set dummy_centre 8.46
 set dummy_half_width 0.365
 foreach side {-1 1} {
-    place dummy_$side [expr {$side * $dummy_centre - $dummy_half_width}] -$half_height {w 5 l 0.15 nf 1}
+    place_nfet dummy_$side [expr {$side * $dummy_centre - $dummy_half_width}] -$half_height {w 5 l 0.15 nf 1}
 }
 
 # GATES
@@ -103,11 +100,6 @@ foreach side {-1 1} {
 }
 
 # PORTS
-proc port_label {name index layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
 port_label OUTP 1 metal3 -$end 1.3 $end 2.965
 port_label OUTN 2 metal3 -$end -2.965 $end -1.3
 port_label TAIL 3 metal3 -$end -1.0 $end 1.0

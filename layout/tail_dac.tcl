@@ -1,42 +1,5 @@
 load tail_dac
-
-# HELPERS
-proc rect {layer x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
-# Generate one device, take its definition and delete the instance, so that every copy
-# is placed by getcell with its origin at a known point.
-proc device {generator parameters} {
-    set before [cellname list children tail_dac]
-    box values 0 0 0 0
-    magic::gencell sky130::$generator scratch {*}[dict merge [sky130::${generator}_defaults] $parameters]
-    foreach child [cellname list children tail_dac] {
-        if {[lsearch $before $child] < 0} {set definition $child}
-    }
-    select cell scratch
-    delete
-    select clear
-    return $definition
-}
-
-proc place {definition x y {transform {}}} {
-    getcell $definition child 0 0 parent [format %.3fum $x] [format %.3fum $y] {*}$transform
-}
-
-proc ptap {x0 y0 x1 y1} {
-    rect psubdiff $x0 $y0 $x1 $y1
-    rect psubdiffcont [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
-    rect locali $x0 $y0 $x1 $y1
-    rect viali [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
-    rect metal1 $x0 $y0 $x1 $y1
-}
-
-proc port_label {name layer x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    label $name c $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # FLOORPLAN
 # Unit cell origin is the gate centre of the generated finger: drain strip x -0.51 to -0.28,
@@ -247,7 +210,7 @@ for {set k 0} {$k < 5} {incr k} {
     rect metal1 $connector [expr {$y - 1.45}] [expr {$connector + 0.32}] [expr {$y + 1.45}]
     rect via1 [expr {$connector + 0.03}] [expr {$y + 1.175}] [expr {$connector + 0.29}] [expr {$y + 1.435}]
     rect metal2 $connector [expr {$y + 1.16}] $pin_x [expr {$y + 1.45}]
-    port_label SW$k metal2 [expr {$pin_x - 0.3}] [expr {$y + 1.16}] $pin_x [expr {$y + 1.45}]
+    net_label SW$k metal2 [expr {$pin_x - 0.3}] [expr {$y + 1.16}] $pin_x [expr {$y + 1.45}]
 }
 
 # REFERENCE DECOUPLING
@@ -263,10 +226,10 @@ rect via2 -19.9 -5.44 -10.1 -5.16
 rect via1 -19.9 -5.43 -10.1 -5.17
 
 # PORTS
-port_label TAIL metal3 $tail_left [expr {$switch_y(2) - 0.5}] $tail_right [expr {$switch_y(2) + 0.5}]
-port_label IREF metal2 [lindex $spine_x 0] 15.0 [lindex $spine_x 1] 16.0
+net_label TAIL metal3 $tail_left [expr {$switch_y(2) - 0.5}] $tail_right [expr {$switch_y(2) + 0.5}]
+net_label IREF metal2 [lindex $spine_x 0] 15.0 [lindex $spine_x 1] 16.0
 lassign $bus_x(VSS) left right
-port_label VSS metal3 $left 10.0 $right 11.0
+net_label VSS metal3 $left 10.0 $right 11.0
 
 gds write tail_dac
 quit -noprompt

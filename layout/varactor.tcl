@@ -1,57 +1,15 @@
 load varactor
 units internal
 snap internal
+source [file join [file dirname [info script]] common.tcl]
 
 # HELPERS
-# Coordinates are given for side P, which lies at negative x. Side N is its mirror
-# image about x = 0, the tank's axis.
-proc mx {side x} {
-    if {$side eq "N"} {return [expr {-$x}]}
-    return $x
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    set bottom [expr {min($y1, $y2)}]
-    set top [expr {max($y1, $y2)}]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc side_rect {side layer x1 y1 x2 y2} {
-    rect $layer [mx $side $x1] $y1 [mx $side $x2] $y2
-}
-
-# Both metals overlap a via by 0.03 um on two opposite sides.
-proc via1 {x y} {
+# Both metals are 0.5 um wide, as the risers that end on them, and overlap the via by
+# 0.03 um on the other two sides.
+proc wide_via1 {x y} {
     rect m1 [expr {$x - 0.25}] [expr {$y - 0.16}] [expr {$x + 0.25}] [expr {$y + 0.16}]
     rect m2 [expr {$x - 0.25}] [expr {$y - 0.16}] [expr {$x + 0.25}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc bbox_um {} {
-    return [lmap value [box values] {magic::i2u $value}]
-}
-
-proc generate {name device params} {
-    magic::gencell sky130::$device $name {*}[dict merge [sky130::${device}_defaults] $params]
-    select cell $name
-}
-
-# A device goes in with the centre of its bounding box at (x, y).
-proc place {name device params x y} {
-    box values 0 0 0 0
-    generate $name $device $params
-    lassign [bbox_um] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
-    select clear
-}
-
-proc label_on {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    label $name center $layer
 }
 
 # Resistor segments of one generator instance: centres along x, and the y of the lower
@@ -171,7 +129,7 @@ foreach side {P N} {
         set fingers [lindex $row_fingers $row]
         set y [row_y $row]
         set centre [expr {($inner_edge + [row_outer_edge $fingers]) / 2.0}]
-        place CV${side}$row sky130_fd_pr__cap_var_hvt [list w 5 l 0.18 nf $fingers] [mx $side $centre] $y
+        generate_at CV${side}$row sky130_fd_pr__cap_var_hvt [list w 5 l 0.18 nf $fingers] [mx $side $centre] $y
 
         for {set index 0} {$index < $fingers} {incr index} {
             set x [finger_x $index]
@@ -216,7 +174,7 @@ foreach side {P N} {
         set spine_bottom [lindex $spans 0]
         set spine_top [lindex $spans end]
         side_rect $side m4 $column_outer $spine_bottom $column_inner $spine_top
-        label_on GATE${side}_$half m4 [mx $side $column_outer] [expr {($spine_bottom + $spine_top) / 2.0 - 1.0}] \
+        labelled_rect GATE${side}_$half m4 [mx $side $column_outer] [expr {($spine_bottom + $spine_top) / 2.0 - 1.0}] \
             [mx $side $column_inner] [expr {($spine_bottom + $spine_top) / 2.0 + 1.0}]
 
         set y [dict get $half_centre $half]
@@ -235,10 +193,10 @@ foreach side {P N} {
     # TANK STRAP
     set strap_bottom [expr {[dict get $half_centre HIGH] - $plate_height / 2.0}]
     set strap_top [expr {[dict get $half_centre LOW] + $plate_height / 2.0}]
-    label_on OUT$side m3 [mx $side [expr {$plate_outer - 2.5}]] $strap_bottom [mx $side [expr {$plate_outer + 0.3}]] $strap_top
+    labelled_rect OUT$side m3 [mx $side [expr {$plate_outer - 2.5}]] $strap_bottom [mx $side [expr {$plate_outer + 0.3}]] $strap_top
 
     # BIAS RESISTORS
-    place RB${side} sky130_fd_pr__res_high_po_0p69 [list l $bias_length nx 2] [mx $side $column_x] 0
+    generate_at RB${side} sky130_fd_pr__res_high_po_0p69 [list l $bias_length nx 2] [mx $side $column_x] 0
     set low_x $bias_low_x
     set high_x $bias_high_x
     lassign [contact_span $bias_length top] top_inner top_outer
@@ -251,13 +209,13 @@ foreach side {P N} {
     set bias_low_via [expr {([lindex $bias_low_line 0] + [lindex $bias_low_line 1]) / 2.0}]
     # Low half: gate at the top, BIAS_LOW at the bottom. High half: the other way round.
     side_rect $side m1 [expr {$low_x - 0.25}] $top_inner [expr {$low_x + 0.25}] [expr {$top_via + 0.16}]
-    via1 [mx $side $low_x] $top_via
+    wide_via1 [mx $side $low_x] $top_via
     side_rect $side m1 [expr {$low_x - 0.25}] [expr {$bias_low_via - 0.16}] [expr {$low_x + 0.25}] $bottom_inner
-    via1 [mx $side $low_x] $bias_low_via
+    wide_via1 [mx $side $low_x] $bias_low_via
     side_rect $side m1 [expr {$high_x - 0.25}] $top_inner [expr {$high_x + 0.25}] [expr {$bias_high_via + 0.16}]
-    via1 [mx $side $high_x] $bias_high_via
+    wide_via1 [mx $side $high_x] $bias_high_via
     side_rect $side m1 [expr {$high_x - 0.25}] [expr {$bottom_via - 0.16}] [expr {$high_x + 0.25}] $bottom_inner
-    via1 [mx $side $high_x] $bottom_via
+    wide_via1 [mx $side $high_x] $bottom_via
 
     # Ring tie to VSS on the column's outer side.
     set ring_top [expr {$bias_length / 2.0 + 2.73}]
@@ -274,7 +232,7 @@ set chain {}
 foreach part $divider {
     lassign $part name count length
     set centre [expr {$left + [ring_half_width $count]}]
-    place $name sky130_fd_pr__res_high_po_0p69 [list l $length nx $count] $centre 0
+    generate_at $name sky130_fd_pr__res_high_po_0p69 [list l $length nx $count] $centre 0
     foreach x [segments $centre $count] {
         lappend chain [list $x $length]
     }
@@ -293,10 +251,10 @@ for {set joint 1} {$joint < [llength $chain]} {incr joint} {
     if {[dict exists $taps $joint]} {
         if {$end eq "bottom"} {
             rect m1 [expr {$x2 - 0.25}] [expr {$bias_low_via - 0.16}] [expr {$x2 + 0.25}] $low1
-            via1 $x2 $bias_low_via
+            wide_via1 $x2 $bias_low_via
         } else {
             rect m1 [expr {$x2 - 0.25}] $high2 [expr {$x2 + 0.25}] [expr {$bias_high_via + 0.16}]
-            via1 $x2 $bias_high_via
+            wide_via1 $x2 $bias_high_via
         }
     }
 }
@@ -317,11 +275,11 @@ rect m1 [expr {$x - 0.25}] [expr {$jog - 0.25}] [expr {$vdd_x + 0.25}] [expr {$j
 rect m1 [expr {$vdd_x - 0.25}] [expr {$jog - 0.25}] [expr {$vdd_x + 0.25}] [lindex $vdd_pad 1]
 
 # EDGE LINES AND PORTS
-label_on BIAS_HIGH m2 [expr {$bias_high_x - 0.25}] [lindex $bias_high_line 0] [expr {-$bias_high_x + 0.25}] [lindex $bias_high_line 1]
-label_on BIAS_LOW m2 [expr {$bias_low_x - 0.25}] [lindex $bias_low_line 0] [expr {-$bias_low_x + 0.25}] [lindex $bias_low_line 1]
-label_on VSS m1 [expr {$column_outer - 0.03}] [lindex $vss_line 0] [expr {-$column_outer + 0.03}] [lindex $vss_line 1]
-label_on VDD m1 [expr {$vdd_x - 0.75}] [lindex $vdd_pad 0] [expr {$vdd_x + 0.75}] [lindex $vdd_pad 1]
-label_on VTUNE m3 -1.0 [expr {[row_y 0] - 2.0}] 1.0 [expr {[row_y 9] + 2.0}]
+labelled_rect BIAS_HIGH m2 [expr {$bias_high_x - 0.25}] [lindex $bias_high_line 0] [expr {-$bias_high_x + 0.25}] [lindex $bias_high_line 1]
+labelled_rect BIAS_LOW m2 [expr {$bias_low_x - 0.25}] [lindex $bias_low_line 0] [expr {-$bias_low_x + 0.25}] [lindex $bias_low_line 1]
+labelled_rect VSS m1 [expr {$column_outer - 0.03}] [lindex $vss_line 0] [expr {-$column_outer + 0.03}] [lindex $vss_line 1]
+labelled_rect VDD m1 [expr {$vdd_x - 0.75}] [lindex $vdd_pad 0] [expr {$vdd_x + 0.75}] [lindex $vdd_pad 1]
+labelled_rect VTUNE m3 -1.0 [expr {[row_y 0] - 2.0}] 1.0 [expr {[row_y 9] + 2.0}]
 
 select top cell
 gds write varactor
