@@ -50,7 +50,7 @@ build/lvs/%.spice: xschem/%.sch
 # subcells of one block never meet those of another.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
 		< /dev/null > magic.log 2>&1 || { echo "magic failed on $<, see build/layout/$*/magic.log"; exit 1; }

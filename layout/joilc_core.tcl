@@ -4,13 +4,9 @@ foreach leaf {pair tail_dac bank varactor detector comparator drivers} {
 load joilc_core
 units internal
 snap internal
+source [file join [file dirname [info script]] common.tcl]
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # A rectangle given for the left half, painted there and mirrored about the axis.
 proc both {layer x1 y1 x2 y2} {
@@ -20,16 +16,11 @@ proc both {layer x1 y1 x2 y2} {
 
 # Each leaf takes its instance name from spice/joilc_core.spice, so a probe of a node inside a
 # leaf has one name in the schematic and in the flattened extraction.
-proc place {name cell x y {orientation {}}} {
+proc leaf {name cell x y {orientation {}}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y] {*}$orientation
+    place $cell $x $y $orientation
     identify $name
     select clear
-}
-
-proc net {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
 }
 
 # Vias from one metal to another over one rectangle. Each metal is drawn 0.1 um wider
@@ -50,9 +41,7 @@ proc stack {from to x1 y1 x2 y2} {
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    label $name c $layer
+    net_label $name $layer $x1 $y1 $x2 $y2
     port make
 }
 
@@ -74,13 +63,13 @@ set comparator_y 34.2
 set row_x 30.0
 set row_y 6.0
 
-place xbank bank 0 $bank_y
-place xvaractor varactor 0 $varactor_y
-place xpair pair 0 $pair_y 270
-place xtail tail_dac $tail_x $tail_y
-place xdetector detector 0 $detector_y
-place xcomparator comparator $comparator_x $comparator_y
-place xdrivers drivers $row_x $row_y
+leaf xbank bank 0 $bank_y
+leaf xvaractor varactor 0 $varactor_y
+leaf xpair pair 0 $pair_y 270
+leaf xtail tail_dac $tail_x $tail_y
+leaf xdetector detector 0 $detector_y
+leaf xcomparator comparator $comparator_x $comparator_y
+leaf xdrivers drivers $row_x $row_y
 
 # TANK STRAPS
 # Metal 5 along the outer edges from the pins down to the pair, with metal 4 under it where
@@ -137,13 +126,13 @@ rect metal2 -0.8 13.4 -0.2 61.13
 stack 4 5 -5.2 21.0 -3.0 22.8
 rect metal5 -5.4 16.5 -2.8 23.0
 rect metal5 -5.4 16.5 35.0 18.5
-net det metal5 -5.0 16.7 -3.2 18.3
+net_label det metal5 -5.0 16.7 -3.2 18.3
 rect metal5 33.0 16.5 35.0 35.0
 stack 3 5 33.2 33.2 34.8 34.8
 rect metal3 34.0 34.35 37.2 34.75
 stack 4 5 3.0 21.0 5.2 22.8
 rect metal5 2.8 20.8 5.4 39.0
-net ref metal5 3.2 24.0 5.0 26.0
+net_label ref metal5 3.2 24.0 5.0 26.0
 rect metal5 2.8 37.0 55.8 39.0
 stack 3 5 54.0 37.2 55.6 38.8
 rect metal3 54.0 34.35 54.6 37.2
