@@ -650,11 +650,12 @@ proc bench::tank_swings_with {setup bank code settings name} {
 
 # TRIM SEARCH
 # The logic is reset and loaded with 10000 before the enable edge, so the tank starts from
-# the edge with its tail on. TRIM rises 100 ns after EN, and a 50 ns bit is strobed 45 ns in.
-# Times in ns. DONE and the code stand 5 ns after the last edge, and the final swing settles
-# by stop. The search steps at 20 ps at most, which at tt held every strobe's swing within
-# 0.3% of a 10 ps run for half its CPU but read the frequency 9 MHz low, so no frequency is
-# read from it.
+# the edge with its tail on. TRIM rises 100 ns after EN, and a 50 ns bit is strobed 35 ns in.
+# The 15 ns low phase is at least twice the comparator's slowest decision, which its own row
+# holds to 7.5 ns, and 35 ns is over seven time constants of the detector's filter. Times in
+# ns. DONE and the code stand 5 ns after the last edge, and the final swing settles by stop.
+# The search steps at 20 ps at most, which at tt held every strobe's swing within 0.3% of a
+# 10 ps run for half its CPU but read the frequency 9 MHz low, so no frequency is read from it.
 proc bench::search_timing {} {
     set enable 6.0
     set first_edge 110.0
@@ -663,7 +664,7 @@ proc bench::search_timing {} {
     set window 20.0
     set last_edge [expr {$first_edge + 5 * $bit}]
     return [dict create enable $enable trim [expr {$enable + 100.0}] first_edge $first_edge \
-        bit $bit high 45.0 settle $settle window $window last_edge $last_edge \
+        bit $bit high 35.0 settle $settle window $window last_edge $last_edge \
         stop [expr {$last_edge + $settle + $window}] decided [expr {$last_edge + 5.0}] \
         tick 100e-12 step 20p]
 }

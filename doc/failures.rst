@@ -297,3 +297,10 @@ Model bench voided by its planted fault
 - Failure: in the CI run of commit ed4217a the planted fault circuit_model_det_ref was not caught. The model bench stopped at every corner with "measure t1_below when: out of interval", so model_agreement had no value instead of failing.
 - Cause: the bench read the transistors' KVCO at the searched code. With DET and REF exchanged the search ends on code 0, whose tank does not oscillate, so no frequency could be read.
 - Fix: both KVCOs are read at tail code 23, which starts at every corner. With the fault the bench now reports model_agreement at 286,642% at tt, and without it 1.6%, with model_kvco at 4.5% in both (``signoff sim`` at tt).
+
+Comparator decision bench stuck on one side
+-------------------------------------------
+
+- Failure: the first decision-time bench failed all 10 samples at ss_cold with its search out of range, OUT high at every strobe.
+- Cause: a parameter in braces inside a quoted expression is pasted without its parentheses, so ``v(diff) + {1 - search} * (...)`` read as ``v(diff) + 1 - search * (...)`` and put 1 V on the input.
+- Fix: plain parentheses in the expression. A fixed 1 mV would also have met the wrong side of the flip in every sample whose offset is larger, so the bench finds each sample's flip by the offset bench's bisection and strobes 1 mV either side of it.
