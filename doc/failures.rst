@@ -304,3 +304,11 @@ Comparator decision bench stuck on one side
 - Failure: the first decision-time bench failed all 10 samples at ss_cold with its search out of range, OUT high at every strobe.
 - Cause: a parameter in braces inside a quoted expression is pasted without its parentheses, so ``v(diff) + {1 - search} * (...)`` read as ``v(diff) + 1 - search * (...)`` and put 1 V on the input.
 - Fix: plain parentheses in the expression. A fixed 1 mV would also have met the wrong side of the flip in every sample whose offset is larger, so the bench finds each sample's flip by the offset bench's bisection and strobes 1 mV either side of it.
+
+Comparator offset sigma over its share of the budget
+----------------------------------------------------
+
+- Failure: the drawn comparator (pair W 22, L 2, latch nfets W 4, L 0.35, tail W 4) read 1.01, 0.86 and 1.24 mV of offset sigma at tt, ss_cold and ff_hot over 30 samples, against the 1.0 mV that leaves the detector 1.37 mV of the 1.7 mV total. It decided 3.08 to 3.20 ns after CLKC at ss_cold (comparator alone, OUT on 10 fF).
+- First attempt: latch nfets at W 8, L 0.5, which the trim bench's old 5 ns low phase refused. On the schematic sigma fell only to 1.02, 0.82 and 1.37 mV, and the decision took 4.13 ns at ss_cold. With mismatch left on one device class at a time, the ff_hot sigma split into 0.89 mV from the latch nfets, 0.71 mV from the input pair, 0.23 mV from the precharge devices, 0.14 mV from the SR latch and 0.08 mV from the latch pfets.
+- Second attempt: the input pair at W 44 in four fingers as well. Sigma fell to 0.73 mV at tt and 0.96 mV at ff_hot on the schematic, with 3.58 ns at ss_cold. Longer pairs with the W 8 latch did worse at ff_hot: W 22 at L 4 read 1.36 mV and W 22 at L 1 read 1.49 mV, because the pair's gm/Id fell. A W 1 tail with the W 22 pair read 1.06 mV but took 5.64 ns.
+- Fix: the W 44 pair, the W 8, L 0.5 latch and the tail switch at W 2, which holds the current down so the pair runs at a higher gm/Id. The schematic read 0.67, 0.60 and 0.82 mV with 4.31 ns at ss_cold. Drawn, with each input half two fingers about its drain and the latch nfets 2 um higher, it reads 0.62, 0.46 and 0.69 mV, and decides within 2.72, 4.82 and 2.00 ns at tt, ss_cold and ff_hot (``signoff sim`` of comparator_offset at 30 samples and comparator_delay at 10 samples a corner). The outline grew from 16.45 x 50.05 um to 18.45 x 54.05 um, with the ports on the same edges.

@@ -98,32 +98,33 @@ proc port_label {name layer x1 y1 x2 y2} {
 # The P side (INP, DRAINP, SET_N) lies at negative x and the N side is its mirror image about
 # x = 0, except the output driver at the right. Strips of a one-finger device sit at its gate
 # centre plus or minus l/2 + 0.145.
-set quad_x 1.5
-set dummy_x 4.5
+# Each input half is two fingers about its drain strip, with TAIL on both outer strips.
+set quad_x 2.645
+set finger_x [expr {$quad_x - 1.145}]
+set tail_x [expr {$quad_x + 2.29}]
+set dummy_x 6.79
 # Input halves are W 11 tall, their rows 1.25 um either side of the channel tracks, and their
 # strips end 0.25 um inside the diffusion.
 set quad_half 5.5
 set quad_y [expr {1.25 + $quad_half}]
 set quad_end [expr {$quad_y + $quad_half - 0.25}]
 set latch_x 2.25
-# The latch nfets' inner strips stand under the pfets' inner strips, l/2 + 0.145 from the gate.
-set latch_n_x [expr {$latch_x - 0.395 + 0.32}]
 set precharge_x 1.0
 set drain_precharge_x 6.72
 set riser_x 6.5
-set nfet_y 15.5
-# Strips of the W 4 latch nfets reach this far either side of nfet_y.
-set latch_reach 1.9
-set pfet_y 22.9
+set nfet_y 17.5
+# Strips of the W 8 latch nfets reach this far either side of nfet_y.
+set latch_reach 3.9
+set pfet_y 26.9
 set tail_y -16.1
-set edge 8.1
+set edge 9.1
 
 # Tracks of metal 3 between the latch nfets and pfets, from the bottom. SET_N and RESET_N lie
 # between two VSS shields, so each sees the other and one shield, and the clock lies beyond.
-set shield_y {18.3 20.4}
-set reset_y 19.0
-set set_y 19.7
-set clock_y 21.1
+set shield_y {22.3 24.4}
+set reset_y 23.0
+set set_y 23.7
+set clock_y 25.1
 # The bottom drains of the quad reach their risers on two tracks under the quad.
 set drainp_y -13.1
 set drainn_y -13.9
@@ -132,32 +133,34 @@ set drain_shield_y {-12.4 -14.6}
 # The SR latch lies over the pfets, its NANDs mirrored about the axis with the driver beside.
 # Inner columns take SET_N or RESET_N straight up from the latch, outer columns the other
 # NAND's output.
-set sr_pfet_y 26.9
-set sr_nfet_y 30.1
+set sr_pfet_y 30.9
+set sr_nfet_y 34.1
 set nand_inner 1.855
 set nand_outer 3.355
 set driver_x 5.0
-set state_y 28.0
-set state_n_y 28.7
-set jog_y 29.3
+set state_y 32.0
+set state_n_y 32.7
+set jog_y 33.3
 
 # Taps, each 0.6 um high: VSS under the tail switch, VSS between the quad and the latch, VDD
 # between the two pfet rows and VSS over the SR latch.
 set bottom_tap {-18.1 -17.5}
 set middle_tap {12.6 13.2}
-set vdd_tap {24.7 25.3}
-set top_tap {31.1 31.7}
+set vdd_tap {28.7 29.3}
+set top_tap {35.1 35.7}
 
 # DEVICES
-# Each input half is one finger of W 11, L 2, so two halves give the schematic's W 22 in two
+# Each input half is two fingers of W 11, L 2, so two halves give the schematic's W 44 in four
 # fingers. The halves of one row take their gate contacts on the side of the channel between
-# the rows.
-set half_top [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 0 botc 1}]
-set half_bottom [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 1 botc 0}]
-set latch_n [device sky130_fd_pr__nfet_01v8 {w 4 l 0.35 nf 1 topc 1 botc 0}]
+# the rows, and each dummy is one finger.
+set half_top [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 2 topc 0 botc 1}]
+set half_bottom [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 2 topc 1 botc 0}]
+set dummy_top [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 0 botc 1}]
+set dummy_bottom [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 1 botc 0}]
+set latch_n [device sky130_fd_pr__nfet_01v8 {w 8 l 0.5 nf 1 topc 1 botc 0}]
 set latch_p [device sky130_fd_pr__pfet_01v8 {w 2 l 0.5 nf 1 topc 0 botc 1}]
 set precharge [device sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1}]
-set tail [device sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1}]
+set tail [device sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1}]
 set nand_p [device sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 topc 1 botc 0}]
 set nand_n [device sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 topc 0 botc 1}]
 set driver_p [device sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 topc 1 botc 0}]
@@ -168,9 +171,9 @@ set driver_n [device sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1}]
 foreach side {-1 1} {
     place $half_top [expr {$side * $quad_x}] $quad_y
     place $half_bottom [expr {$side * $quad_x}] -$quad_y
-    place $half_top [expr {$side * $dummy_x}] $quad_y
-    place $half_bottom [expr {$side * $dummy_x}] -$quad_y
-    place $latch_n [expr {$side * $latch_n_x}] $nfet_y
+    place $dummy_top [expr {$side * $dummy_x}] $quad_y
+    place $dummy_bottom [expr {$side * $dummy_x}] -$quad_y
+    place $latch_n [expr {$side * $latch_x}] $nfet_y
     place $latch_p [expr {$side * $latch_x}] $pfet_y
     place $precharge [expr {$side * $precharge_x}] $pfet_y
     place $precharge [expr {$side * $drain_precharge_x}] $pfet_y
@@ -194,9 +197,9 @@ tap psub -$edge [lindex $top_tap 0] $edge [lindex $top_tap 1]
 set middle_y [expr {([lindex $middle_tap 0] + [lindex $middle_tap 1]) / 2}]
 set top_y [expr {([lindex $top_tap 0] + [lindex $top_tap 1]) / 2}]
 foreach side {-1 1} {
-    tap psub [expr {$side * 7.5}] [lindex $bottom_tap 0] [expr {$side * $edge}] [lindex $middle_tap 1]
+    tap psub [expr {$side * ($edge - 0.6)}] [lindex $bottom_tap 0] [expr {$side * $edge}] [lindex $middle_tap 1]
     # VSS up the sides to the SR latch's tap
-    set x [expr {$side * 7.8}]
+    set x [expr {$side * ($edge - 0.3)}]
     via1 $x $middle_y
     via1 $x $top_y
     rect m2 [expr {$x - 0.13}] $middle_y [expr {$x + 0.13}] $top_y
@@ -208,14 +211,16 @@ foreach side {-1 1} {
 foreach side {-1 1} {
     foreach row {-1 1} {
         set y [expr {$row * $quad_y}]
-        rect m1 [expr {$side * 3.24}] [expr {$y + $row * $quad_half}] [expr {$side * 5.76}] [expr {$y - $row * ($quad_half + 0.39)}]
-        rect m1 [expr {$side * 5.76}] [expr {$y - 0.25}] [expr {$side * 7.5}] [expr {$y + 0.25}]
+        rect m1 [expr {$side * ($dummy_x - 1.26)}] [expr {$y + $row * $quad_half}] [expr {$side * ($dummy_x + 1.26)}] [expr {$y - $row * ($quad_half + 0.39)}]
+        rect m1 [expr {$side * ($dummy_x + 1.26)}] [expr {$y - 0.25}] [expr {$side * ($edge - 0.6)}] [expr {$y + 0.25}]
     }
 }
 
 # QUAD SOURCES
-# Inner strips of all four halves are TAIL. Two metal 2 lines join them and drop to the tail
-# switch's drain strip.
+# Inner and outer strips of all four halves are TAIL. Two inner metal 2 lines join them and
+# drop to the tail switch's drain strip. The outer lines join them on a metal 1 bar under the
+# quad, clear of the bottom drain strips.
+set tail_bar_y [expr {-$quad_end - 0.6}]
 foreach side {-1 1} {
     set x [expr {$side * 0.355}]
     strip_via $x 1.5 $quad_end
@@ -223,14 +228,25 @@ foreach side {-1 1} {
     rect m2 [expr {$x - 0.13}] [expr {$tail_y + 0.06}] [expr {$x + 0.13}] $quad_end
     rect m1 [expr {$x - 0.16}] [expr {$tail_y + 0.09}] [expr {$x + 0.16}] [expr {$tail_y + 0.35}]
     rect via1 [expr {$x - 0.13}] [expr {$tail_y + 0.09}] [expr {$x + 0.13}] [expr {$tail_y + 0.35}]
+    via1 $x $tail_bar_y
+    set x [expr {$side * $tail_x}]
+    strip_via $x 1.5 $quad_end
+    strip_via $x -$quad_end -1.5
+    rect m2 [expr {$x - 0.13}] $tail_bar_y [expr {$x + 0.13}] $quad_end
+    via1 $x $tail_bar_y
 }
+rect m1 [expr {-$tail_x - 0.16}] [expr {$tail_bar_y - 0.16}] [expr {$tail_x + 0.16}] [expr {$tail_bar_y + 0.16}]
 
 # QUAD GATES
-# Top halves drop to the upper channel track and bottom halves rise to the lower one.
+# The generator gives each finger its own gate contact, so a metal 1 bar under the drain
+# strip's end joins the two. Top halves drop to the upper channel track and bottom halves
+# rise to the lower one.
 set upper_y 0.35
 set lower_y -0.35
 foreach side {-1 1} {
-    set x [expr {$side * $quad_x}]
+    rect m1 [expr {$side * $finger_x}] 0.86 [expr {$side * ($finger_x + 2.29)}] 1.09
+    rect m1 [expr {$side * $finger_x}] -0.86 [expr {$side * ($finger_x + 2.29)}] -1.09
+    set x [expr {$side * $finger_x}]
     rect m1 [expr {$x - 0.16}] 0.95 [expr {$x + 0.16}] $upper_y
     stack $x $upper_y
     rect m1 [expr {$x - 0.16}] -0.95 [expr {$x + 0.16}] $lower_y
@@ -259,7 +275,7 @@ twist $upper_y $lower_y $edge
 # from which the risers climb to the drain precharge devices. The tracks lie between two VSS
 # shields, so each sees the other and one shield, and every bottom stub and riser runs down to
 # the lower track, so that each drain crosses the other's track once.
-set drain_x 2.645
+set drain_x $quad_x
 foreach side {-1 1} {
     set x [expr {$side * $drain_x}]
     set riser [expr {$side * $riser_x}]
@@ -279,19 +295,18 @@ via2 -$drain_x $drainn_y
 via2 $riser_x $drainn_y
 track $drainn_y [expr {-$drain_x - 0.2}] [expr {$riser_x + 0.2}]
 foreach y $drain_shield_y {
-    track $y -7.8 7.8
-    foreach side {-1 1} {stack [expr {$side * 7.8}] $y}
+    track $y [expr {0.3 - $edge}] [expr {$edge - 0.3}]
+    foreach side {-1 1} {stack [expr {$side * ($edge - 0.3)}] $y}
 }
 
 # LATCH
 # Each latch nfet sits under its pfet: outer strips DRAINP and VDD, inner strips SET_N, joined
 # in metal 2 and carried up to the SR latch, and one metal 1 link between the gate contacts.
-# The nfet's shorter gate leaves its outer strip 0.15 um inside the drain riser, which overlaps
-# it in metal 2.
+# Both have L 0.5, so the nfet's outer strip stands on the drain riser.
 foreach side {-1 1} {
     set centre [expr {$side * $latch_x}]
-    set n_centre [expr {$side * $latch_n_x}]
-    set outer [expr {$n_centre + $side * 0.32}]
+    set n_centre $centre
+    set outer [expr {$n_centre + $side * 0.395}]
     set inner [expr {$centre - $side * 0.395}]
     strip_via $outer [expr {$nfet_y - $latch_reach}] [expr {$nfet_y + $latch_reach}]
     strip_via $inner [expr {$nfet_y - $latch_reach}] [expr {$nfet_y + $latch_reach}]
@@ -397,8 +412,8 @@ foreach {x y_top} [list -2.645 [expr {$pfet_y + 1.0}] -0.78 [expr {$pfet_y + 0.5
 # both sides alike and clear the twists.
 set clock_bar_y [expr {$tail_y - 0.9}]
 foreach side {-1 1} {
-    set x [expr {$side * 2.32}]
-    rect m1 [expr {$side * 2.16}] [expr {$tail_y - 0.16}] [expr {$side * 2.48}] [expr {$tail_y + 0.16}]
+    set x [expr {$side * 1.32}]
+    rect m1 [expr {$side * 1.16}] [expr {$tail_y - 0.16}] [expr {$side * 1.48}] [expr {$tail_y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$tail_y - 0.13}] [expr {$x + 0.13}] [expr {$tail_y + 0.13}]
     rect m2 [expr {$x - 0.16}] [expr {$clock_bar_y - 0.15}] [expr {$x + 0.16}] [expr {$tail_y + 0.16}]
     set x [expr {$side * 1.2}]
@@ -409,7 +424,7 @@ foreach side {-1 1} {
     rect m4 [expr {$x - 0.2}] [expr {$clock_bar_y - 0.2}] [expr {$x + 0.2}] [expr {$clock_y + 0.2}]
 }
 rect m2 -2.48 [expr {$clock_bar_y - 0.15}] 2.48 [expr {$clock_bar_y + 0.15}]
-rect m1 -1.5 [lindex $bottom_tap 1] 1.5 [expr {$tail_y - 0.105}]
+rect m1 -0.9 [lindex $bottom_tap 1] 0.9 [expr {$tail_y - 0.105}]
 
 # PORTS
 port_label INP m3 -$edge [expr {$upper_y - 0.2}] [expr {-$edge + 0.4}] [expr {$upper_y + 0.2}]

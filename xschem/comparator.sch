@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 680 -380 0 0 {name=l14 lab=CLKC}
 C {devices/lab_pin.sym} 720 -350 0 1 {name=l15 lab=RESET_N}
 C {devices/lab_pin.sym} 720 -380 0 1 {name=l16 lab=VDD}
 T {same as M7} 790 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M3 L=0.35 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M3 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,12 +57,12 @@ C {devices/lab_pin.sym} 20 -250 0 1 {name=l17 lab=SET_N}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l18 lab=RESET_N}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l19 lab=DRAINP}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l20 lab=VSS}
-T {W 4, L 0.35: 1.4 times the area of W 2, L 0.5 and
-more gm for its gate charge, which with the wider
-pair about halves the latch's share of the offset at ff_hot. W 8, L 0.5
-did too but took the decision at ss_cold to 5.2 ns,
-past the 5 ns that the trim bench leaves} 90 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -220 0 0 {name=M4 L=0.35 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 8, L 0.5: four times the area of W 2, L 0.5.
+The latch still gave 0.89 mV of the 1.37 mV sigma at ff_hot
+with the W 22 pair, so the pair and tail changed too.
+Decides within 4.8 ns at ss_cold drawn,
+inside half the trim bench's 15 ns low phase} 90 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -220 0 0 {name=M4 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 680 -100 0 0 {name=l30 lab=CLKC}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l31 lab=DRAINN}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l32 lab=VDD}
 T {same as M9} 790 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=M1 L=2 W=22 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=M1 L=2 W=44 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,12 +98,12 @@ C {devices/lab_pin.sym} 20 -50 0 1 {name=l33 lab=DRAINP}
 C {devices/lab_pin.sym} -20 -20 0 0 {name=l34 lab=INP}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l36 lab=VSS}
-T {44 um2 of gate, 0.5 mV of Vth sigma a device, and the gm
+T {88 um2 of gate, 0.36 mV of Vth sigma a device, and the gm
 that cuts the latch's share of the offset.
-Each gate loads DET or REF with 70 fF
-while precharging and 330 fF deciding.
+Each gate loads DET or REF with about twice the W 22 pair's
+70 fF while precharging and 330 fF deciding.
 The input common mode is near VDD minus one Vgs} 90 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -20 0 0 {name=M2 L=2 W=22 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 -20 0 0 {name=M2 L=2 W=44 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 480 -20 0 0 {name=l38 lab=INN}
 C {devices/lab_pin.sym} 520 10 0 1 {name=l39 lab=TAIL}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l40 lab=VSS}
 T {same as M1} 590 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 100 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 250 100 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -120,8 +120,9 @@ C {devices/lab_pin.sym} 270 70 0 1 {name=l41 lab=TAIL}
 C {devices/lab_pin.sym} 230 100 0 0 {name=l42 lab=CLKC}
 C {devices/lab_pin.sym} 270 130 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 270 100 0 1 {name=l44 lab=VSS}
-T {wide tail so the input pair
-sets the current} 340 80 0 0 0.2 0.2 {}
+T {W 2 holds the current down, so the pair runs
+at a higher gm/Id, most at ff_hot, where the
+W 4 tail left 0.96 mV of sigma on the schematic} 340 80 0 0 0.2 0.2 {}
 T {SR LATCH AND OUTPUT} 1100 -460 0 0 0.4 0.4 {}
 T {StrongARM outputs drive the bottom of each NAND stack,
 whose gate charge does not depend on the held state,
