@@ -58,7 +58,7 @@ set pair_y 123.7
 set tail_x -30.0
 set tail_y 84.5
 set detector_y 67.7
-set comparator_x 45.0
+set comparator_x 46.0
 set comparator_y 34.2
 set row_x 30.0
 set row_y 6.0
@@ -133,10 +133,10 @@ rect metal3 34.0 34.35 37.2 34.75
 stack 4 5 3.0 21.0 5.2 22.8
 rect metal5 2.8 20.8 5.4 39.0
 net_label ref metal5 3.2 24.0 5.0 26.0
-rect metal5 2.8 37.0 55.8 39.0
-stack 3 5 54.0 37.2 55.6 38.8
-rect metal3 54.0 34.35 54.6 37.2
-rect metal3 52.8 34.35 54.6 34.75
+rect metal5 2.8 37.0 58.4 39.0
+stack 3 5 56.6 37.2 58.2 38.8
+rect metal3 56.6 34.35 57.2 37.2
+rect metal3 54.8 34.35 57.2 34.75
 
 # SUPPLIES
 # VDD runs in a channel along the left edge and VSS along the right, joined across the top
@@ -166,8 +166,8 @@ stack 1 3 7.65 48.0 8.15 52.0
 stack 3 5 7.2 48.0 8.6 52.0
 rect metal5 7.0 47.8 $right 52.2
 stack 3 5 77.0 48.2 83.0 51.8
-stack 1 5 39.2 58.2 41.4 60.2
-rect metal5 $left 58.0 41.6 60.4
+stack 1 5 40.2 62.2 42.4 64.2
+rect metal5 $left 62.0 42.6 64.4
 
 # DRIVERS
 # The driver row's pins, by their x in the row. Inputs run down to the bottom edge, and
@@ -206,9 +206,9 @@ stack 2 3 27.86 10.26 28.14 10.54
 pin DECISION metal2 27.86 0.0 28.14 10.6
 
 # comparator output to the decision buffer
-stack 2 4 50.02 64.0 50.42 64.5
-rect metal4 35.6 63.9 50.56 64.6
-rect metal4 35.6 2.5 36.0 64.6
+stack 2 4 51.02 68.0 51.42 68.5
+rect metal4 35.6 67.9 51.62 68.6
+rect metal4 35.6 2.5 36.0 68.6
 stack 3 4 35.6 2.7 36.0 3.1
 rect metal3 [expr {$pin_x(decision_raw) - 0.2}] 2.7 36.0 3.1
 rect metal2 [expr {$pin_x(decision_raw) - 0.14}] 2.6 [expr {$pin_x(decision_raw) + 0.14}] $row_bottom
@@ -255,10 +255,10 @@ rect metal3 $left [expr {$row_y + 2.0}] -76.0 [expr {$row_y + 3.4}]
 stack 3 4 -83.6 [expr {$row_y + 2.1}] -76.4 [expr {$row_y + 3.3}]
 
 # comparator ground
-stack 1 3 52.6 23.0 53.0 27.0
-rect metal3 52.5 22.9 55.6 27.1
-stack 3 5 54.0 23.2 55.4 26.8
-rect metal5 53.8 23.0 $right 27.0
+stack 1 3 54.6 23.0 55.0 27.0
+rect metal3 54.5 22.9 57.6 27.1
+stack 3 5 56.0 23.2 57.4 26.8
+rect metal5 55.8 23.0 $right 27.0
 stack 3 5 77.0 23.2 83.0 26.8
 
 # PINS
