@@ -1,13 +1,8 @@
 cellname create comparator
 load comparator
+source [file join [file dirname [info script]] common.tcl]
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 # A rectangle on both sides of the axis.
 proc pair_rect {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -17,7 +12,7 @@ proc pair_rect {layer x1 y1 x2 y2} {
 # Generate one device, take its definition and delete the instance, so that every copy
 # is placed by getcell with its gate centre at a known point. A device with one gate
 # contact is centred on its bounding box, not on its gate.
-proc device {generator parameters} {
+proc gate_device {generator parameters} {
     global gate_centre
     set before [cellname list children comparator]
     box values 0 0 0 0
@@ -39,23 +34,17 @@ proc device {generator parameters} {
     return $definition
 }
 
-proc place {definition x y {transform {}}} {
+proc gate_place {definition x y {transform {}}} {
     global gate_centre
     lassign $gate_centre($definition) gate_x gate_y
     getcell $definition child [format %.3fum $gate_x] [format %.3fum $gate_y] \
         parent [format %.3fum $x] [format %.3fum $y] {*}$transform
 }
 
-proc via1 {x y} {
+proc square_via1 {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
 proc via3 {x y} {
@@ -65,7 +54,7 @@ proc via3 {x y} {
 }
 
 proc stack {x y} {
-    via1 $x $y
+    square_via1 $x $y
     via2 $x $y
 }
 
@@ -87,11 +76,6 @@ proc tap {kind x1 y1 x2 y2} {
     rect locali $x1 $y1 $x2 $y2
     rect viali [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     rect m1 $x1 $y1 $x2 $y2
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
 }
 
 # FLOORPLAN
@@ -153,39 +137,39 @@ set top_tap {35.1 35.7}
 # Each input half is two fingers of W 11, L 2, so two halves give the schematic's W 44 in four
 # fingers. The halves of one row take their gate contacts on the side of the channel between
 # the rows, and each dummy is one finger.
-set half_top [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 2 topc 0 botc 1}]
-set half_bottom [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 2 topc 1 botc 0}]
-set dummy_top [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 0 botc 1}]
-set dummy_bottom [device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 1 botc 0}]
-set latch_n [device sky130_fd_pr__nfet_01v8 {w 8 l 0.5 nf 1 topc 1 botc 0}]
-set latch_p [device sky130_fd_pr__pfet_01v8 {w 2 l 0.5 nf 1 topc 0 botc 1}]
-set precharge [device sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1}]
-set tail [device sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1}]
-set nand_p [device sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 topc 1 botc 0}]
-set nand_n [device sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 topc 0 botc 1}]
-set driver_p [device sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 topc 1 botc 0}]
-set driver_n [device sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1}]
+set half_top [gate_device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 2 topc 0 botc 1}]
+set half_bottom [gate_device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 2 topc 1 botc 0}]
+set dummy_top [gate_device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 0 botc 1}]
+set dummy_bottom [gate_device sky130_fd_pr__nfet_01v8 {w 11 l 2 nf 1 topc 1 botc 0}]
+set latch_n [gate_device sky130_fd_pr__nfet_01v8 {w 8 l 0.5 nf 1 topc 1 botc 0}]
+set latch_p [gate_device sky130_fd_pr__pfet_01v8 {w 2 l 0.5 nf 1 topc 0 botc 1}]
+set precharge [gate_device sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1}]
+set tail [gate_device sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1}]
+set nand_p [gate_device sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 topc 1 botc 0}]
+set nand_n [gate_device sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 topc 0 botc 1}]
+set driver_p [gate_device sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 topc 1 botc 0}]
+set driver_n [gate_device sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1}]
 
 # Cross-quad: XM1 at top left and bottom right, XM2 at top right and bottom left, so both
 # centroids sit at the origin. Dummies close each row.
 foreach side {-1 1} {
-    place $half_top [expr {$side * $quad_x}] $quad_y
-    place $half_bottom [expr {$side * $quad_x}] -$quad_y
-    place $dummy_top [expr {$side * $dummy_x}] $quad_y
-    place $dummy_bottom [expr {$side * $dummy_x}] -$quad_y
-    place $latch_n [expr {$side * $latch_x}] $nfet_y
-    place $latch_p [expr {$side * $latch_x}] $pfet_y
-    place $precharge [expr {$side * $precharge_x}] $pfet_y
-    place $precharge [expr {$side * $drain_precharge_x}] $pfet_y
+    gate_place $half_top [expr {$side * $quad_x}] $quad_y
+    gate_place $half_bottom [expr {$side * $quad_x}] -$quad_y
+    gate_place $dummy_top [expr {$side * $dummy_x}] $quad_y
+    gate_place $dummy_bottom [expr {$side * $dummy_x}] -$quad_y
+    gate_place $latch_n [expr {$side * $latch_x}] $nfet_y
+    gate_place $latch_p [expr {$side * $latch_x}] $pfet_y
+    gate_place $precharge [expr {$side * $precharge_x}] $pfet_y
+    gate_place $precharge [expr {$side * $drain_precharge_x}] $pfet_y
     foreach x [list $nand_inner $nand_outer] {
-        place $nand_p [expr {$side * $x}] $sr_pfet_y
-        place $nand_n [expr {$side * $x}] $sr_nfet_y
+        gate_place $nand_p [expr {$side * $x}] $sr_pfet_y
+        gate_place $nand_n [expr {$side * $x}] $sr_nfet_y
     }
 }
-place $driver_p $driver_x $sr_pfet_y
-place $driver_n $driver_x $sr_nfet_y
+gate_place $driver_p $driver_x $sr_pfet_y
+gate_place $driver_n $driver_x $sr_nfet_y
 # The tail switch lies across the axis, drain strip up to both TAIL lines.
-place $tail 0 $tail_y 90
+gate_place $tail 0 $tail_y 90
 
 # WELL AND TAPS
 # One well holds both pfet rows around the VDD tap between them.
@@ -200,8 +184,8 @@ foreach side {-1 1} {
     tap psub [expr {$side * ($edge - 0.6)}] [lindex $bottom_tap 0] [expr {$side * $edge}] [lindex $middle_tap 1]
     # VSS up the sides to the SR latch's tap
     set x [expr {$side * ($edge - 0.3)}]
-    via1 $x $middle_y
-    via1 $x $top_y
+    square_via1 $x $middle_y
+    square_via1 $x $top_y
     rect m2 [expr {$x - 0.13}] $middle_y [expr {$x + 0.13}] $top_y
 }
 
@@ -228,12 +212,12 @@ foreach side {-1 1} {
     rect m2 [expr {$x - 0.13}] [expr {$tail_y + 0.06}] [expr {$x + 0.13}] $quad_end
     rect m1 [expr {$x - 0.16}] [expr {$tail_y + 0.09}] [expr {$x + 0.16}] [expr {$tail_y + 0.35}]
     rect via1 [expr {$x - 0.13}] [expr {$tail_y + 0.09}] [expr {$x + 0.13}] [expr {$tail_y + 0.35}]
-    via1 $x $tail_bar_y
+    square_via1 $x $tail_bar_y
     set x [expr {$side * $tail_x}]
     strip_via $x 1.5 $quad_end
     strip_via $x -$quad_end -1.5
     rect m2 [expr {$x - 0.13}] $tail_bar_y [expr {$x + 0.13}] $quad_end
-    via1 $x $tail_bar_y
+    square_via1 $x $tail_bar_y
 }
 rect m1 [expr {-$tail_x - 0.16}] [expr {$tail_bar_y - 0.16}] [expr {$tail_x + 0.16}] [expr {$tail_bar_y + 0.16}]
 
@@ -334,7 +318,7 @@ foreach y $shield_y {
 }
 foreach side {-1 1} {
     set x [expr {$side * 4.0}]
-    via1 $x $middle_y
+    square_via1 $x $middle_y
     rect m2 [expr {$x - 0.13}] $middle_y [expr {$x + 0.13}] [lindex $shield_y 1]
 }
 
@@ -372,7 +356,7 @@ foreach {side output_y input_y} [list -1 $state_y $state_n_y 1 $state_n_y $state
     rect m1 $bar_inner [expr {$sr_nfet_y - 0.15}] $bar_outer [expr {$sr_nfet_y + 0.15}]
     # Output
     strip_via $output [expr {$sr_nfet_y - 0.2}] [expr {$sr_nfet_y + 0.2}]
-    via1 $middle $sr_pfet_y
+    square_via1 $middle $sr_pfet_y
     rect m2 [expr {$output - 0.13}] [expr {$jog_y - 0.13}] [expr {$output + 0.13}] $sr_nfet_y
     rect m2 [expr {$output - $side * 0.13}] [expr {$jog_y - 0.13}] [expr {$middle + $side * 0.13}] [expr {$jog_y + 0.13}]
     rect m2 [expr {$middle - 0.13}] $sr_pfet_y [expr {$middle + 0.13}] [expr {$jog_y + 0.13}]
@@ -380,7 +364,7 @@ foreach {side output_y input_y} [list -1 $state_y $state_n_y 1 $state_n_y $state
     # Inputs
     # SET_N or RESET_N lands on the inner link just over the pfet's gate contact.
     stack $outer $input_y
-    via1 $inner [expr {$sr_pfet_y + 0.7}]
+    square_via1 $inner [expr {$sr_pfet_y + 0.7}]
     # Supplies
     rect m1 [expr {$inner - $side * 0.335}] [lindex $vdd_tap 1] [expr {$inner - $side * 0.105}] [expr {$sr_pfet_y - 0.21}]
     rect m1 [expr {$output - 0.115}] [lindex $vdd_tap 1] [expr {$output + 0.115}] [expr {$sr_pfet_y - 0.21}]
@@ -427,12 +411,12 @@ rect m2 -2.48 [expr {$clock_bar_y - 0.15}] 2.48 [expr {$clock_bar_y + 0.15}]
 rect m1 -0.9 [lindex $bottom_tap 1] 0.9 [expr {$tail_y - 0.105}]
 
 # PORTS
-port_label INP m3 -$edge [expr {$upper_y - 0.2}] [expr {-$edge + 0.4}] [expr {$upper_y + 0.2}]
-port_label INN m3 [expr {$edge - 0.4}] [expr {$upper_y - 0.2}] $edge [expr {$upper_y + 0.2}]
-port_label CLKC m2 -2.48 [expr {$clock_bar_y - 0.15}] 2.48 [expr {$clock_bar_y + 0.15}]
-port_label OUT m2 5.09 [expr {$sr_pfet_y + 1.4}] 5.35 [expr {$sr_pfet_y + 2.4}]
-port_label VDD m1 -7.0 [lindex $vdd_tap 0] 7.0 [lindex $vdd_tap 1]
-port_label VSS m1 -$edge [lindex $bottom_tap 0] $edge [lindex $bottom_tap 1]
+net_label INP m3 -$edge [expr {$upper_y - 0.2}] [expr {-$edge + 0.4}] [expr {$upper_y + 0.2}]
+net_label INN m3 [expr {$edge - 0.4}] [expr {$upper_y - 0.2}] $edge [expr {$upper_y + 0.2}]
+net_label CLKC m2 -2.48 [expr {$clock_bar_y - 0.15}] 2.48 [expr {$clock_bar_y + 0.15}]
+net_label OUT m2 5.09 [expr {$sr_pfet_y + 1.4}] 5.35 [expr {$sr_pfet_y + 2.4}]
+net_label VDD m1 -7.0 [lindex $vdd_tap 0] 7.0 [lindex $vdd_tap 1]
+net_label VSS m1 -$edge [lindex $bottom_tap 0] $edge [lindex $bottom_tap 1]
 
 gds write comparator
 quit -noprompt
