@@ -3,14 +3,15 @@ package provide benchlib 0.1
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable leaves {pair tail_dac bank detector comparator varactor}
-    variable drawn {pair tail_dac bank varactor detector comparator}
+    variable leaves {pair tail_dac bank detector comparator varactor joilc_core}
+    variable drawn {pair tail_dac bank varactor detector comparator joilc_core}
     variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    # VREF sets the amplitude threshold half a step above 0.8 Vpp at tt. In the whole macro on
-    # the schematic the trim bench read threshold_vpp = 0.8305 Vpp at 80 mV, DET - REF moves
-    # 0.141 V a volt of swing and the replica passes 0.88 of VREF, so 78 mV puts it near 0.818 Vpp.
-    variable vrefOffset 0.078
+    # VREF sets the amplitude threshold at the pins half a step above 0.8 Vpp at tt. In the
+    # assembled macro the trim bench read threshold_vpp = 0.836 Vpp at 78 mV, DET - REF moves
+    # 0.114 V a volt of swing and the replica passes 0.88 of VREF, so 76 mV puts it near 0.821 Vpp.
+    # The centre tap sits 3.7 mV below the VDD pin behind the VDD route, which raised it.
+    variable vrefOffset 0.076
 
     # VTUNE at trim, as a fraction of VDD.
     variable trimPoint 0.5

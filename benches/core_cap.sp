@@ -5,7 +5,7 @@ joilc core_cap: differential capacitance of the macro at 2.44 GHz, bank codes 0 
 * EN low turns the unit switches and the detector off, while IREF keeps the mirror biased.
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-vref vref_src 0 {vdd + 0.078}
+vref vref_src 0 {vdd + 0.076}
 rref vref_src vref 1k
 vtune vtune_src 0 {vdd / 2}
 rtune vtune_src vtune 10k

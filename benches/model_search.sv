@@ -5,12 +5,12 @@ module model_search;
 
     // TIMING IN NS
     // As the transistor bench: reset, 10000 loaded before EN, TRIM 100 ns after EN, 50 ns bits
-    // strobed 45 ns in.
+    // strobed 35 ns in.
     localparam real ENABLE = 6.0;
     localparam real TRIM = ENABLE + 100.0;
     localparam real FIRST_EDGE = 110.0;
     localparam real BIT = 50.0;
-    localparam real HIGH = 45.0;
+    localparam real HIGH = 35.0;
     localparam real STOP = FIRST_EDGE + 5 * BIT + 65.0;
 
     logic       en = 1'b0;

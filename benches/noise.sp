@@ -30,7 +30,7 @@ rcode3 code3 0 100
 rcode4 tail_on code4 100
 ren high en 100
 rclock clk 0 100
-vref vref 0 {vdd + 0.078}
+vref vref 0 {vdd + 0.076}
 
 * LOOP FILTER
 * The PLL's loop filter drives VTUNE through its 10 kohm, held at the trim point.

@@ -49,7 +49,7 @@ rclock clk 0 100
 * the drawn cell's tank ports (tankp, tankn).
 xcore tankp tankn en b0 b1 b2 b3 code0 code1 code2 code3 code4 clk decision
 + iref vref vtune vdd 0 joilc_core
-vref vref 0 {vdd + 0.078}
+vref vref 0 {vdd + 0.076}
 xleads outp outn tankp tankn vdd tap leads
 xind outp outn tap ind_2n
 xloadp outp 0 lo_load
