@@ -22,11 +22,11 @@ namespace eval model {
 
 # SWEEPS OF THE CORE
 # One deck steps the tail switches through all 32 codes, so the kit is read once.
-proc model::code_loop {vdd body} {
+proc model::code_loop {vdd body {source vcode}} {
     set lines [list "let code = 0" "while code < 32"]
     foreach index {0 1 2 3 4} {
         lappend lines "let level = $vdd * (floor(code / [expr {1 << $index}]) - 2 * floor(code / [expr {2 << $index}]))" \
-            "alter vcode$index dc = \$&level"
+            "alter $source$index dc = \$&level"
     }
     return [list {*}$lines {*}$body "destroy" "let code = code + 1" "end"]
 }
@@ -36,14 +36,22 @@ proc model::core_lines {setup bank} {
 }
 
 # Pair I-V at every tail code, with g0 from the slope window and V0 from the cubic span.
+# The pair and the tail DAC are read as leaves, with their switch gates driven directly: in DC
+# nothing else of the macro draws current from the tank ports, and the whole macro took 130 s
+# of CPU for the 32 sweeps.
 proc model::pair {setup} {
     variable slopeWindow
     variable cubicSpan
     set dir [dict get $setup dir]
-    set lines [list "joilc pair I-V at every tail code" {*}[core_lines $setup 0]]
+    set lines [list "joilc pair I-V at every tail code" [bench::includes $setup {}] \
+        "xpair tankp tankn tail 0 pair" "xtail tail iref sw0 sw1 sw2 sw3 sw4 0 tail_dac" \
+        "vdd vdd 0 {vdd}" "iref vdd iref 50u"]
+    foreach index {0 1 2 3 4} {
+        lappend lines "vsw$index sw$index 0 0"
+    }
     lappend lines "vdiff d 0 dc 0" "eplus tankp vdd d 0 0.5" "eminus vdd tankn d 0 0.5" ".control"
     lappend lines {*}[code_loop [dict get $setup vdd] [list "dc vdiff -0.4 0.4 0.002" \
-        "let id = -(eplus#branch + eminus#branch) / 2" "wrdata iv_{\$&code}.data id"]]
+        "let id = -(eplus#branch + eminus#branch) / 2" "wrdata iv_{\$&code}.data id"] vsw]
     lappend lines ".endc" ".end"
     set run [bench::ngspice $setup pair [join $lines \n]]
 

@@ -121,10 +121,10 @@ set vdd_bottom $array_bottom
 set vdd_top [expr {$vdd_bottom + 1.0}]
 
 # FIXED CAP GEOMETRY
-# 2 x 2 units of 17.5 um a side above the arrays, plates 1.86 um wider and 0.4 um taller
+# 2 x 2 units of 17.25 um a side above the arrays, plates 1.86 um wider and 0.4 um taller
 # than the MIM, all eight on one metal 3 sheet that is VSS. The tank's current through
 # the fixed caps crosses from side to side in that sheet, so the two sides meet at the axis.
-set fixed 17.5
+set fixed 17.25
 set fixed_coverage 91
 set fixed_width [expr {$fixed + 1.86}]
 set fixed_height [expr {$fixed + 0.4}]

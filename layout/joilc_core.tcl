@@ -81,7 +81,7 @@ both metal4 -74.0 223.5 -65.9 301.5
 both via4 -73.6 117.4 -66.3 214.1
 both via4 -73.6 223.9 -66.3 301.1
 both metal5 -74.0 226.5 -59.0 301.0
-both metal5 -74.0 301.0 -44.0 $top
+both metal5 -74.0 295.0 -44.0 $top
 foreach side {-1 1} {
     stack 3 5 [expr {$side * 67.6}] 156.0 [expr {$side * 66.0}] 196.0
 }

@@ -71,13 +71,15 @@ DC only} 2750 330 0 0 0.2 0.2 {}
 T {minimum,
 DC only} 3100 330 0 0 0.2 0.2 {}
 T {FIXED CAPS} 3600 -560 0 0 0.3 0.3 {}
-T {4 units of 17.5 x 17.5 um, 2.5 pF a side. The layout
+T {4 units of 17.25 x 17.25 um, 2.4 pF a side. The layout
 generator stops at 30 um, so the fixed cap is split in
 2 x 2 units. 19.1 um centred the band on the extracted
 core before the varactor, and the varactor's mean 370 fF
 a side across VTUNE at tt came off it at 17.85 um. The
 drawn varactor's coupling and straps add about 100 fF
-a side more, which 17.5 um gives up. 19.1 um in turn
+a side more, which 17.5 um gave up, and the assembled
+macro's straps about 65 fF more, which 17.25 um gives
+up. 19.1 um in turn
 came from 19.75 um, because Magic counts each MIM's
 plate-to-plate capacitance a second time (about 35 fF
 a 19.75 um unit). Units of 6.6 um would add about
@@ -277,9 +279,9 @@ C {devices/lab_pin.sym} 3070 320 0 0 {name=l93 lab=AN3}
 C {devices/lab_pin.sym} 3070 380 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 3030 350 0 0 {name=l95 lab=B3}
 C {devices/lab_pin.sym} 3070 350 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -400 0 0 {name=CFP model=cap_mim_m3_1 W=17.5 L=17.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -400 0 0 {name=CFP model=cap_mim_m3_1 W=17.25 L=17.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 -430 0 0 {name=l97 lab=OUTP}
 C {devices/lab_pin.sym} 3600 -370 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3950 -400 0 0 {name=CFN model=cap_mim_m3_1 W=17.5 L=17.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3950 -400 0 0 {name=CFN model=cap_mim_m3_1 W=17.25 L=17.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3950 -430 0 0 {name=l99 lab=OUTN}
 C {devices/lab_pin.sym} 3950 -370 0 0 {name=l100 lab=VSS}
