@@ -642,20 +642,22 @@ proc bench::tank_at_points {setup bank code prefix} {
 # point and each end of the span, as at power-up with the code programmed. VTUNE sits at its
 # point from the operating point, so only the tank starts, and the swing is read over the last
 # 10.5 ns of 60 ns against the 10 ns before it. At the trim point at tt this read 0.783 Vpp
-# where the whole macro's search, run on to its settled swing, read 0.784.
-proc bench::vtune_ends {setup bank code {prefix ""}} {
-    return [tank_swings $setup $bank $code [tune_points [dict get $setup vdd]] ${prefix}ends]
+# where the whole macro's search, run on to its settled swing, read 0.784. The step is at most
+# 10 ps unless given: 20 ps halves the CPU and reads the swing 0.15% high but the frequency
+# 14 MHz low (assembled macro, tt), so a frequency read at 20 ps is not printed.
+proc bench::vtune_ends {setup bank code {prefix ""} {step 10p}} {
+    return [tank_swings $setup $bank $code [tune_points [dict get $setup vdd]] ${prefix}ends $step]
 }
 
 # The same at any points, a dict of name and VTUNE.
-proc bench::tank_swings {setup bank code points name} {
+proc bench::tank_swings {setup bank code points name {step 10p}} {
     set settings [dict map {point tune} $points {list "alterparam vtune = $tune" "reset"}]
-    return [tank_swings_with $setup $bank $code $settings $name]
+    return [tank_swings_with $setup $bank $code $settings $name $step]
 }
 
 # The same at any settings, a dict of name and the control lines that set each point up. A
 # temperature goes in by option after the reset, because reset restores the deck's .temp.
-proc bench::tank_swings_with {setup bank code settings name} {
+proc bench::tank_swings_with {setup bank code settings name {step 10p}} {
     variable vrefOffset
     set lines [list "joilc tank at VTUNE points" [includes $setup [macro_files]] \
         "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]]
@@ -670,7 +672,7 @@ proc bench::tank_swings_with {setup bank code settings name} {
         "* The 1 mV start is a charge of C_d times 1 mV at the enable edge, with no inductor current." \
         "istart tankn tankp pulse(0 210u 0 1p 1p 10p 1)" ".save v(outp) v(outn) v(tankp) v(tankn)" ".control"
     dict for {point setting} $settings {
-        lappend lines {*}$setting "tran 5p 60n 0 10p" \
+        lappend lines {*}$setting "tran 5p 60n 0 $step" \
             "let vd = v(outp) - v(outn)" "let vt = v(tankp) - v(tankn)" \
             "meas tran tank_high_$point max vt from=49.5n to=60n" "meas tran tank_low_$point min vt from=49.5n to=60n" \
             "let vpp_tank_$point = tank_high_$point - tank_low_$point" \

@@ -93,7 +93,8 @@ set points [bench::tank_at_points $setup $bank $code ""]
 set tank [dict get $points tank]
 
 # VTUNE ENDS
-set ends [bench::vtune_ends $setup $bank $code]
+# The ends run at 20 ps steps, since only their swings are read here.
+set ends [bench::vtune_ends $setup $bank $code "" 20p]
 
 # REPORT
 if {$threshold eq ""} {
@@ -115,11 +116,11 @@ dict for {point figures} $tank {
     bench::report [dict create m_$point [dict get $figures m] q_$point [dict get $figures q] \
         rpd_$point [dict get $figures rpd]]
 }
-bench::report [dict remove $ends seconds]
+bench::report [dict remove $ends seconds f_low_ghz f_mid_ghz f_high_ghz]
 
 # The swing at the cell's tank ports over the swing at the pins, against the leads' formula.
 set swing_ratio [expr {[dict get $ends vpp_tank_mid] / [dict get $ends vpp_mid]}]
-set lead_ratio [bench::lead_ratio $setup [dict get $ends f_mid_ghz]]
+set lead_ratio [bench::lead_ratio $setup [dict get $band band_f_ghz]]
 bench::report [dict create swing_ratio $swing_ratio lead_ratio $lead_ratio \
     lead_ratio_error_pct [expr {100.0 * ($swing_ratio / $lead_ratio - 1.0)}]]
 bench::report [dict create tail_headroom [expr {31 - $code}] band_cpu_s [dict get $band seconds] \

@@ -89,12 +89,23 @@ let vpp_mid = vector(16)
 let vpp_low = vector(16)
 let vpp_high = vector(16)
 save v(outp) v(outn)
+* The ends of the span are read only up to the last code whose trim-point frequency is at least
+* 2.40 GHz, the bands that fine_overlap judges. The codes come up in the same order, so each
+* one read has the same history as in a sweep of all 16.
+let last = 15
+let stop = 492e-9
 let point = 0
 while point < 3
+  if point > 0
+    if last < 0
+      break
+    end
+    let stop = 60e-9 + (last + 1) * 27e-9
+  end
   let tune = const.tunes[point]
   alterparam vtune = $&tune
   reset
-  tran 5p 492n 0 10p
+  tran 5p $&stop 0 10p
   let vd = v(outp) - v(outn)
   if point = 0
     let vabs = abs(vd)
@@ -112,7 +123,7 @@ while point < 3
   let best = -1
   let oscillating = 0
   let j = 0
-  while j < 16
+  while j <= last
     let te = first + (j + 1) * window
     let ta = te - 10.5e-9
     let tb = te - 4.5e-9
@@ -180,6 +191,14 @@ while point < 3
     echo "oscillating_codes = $&oscillating"
     echo "bank_best = $&best"
     echo "f_best_ghz = $&fbest"
+    let const.last = -1
+    let k = 0
+    while k < 16
+      if const.f_mid[k] >= 2.40
+        let const.last = k
+      end
+      let k = k + 1
+    end
   end
   destroy all
   setplot const

@@ -22,7 +22,7 @@ joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator 
                                                   |
        CLK, RST_N, TRIM, CODE_IN[4:0] --> joilc_trim --> CODE_OUT[4:0], DONE
 
-The pair, the tail DAC, the bank and the varactor form the drawn core, and the detector and comparator are drawn beside it (Magic layouts, extracted with their capacitance). The wiring between the leaves is an estimate until the core is assembled. The kit's standard-cell drivers are schematics, and the inductor is a lumped model outside the core.
+The six analog leaves and the kit's standard-cell drivers are drawn as one hard macro, joilc_core (Magic layout, extracted with its capacitance). The trim logic, joilc_trim, is synthesised with the chip's logic, and the inductor is a lumped model outside the macro.
 
 The varactor is two halves a side of the kit's cap_var_hvt (43 fingers of 5 x 0.18 um each), with the n-wells on VTUNE. Each half's gate couples to the tank through an 18.3 um MIM and takes its bias through 20 kohm of res_high_po at W 0.69, a width that the kit characterises, from a divider tap, at 0.50 VDD for one half and 0.77 VDD for the other. The two C-V steps overlap into one wider step, so the trim point stays near the middle of each band's fine range at every corner.
 
@@ -56,7 +56,7 @@ Pins
      - Fine tuning for a PLL, the n-wells of the varactor. Span 0.3 V to VDD - 0.3 V, where the frequency rises with VTUNE. Held at 0.5 VDD, the trim point, during the band choice and the search. The benches drive it through 10 kohm, the loop filter's resistor. DC load: the n-well junctions only
    * - VREF
      - input
-     - Gate of the detector's replica followers at VDD + 78 mV, which sets the amplitude threshold near 0.82 Vpp at tt. Used only during trim
+     - Gate of the detector's replica followers at VDD + 76 mV, which sets the amplitude threshold at the pins near 0.82 Vpp at tt. Used only during trim
    * - CLK
      - input
      - Trim clock, 5 MHz, 50% duty. A trial code is applied on the rising edge and the comparator is strobed on the falling edge. With TRIM low, each rising edge loads CODE_IN into CODE_OUT
@@ -132,9 +132,32 @@ joilc_core is the drawn hard macro: the six analog leaves and the kit's driver c
 
 CODE[4:0] is the tail code in use, which the chip's logic (joilc_trim) drives, and DECISION is the comparator's buffered decision, which that logic samples. The VDD pins are one net inside the macro.
 
-The macro has no DRC error in the kit's KLayout deck and in Magic's full rules, and its extraction matches spice/joilc_core.spice under the sign-off's LVS (``signoff run signoff/core.toml``). Its own rows hold the differential capacitance at the pins at 2.44 GHz with the pair off and the pins held at VDD: at most 2.059 pF at bank code 0 and at least 2.199 pF at bank code 15, the capacitances that put the 2 nH tank at 2.48 and 2.40 GHz. ``signoff sim`` at tt read 1800.7 fF and 2429.9 fF on the sign-off's extraction.
+The macro has no DRC error in the kit's KLayout deck and in Magic's full rules, and its extraction matches spice/joilc_core.spice under the sign-off's LVS (``signoff run signoff/core.toml``). Its own rows hold the differential capacitance at the pins at 2.44 GHz with the pair off and the pins held at VDD: at most 2.059 pF at bank code 0 and at least 2.199 pF at bank code 15, the capacitances that put the 2 nH tank at 2.48 and 2.40 GHz.
 
-The benches of the whole circuit do not simulate the macro's extraction yet. They take the leaves' own extractions with the estimated wiring between them, and the drivers as schematics (signoff/pending, macro_benches).
+Every bench of the whole circuit simulates the macro as extracted in one piece by the project's own extraction (fingers and resistor segments merged, all of Magic's capacitance kept), drivers included. The leaves keep their own extractions for the benches that hold a leaf alone.
+
+Tank leads
+~~~~~~~~~~
+
+Magic extracts capacitance only, so the resistance and inductance of the tank straps and of the VDD route sit outside the extracted cell in spice/leads.spice, between the pins and the cell's tank ports. Each side's element is an energy-weighted sum over the strap's segments, with f the share of the tank current that passes a segment (bank 0.806, varactor 0.109, pair 0.055 and detector 0.030 of the capacitance at tt, bank code 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Formula
+   * - Resistance a side
+     - 0.022 ohm
+     - sum of R_segment f^2, sheet resistance times squares (metal 4 47 and metal 5 29 mohm a square, typical)
+   * - Inductance a side
+     - 9.2 pH
+     - sum of L_segment f^2, L = 0.2 pH/um l (ln(2 l / (w + t)) + 0.5) for each strap, less the opposite strap's mutual inductance
+   * - VDD route, VDD pin to centre tap
+     - 1.60 ohm
+     - left channel (metal 4 under metal 5, 296 by 8 um) and the metal 4 bar above the bank (80 by 4 um)
+
+Because the bank sits at the pins, 85% of the tank current never reaches the long straps, and both figures stay far under the plan's budget of 0.08 ohm and 0.05 nH a side. The pins are the leads' outer node: the inductor and the LO load attach there, and the amplitude, frequency and start-up time are read there. The swing at the cell's tank ports, where the detector taps the tank, is larger by |r + R + jw(L + L_lead)| / |r + jwL|, 1.009 at 2.45 GHz, and the trim bench holds its measured ratio to that formula (row lead_ratio, within 0.5%). The tank's DC current through the VDD route puts the centre tap about 3.7 mV below the VDD pin at tt, and VREF (VDD + 76 mV) is centred with that drop in place. The supply should therefore be brought to the bottom-left VDD pin, where the benches connect it.
 
 Operating conditions
 --------------------
@@ -597,7 +620,7 @@ Limits of the figures
 
 - Phase noise is a Leeson estimate from a .noise run of the core at each corner's own band with tail code 10111, because ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch figure and gates nothing. The FM term weights the four varactor gates equally, which near an end, where one half does most of the tuning, gives that half's bias noise half its weight.
 - V(c0, c1) of the varactors stays within about 1.85 V, the high tap at 0.77 VDD at ff with VTUNE at 0 V plus about 0.3 V of coupled swing, against the 2.16 V that the kit's model states for short times. This is a calculation. No bench prints it.
-- The standard-cell drivers are simulated as schematics with no layout parasitics, and the wiring between the leaves is an estimate (60 fF on each tank node, 20 fF on TAIL and 10 fF on IREF). The extracted leaves carry capacitance only, with no wire resistance, so the varactor's Q is somewhat high.
+- The extracted macro carries capacitance only. The tank straps' resistance and inductance and the VDD route's resistance come from the formulas above at typical sheet resistance, at every corner, and no other wire has resistance, so the varactor's Q is somewhat high.
 - The kit models mismatch from device area and no gradient, so the drawn leaves' common-centroid and mirrored patterns show no gain in simulation. They are kept for the gradients of silicon.
 - Magic counts each MIM's plate-to-plate capacitance a second time, and we keep it in the extracted figures. With the bank alone drawn this put the bands about 1.6% low against silicon, and the varactor's four coupling MIMs (about 31 fF each) add to it. We have not measured how much.
 - The model's cubic law does not follow the current-limited pair far from the trimmed code. At code 10000 it is 24%, 22% and 27% above the transistors at tt, ss_cold and ff_hot (0.627 against 0.504, 0.682 against 0.559 and 0.546 against 0.431 Vpp, model bench in the CI run of commit 7a299d2), while at the transistors' trimmed code it is within 3.2%. Amplitudes of the model's records away from the trimmed codes carry that error, and they read high.
