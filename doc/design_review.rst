@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here the findings of the plan's design review (R1 to R16), the case C1, the findings of its second review (D1 to D16) those of its third review (E1 to E8) and those of its fourth review (F1 to F11), with the fix we carry and the test or run that covers each. Unless a row names another run, figures come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c, 8 cores), which differ only in signoff/core.toml. In the first, pair, tail_dac and bank are simulated as extracted by the project's own extraction (``make merged``), and the detector and comparator as schematics.
+We keep here the findings of the plan's design review (R1 to R16), the case C1, the findings of its second review (D1 to D16), those of its third review (E1 to E8) and those of its fourth review (F1 to F11), with the fix we carry and the test or run that covers each. Unless a row names another run, figures come from ``signoff run signoff/joilc.toml`` at commit d55b7a2 and ``signoff run signoff/core.toml`` at commit 1088609 (signoff 1.6c, 8 cores), which differ only in signoff/core.toml. In the first, pair, tail_dac and bank are simulated as extracted by the project's own extraction (``make merged``), and the detector and comparator as schematics.
 
 Findings
 --------
@@ -224,12 +224,12 @@ Findings
      - Once joilc_core is extracted as one, a circuit fault that patches its schematic netlist alone meets the match of extraction against schematic, not a bench
      - serious
      - Each circuit fault inside the macro is one slip in both views, built by make layout merged
-     - Not built yet: the benches do not simulate the macro yet, and the faults still patch the netlists alone (signoff/pending, macro_faults and joilc:faults:circuit_varactor_gate_well)
+     - circuit_dac_bit_order, circuit_model_det_ref and circuit_varactor_pins each patch spice/joilc_core.spice and layout/joilc_core.tcl and build with make layout merged. On copies at commit e62cdf9 each built layout had no Magic DRC error and matched its schematic under ``signoff extract``, and the layout-only slip layout_core_switch_order failed it. Their catches are in the CI run. circuit_varactor_gate_well patches the varactor's schematic alone and stays in signoff/pending
    * - F2
      - The trimmed swing is the capacitor end's, not the pins'
      - serious
      - The pins are the leads' outer node, where the benches attach the inductor and the LO load and read the swing, and VREF is re-centred there
-     - Not built yet (signoff/pending, macro_benches)
+     - spice/leads.spice sits between the pins and the cell's tank ports in every bench of the whole circuit, which reads the swing at the pins and puts the start charge and noise at the tank ports. Row lead_ratio: the trim bench's swing ratio against the formula, -0.008% at tt (``signoff sim`` at commit e62cdf9). VREF re-centred to VDD + 76 mV, threshold 0.822 Vpp at the pins at tt
    * - F3
      - signoff's LVS reads the varactor's fingers as one
      - serious
@@ -249,7 +249,7 @@ Findings
      - The band given back by the fixed MIM raises Rp,d, so the trimmed tail current falls slightly
      - minor
      - Noted in the plan
-     - Not built yet, with the macro in the benches
+     - The fixed MIM went from 17.5 to 17.25 um a unit. The trim bench at tt read Rp,d 282.6 ohm on the first assembled macro, and the search ended on code 23 as before (``signoff sim`` at commit e62cdf9)
    * - F7
      - The leaves must stay listed in signoff/joilc.toml for the benches that hold them alone
      - minor
@@ -263,8 +263,8 @@ Findings
    * - F9
      - The trim bench's low phase leaves 1.0 to 1.4 ns past the slowest decision, and DECISION now leaves the macro
      - minor
-     - A row on the comparator's decision time against the trim bench's low phase, and DECISION's delay in the datasheet
-     - Not built yet (signoff/pending, trim_decision_margin)
+     - The trim bench strobes 35 ns into its 50 ns bit, a 15 ns low phase. Row comparator_delay on the comparator alone, 10 mismatch samples a corner, at most 7.5 ns, and row comparator_offset_sigma, 30 samples a corner, at most 1.0 mV, which the wider input pair and latch meet
+     - comparator_delay and comparator_offset_sigma in ``signoff run signoff/core.toml`` of the CI run, and the trim bench's codes at tt and ss_cold equal those of the macro bench (23 and 21)
    * - F10
      - A re-trim in the system needs VREF about 78 mV above VDD
      - minor
@@ -274,7 +274,7 @@ Findings
      - VREF follows VDD, so each millivolt dropped on the route to the centre tap moves the trimmed swing by about 6 mVpp
      - minor
      - The route's resistance goes in the leads subcircuit. The macro's VDD enters at its bottom-left pin and reaches the centre-tap pin through the left channel (metal 4 under metal 5, 8 um wide) and the metal 4 bar above the bank
-     - Not built yet (signoff/pending, macro_benches)
+     - The route is the 1.60 ohm of rvdd in spice/leads.spice, 3.7 mV at tt, and VREF is centred with it in place (threshold 0.822 Vpp at the pins at tt, ``signoff sim`` at commit e62cdf9)
 
 Amplitude and m with mismatch
 -----------------------------

@@ -354,3 +354,45 @@ Comparator offset sigma over its share of the budget
 - First attempt: latch nfets at W 8, L 0.5, which the trim bench's old 5 ns low phase refused. On the schematic sigma fell only to 1.02, 0.82 and 1.37 mV, and the decision took 4.13 ns at ss_cold. With mismatch left on one device class at a time, the ff_hot sigma split into 0.89 mV from the latch nfets, 0.71 mV from the input pair, 0.23 mV from the precharge devices, 0.14 mV from the SR latch and 0.08 mV from the latch pfets.
 - Second attempt: the input pair at W 44 in four fingers as well. Sigma fell to 0.73 mV at tt and 0.96 mV at ff_hot on the schematic, with 3.58 ns at ss_cold. Longer pairs with the W 8 latch did worse at ff_hot: W 22 at L 4 read 1.36 mV and W 22 at L 1 read 1.49 mV, because the pair's gm/Id fell. A W 1 tail with the W 22 pair read 1.06 mV but took 5.64 ns.
 - Fix: the W 44 pair, the W 8, L 0.5 latch and the tail switch at W 2, which holds the current down so the pair runs at a higher gm/Id. The schematic read 0.67, 0.60 and 0.82 mV with 4.31 ns at ss_cold. Drawn, with each input half two fingers about its drain and the latch nfets 2 um higher, it reads 0.62, 0.46 and 0.69 mV, and decides within 2.72, 4.82 and 2.00 ns at tt, ss_cold and ff_hot (``signoff sim`` of comparator_offset at 30 samples and comparator_delay at 10 samples a corner). The outline grew from 16.45 x 50.05 um to 18.45 x 54.05 um, with the ports on the same edges.
+
+Floating strap over the bank
+----------------------------
+
+- Failure: the first extraction of the assembled macro by the project's script stopped on a capacitor line marked FLOATING, 12 fF on a piece of metal 4 at the OUTN strap.
+- Cause: the metal 4 half of each tank strap was drawn in two segments, over the varactor and over the bank, and only the lower one reached metal 5 through the varactor's via stack. The upper one touched nothing, which LVS does not see.
+- Fix: a via 4 array joins each metal 4 segment to the metal 5 strap along its whole length. The script keeps refusing any line that it cannot read, which is how the piece was found.
+
+Macro too large for the script's numbers
+----------------------------------------
+
+- Failure: the project's extraction of joilc_core stopped with "can't use non-numeric string as operand", and a first netlist that did extract named only 14 of the macro's 19 ports.
+- Cause: Magic wrote the merged dummies' shared source perimeter as ps=1.13122k, with a SPICE suffix, and the script read the ports of the schematic's first .subckt line only, while spice/joilc_core.spice continued them on a second line.
+- Fix: the script reads SPICE suffixes and continuation lines, and fails on a number it cannot read.
+
+Threshold raised by the VDD route
+---------------------------------
+
+- Failure: in the first trim run on the assembled macro the amplitude threshold read 0.836 Vpp at the pins at tt, against 0.818 Vpp before and the 0.82 Vpp that centres the search's rounding.
+- Cause: the tank's 2.3 mA flows through the 1.6 ohm VDD route from the VDD pin to the centre tap, so the tank sits 3.7 mV below the VDD that VREF follows. With DET - REF moving 0.114 V a volt of swing and the replica passing 0.88 of VREF, that raises the threshold by about 28 mVpp. The detector's larger swing at the tank ports, 0.9%, takes 7 mVpp back.
+- Fix: VREF at VDD + 76 mV instead of 78 mV. The trim bench then read 0.822 Vpp at tt (``signoff sim`` at commit e62cdf9).
+
+Band moved down by the assembled wiring
+---------------------------------------
+
+- Failure: with the macro's straps and wiring in place of the 60 fF estimate, bank code 0 fell from 2.615 to 2.597 GHz at tt, from 2.517 to 2.501 at ss_cold and from 2.718 to 2.699 at ff_hot, so the highest channel kept only 20 MHz at ss_cold while the lowest kept 60 MHz at ff_hot.
+- Cause: the assembled macro adds about 35 fF of differential capacitance over the estimate, 1.5% of the tank's.
+- Fix: the fixed MIM units from 17.5 to 17.25 um, in the schematic and the layout. core_cap at bank code 0 fell from 1800.7 to 1765.1 fF, and the tuning bench chose bank code 6 at tt again.
+
+Benches slowed by the whole macro
+---------------------------------
+
+- Failure: with the extracted macro in every deck, the tuning bench took 238 to 246 CPU s a corner against 134 to 137 s, the trim bench 105 to 112 s against a mean of 84 s, and the model bench 283 s against 142 to 150 s (``signoff sim`` at tt, ss_cold and ff_hot, three runs sharing the machine).
+- Cause: the band choice, the VTUNE ends, the tuning sweep and the I-V decks had held the tank and the detector alone. They now hold the comparator and the 13 driver cells too, about 125 MOS devices against 50, and the model's 32 DC sweeps of the pair went through the whole macro.
+- Fix: the tuning bench reads the ends of the span only up to the last band that fine_overlap judges (the same figures, 144 to 170 s), the trim bench reads its VTUNE ends at 20 ps steps (swing 0.15% high, 95 s a run), and the model reads the pair's DC I-V on the pair and the tail DAC alone, where nothing else of the macro draws current (154 s).
+
+Capacitance row of the macro without its loads
+-----------------------------------------------
+
+- Failure: in the CI run of commit e62cdf9 the row core_cap_bottom read 2171.9 fF at ff_hot against its 2199 fF, while the tuning bench put bank code 15 at 2.340 GHz there, well below the 2.40 GHz that the row was meant to guard.
+- Cause: the first limits were the capacitances that put the 2 nH inductor alone at 2.48 and 2.40 GHz. The macro alone, with the pair off and the pins held at VDD, lacks what the running tank adds: the pair's current, the LO buffer and the leads, 74 fF at code 0 and 113 to 123 fF at code 15 (tuning bench at tt and ss_cold against this row).
+- Fix: the limits take those additions, at most 1985 fF at code 0 and at least 2086 fF at code 15. The top limit tightens by 74 fF and the bottom one eases by 113 fF. Both rows are the project's own, new with the macro.

@@ -3,25 +3,27 @@
 joilc is a trimmed 2.4 GHz LC VCO hard macro in SKY130 for the local oscillator of a low-power transceiver. An NMOS cross-coupled pair drives a 2 nH differential tank. A 4-bit MIM bank picks the band and a 5-bit tail DAC sets the negative conductance. At test a successive-approximation search trims the tail until a peak detector sees the target amplitude, which also trims the start-up margin m, because the steady amplitude follows sqrt(1 - 1/m).
 
 ```
-                 VDD
-                  |
-            +-- ind_2n --+            2 x (1 nH + 1.53 ohm), centre tap on VDD
-            |            |
-   OUTP ----+------------+---- OUTN ----> LO buffer
-            |   bank     |            4-bit MIM bank, BANK[3:0]           drawn
-            |   varactor |  <-------- VTUNE, cap_var_hvt fine tuning      drawn
-            |   pair     |            nfet_01v8 cross-coupled pair        drawn
-            +---- TAIL --+
-                   |
-               tail_dac  <---- IREF 50 uA, SW[4:0] = CODE_OUT AND EN    drawn
-                   |
-   OUTP, OUTN --> detector --> DET, REF --> comparator --> DECISION  both drawn
-                   ^ VREF                     ^ CLK inverted
-                                              |
-   CLK, RST_N, TRIM, CODE_IN[4:0] --> joilc_trim (SystemVerilog) --> CODE_OUT[4:0], DONE
+                       VDD
+                        |  rvdd (VDD route)
+                +---- ind_2n ----+        2 x (1 nH + 1.53 ohm), centre tap, outside the macro
+   OUTP pin ----+                +---- OUTN pin ----> LO buffer
+                |  leads         |        strap R and L by formula (spice/leads.spice)
+  ..............|................|.............................. joilc_core, drawn, one cell
+  :     tankp --+----------------+-- tankn                                                 :
+  :             |   bank         |        4-bit MIM bank  <---- BANK[3:0] through buffers  :
+  :             |   varactor     |  <---- VTUNE, cap_var_hvt fine tuning                   :
+  :             |   pair         |        nfet_01v8 cross-coupled pair                     :
+  :             +----- TAIL -----+                                                         :
+  :                     |                                                                  :
+  :                 tail_dac  <---- IREF 50 uA, switches = CODE[4:0] AND EN (kit and2)     :
+  :                                                                                        :
+  :  tankp, tankn --> detector --> DET, REF --> comparator --> buffer --> DECISION         :
+  :                    ^ VREF                    ^ CLK inverted                            :
+  :........................................................................................:
+   CLK, RST_N, TRIM, CODE_IN[4:0], DECISION --> joilc_trim (SystemVerilog) --> CODE_OUT[4:0] = CODE, DONE
 ```
 
-Six analog leaves are drawn, each laid out by one Magic script and extracted. joilc_core, the hard macro, places all six and a row of the kit's driver cells in one drawn cell of 168 x 307 um, with its pins on the edges and a LEF written by Magic. It has no DRC error and matches its schematic under the sign-off's LVS. The benches of the whole circuit still simulate each leaf as extracted on its own, with an estimate of the wiring between the leaves and the drivers as schematics, until they take the macro's extraction with its tank leads (signoff/pending, macro_benches). A PLL tunes the band in use through VTUNE, and the production trim runs in the band of each channel.
+Six analog leaves are drawn, each laid out by one Magic script and extracted. joilc_core, the hard macro, places all six and a row of the kit's driver cells in one drawn cell of 168 x 307 um, with its pins on the edges and a LEF written by Magic. Every bench of the whole circuit simulates the macro as extracted in one piece, with the resistance and inductance of its tank straps and VDD route from the drawn geometry in spice/leads.spice, and reads the swing at the pins. A PLL tunes the band in use through VTUNE, and the production trim runs in the band of each channel.
 
 ## Blocks
 
@@ -35,9 +37,9 @@ Six analog leaves are drawn, each laid out by one Magic script and extracted. jo
 | varactor | xschem leaf, two cap_var_hvt halves a side on two bias taps | xschem/varactor.sch | layout/varactor.tcl, both sides mirrored about the tank's axis, divider on the axis |
 | drivers | kit standard cells: clock inverter, decision, enable and bank buffers, unit-switch AND gates | spice/drivers.spice | layout/drivers.tcl, one row of sky130_fd_sc_hd cells with four taps |
 | joilc_core | SPICE hard macro: the six leaves and the drivers | spice/joilc_core.spice | layout/joilc_core.tcl, leaves about one axis, tank straps on the outer edges, driver row along the bottom edge, LEF by ``make lef`` |
-| tank_core | SPICE, pair, tail DAC, bank and varactor with the estimated wiring between them, which the benches simulate | spice/core.spice | |
+| leads | SPICE, resistance and inductance of the tank straps and the VDD route, by formula from the layout | spice/leads.spice | |
 | ind_2n | SPICE inductor model | spice/ind_2n.spice | |
-| joilc | SPICE top with kit standard-cell drivers | spice/joilc.spice | |
+| joilc | SPICE top: the macro, its leads, the inductor and the trim logic | spice/joilc.spice | |
 | joilc_trim | SystemVerilog trim logic, run in ngspice by d_cosim and Icarus | rtl/joilc_trim.sv, spice/joilc_logic.spice | flow/run_flow.tcl, stock OpenROAD flow on sky130hd |
 | joilc_model | real-number SystemVerilog model around joilc_trim | model/joilc_model.sv | |
 
