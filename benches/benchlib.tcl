@@ -378,10 +378,10 @@ proc bench::deck_text {setup path} {
 
 # BAND CHOICE AND TANK NOISE
 # The tester reads the oscillation with its counter while it steps BANK at tail code 11000, as
-# the tuning bench does, and takes the code nearest the channel. Here only three codes are read.
-# The small-signal resonance of every code picks the middle one, and it sits 9 to 22 MHz below
-# the oscillation, so the pick adds 15 MHz. The read widens while the channel lies outside the
-# codes read. The tank noise is referred to a current at the port with the tail off, at the
+# the tuning bench does, and takes the code nearest the channel. Here only two codes are read.
+# The small-signal resonance of every code picks one, and it sits 9 to 22 MHz below the
+# oscillation, so the pick adds 15 MHz, and its neighbour on the channel's side is read with
+# it. The read widens while the channel lies outside the codes read. The tank noise is referred to a current at the port with the tail off, at the
 # chosen code, and sizes the search's noise source. That source holds each random value for one
 # tick, so its density at f0 is 2 sigma^2 tick sinc^2(pi f0 tick).
 proc bench::band_choice {setup tick {target 2.44}} {
@@ -414,9 +414,14 @@ proc bench::band_choice {setup tick {target 2.44}} {
         }
     }
 
-    # oscillation around the pick
-    set low [expr {max($pick - 1, 0)}]
-    set high [expr {min($pick + 1, 15)}]
+    # oscillation of the pick and its neighbour on the channel's side
+    if {[dict get $resonance resonance$pick] + 15e6 > $target * 1e9} {
+        set low $pick
+        set high [expr {min($pick + 1, 15)}]
+    } else {
+        set low [expr {max($pick - 1, 0)}]
+        set high $pick
+    }
     set read [dict create]
     while 1 {
         set codes {}
@@ -482,9 +487,12 @@ proc bench::band_choice {setup tick {target 2.44}} {
 }
 
 # The core at tail code 11000 through a list of bank codes: the first gets the start-up, then
-# each holds for one window and is judged on its last 10.5 ns, as in the tuning bench.
+# each holds for one window and is judged on its last 10.5 ns, as in the tuning bench. The
+# start-up takes 40 ns, where the frequency read of its code was within 0.15 MHz of a 60 ns
+# start at each corner. A window stays at 27 ns: at 20 ns the tuning bench read the code after
+# an all-bits change 1.2 MHz low.
 proc bench::band_transient {setup codes} {
-    set first 60.0
+    set first 40.0
     set window 27.0
     set lines [list "joilc band oscillation" [includes $setup [macro_files]]]
     lappend lines "vdd vdd 0 {vdd}" "iref vdd iref 50u" [loop_filter]
@@ -699,7 +707,10 @@ proc bench::tank_swings_with {setup bank code settings name {step 10p}} {
 
 # TRIM SEARCH
 # The logic is reset and loaded with 10000 before the enable edge, so the tank starts from
-# the edge with its tail on. TRIM rises 100 ns after EN, and a 50 ns bit is strobed 35 ns in.
+# the edge with its tail on. TRIM rises 60 ns after EN, 40 ns sooner than the production
+# sequence asks, which at tt, ss_cold and ff_hot left the trimmed codes, swings and m of the
+# assembled macro unchanged and moved the threshold by at most 1.5 mVpp, for 11% less CPU in
+# the search. A 50 ns bit is strobed 35 ns in.
 # The 15 ns low phase is at least twice the comparator's slowest decision, which its own row
 # holds to 7.5 ns, and 35 ns is over seven time constants of the detector's filter. Times in
 # ns. DONE and the code stand 5 ns after the last edge, and the final swing settles by stop.
@@ -707,12 +718,12 @@ proc bench::tank_swings_with {setup bank code settings name {step 10p}} {
 # 10 ps run for half its CPU but read the frequency 9 MHz low, so no frequency is read from it.
 proc bench::search_timing {} {
     set enable 6.0
-    set first_edge 110.0
+    set first_edge 70.0
     set bit 50.0
     set settle 45.0
     set window 20.0
     set last_edge [expr {$first_edge + 5 * $bit}]
-    return [dict create enable $enable trim [expr {$enable + 100.0}] first_edge $first_edge \
+    return [dict create enable $enable trim [expr {$enable + 60.0}] first_edge $first_edge \
         bit $bit high 35.0 settle $settle window $window last_edge $last_edge \
         stop [expr {$last_edge + $settle + $window}] decided [expr {$last_edge + 5.0}] \
         tick 100e-12 step 20p]
@@ -723,7 +734,7 @@ proc bench::search_lines {setup band} {
     variable vrefOffset
     set timing [search_timing]
     dict with timing {}
-    set clock_steps {0 0 3 1 73 0}
+    set clock_steps {0 0 3 1 33 0}
     for {set k 0} {$k < 6} {incr k} {
         set rise [expr {$first_edge + $k * $bit}]
         lappend clock_steps $rise 1 [expr {$rise + $high}] 0

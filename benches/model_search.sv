@@ -4,11 +4,11 @@
 module model_search;
 
     // TIMING IN NS
-    // As the transistor bench: reset, 10000 loaded before EN, TRIM 100 ns after EN, 50 ns bits
+    // As the transistor bench: reset, 10000 loaded before EN, TRIM 60 ns after EN, 50 ns bits
     // strobed 35 ns in.
     localparam real ENABLE = 6.0;
-    localparam real TRIM = ENABLE + 100.0;
-    localparam real FIRST_EDGE = 110.0;
+    localparam real TRIM = ENABLE + 60.0;
+    localparam real FIRST_EDGE = 70.0;
     localparam real BIT = 50.0;
     localparam real HIGH = 35.0;
     localparam real STOP = FIRST_EDGE + 5 * BIT + 65.0;
@@ -49,7 +49,7 @@ module model_search;
         model.load(parameters);
         #1 rst_n = 1'b1;
         #2 clk = 1'b1;
-        #70 clk = 1'b0;
+        #30 clk = 1'b0;
     end
 
     initial #(ENABLE) en = 1'b1;

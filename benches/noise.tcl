@@ -12,11 +12,12 @@ set bank [dict get $band bank_code]
 
 # KVCO
 # From the oscillating frequency 0.1 V apart at each point, inside the span, at the deck's tail
-# code. A small-signal C-V would read it high where the C-V is steep.
+# code. A small-signal C-V would read it high where the C-V is steep. At 20 ps steps every
+# frequency reads 0.57% low, which moves a difference of two by 0.57%.
 set tunes [bench::tune_points [dict get $setup vdd]]
 dict with tunes {}
 set swings [bench::tank_swings $setup $bank 23 [dict create low_a $low low_b [expr {$low + 0.1}] \
-    mid_a [expr {$mid - 0.05}] mid_b [expr {$mid + 0.05}] high_a [expr {$high - 0.1}] high_b $high] kvco]
+    mid_a [expr {$mid - 0.05}] mid_b [expr {$mid + 0.05}] high_a [expr {$high - 0.1}] high_b $high] kvco 20p]
 set kvco [lmap point {mid low high} {
     expr {([dict get $swings f_${point}_b_ghz] - [dict get $swings f_${point}_a_ghz]) * 1e9 / 0.1}}]
 
