@@ -36,17 +36,21 @@ foreach channel {2.40 2.48} {
 
     set points [bench::tank_at_points $setup $bank $code ${name}_]
     set tank [dict get $points tank]
-    # The ends run at 20 ps steps, since only their swings are read here.
-    set ends [bench::vtune_ends $setup $bank $code ${name}_ 20p]
+    set ends [bench::vtune_ends $setup $bank $code ${name}_]
 
     # The rows amplitude_vtune_channels and margin_vtune_channels judge each end of each band.
     foreach point {low high} {
         bench::report [dict create vpp_vtune [dict get $ends vpp_$point] m_vtune [dict get $tank $point m]]
     }
+    # The channel's place in the band's fine range, 0 at VTUNE = 0.3 V and 1 at VDD - 0.3 V.
+    set low [dict get $ends f_low_ghz]
+    set high [dict get $ends f_high_ghz]
     bench::report [dict create bank_code_$name $bank band_f_ghz_$name [dict get $band band_f_ghz] \
         tail_code_$name $code vpp_diff_$name [dict get $ends vpp_mid] \
         vpp_low_$name [dict get $ends vpp_low] vpp_high_$name [dict get $ends vpp_high] \
         m_low_$name [dict get $tank low m] m_high_$name [dict get $tank high m] \
+        f_low_ghz_$name $low f_high_ghz_$name $high \
+        channel_position_$name [expr {($channel - $low) / ($high - $low)}] \
         tail_headroom_$name [expr {31 - $code}]]
 }
 bench::report [dict create wall_s [expr {([clock milliseconds] - $started) / 1000.0}]]

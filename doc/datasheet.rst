@@ -130,7 +130,7 @@ joilc_core is the drawn hard macro: the six analog leaves and the kit's driver c
      - metal 3
      - 215.2 to 216.0 um from the bottom edge
 
-CODE[4:0] is the tail code in use, which the chip's logic (joilc_trim) drives, and DECISION is the comparator's buffered decision, which that logic samples. The VDD pins are one net inside the macro.
+CODE[4:0] is the tail code in use, which the chip's logic (joilc_trim) drives, and DECISION is the comparator's buffered decision, which that logic samples. The VDD pins are one net inside the macro. DECISION settles after CLK falls by the comparator's decision time plus the delays of the clock inverter and the decision buffer. The comparator alone decides, 1 mV past its flip with 10 fF on its output, within 2.50 to 2.72 ns at tt, 4.53 to 4.82 ns at ss_cold and 1.82 to 2.00 ns at ff_hot (row comparator_delay, 10 mismatch samples a corner, CI run of commit 9ced2f2). No bench times the two kit cells alone. The chip's logic should sample DECISION on the next rising edge of CLK, as joilc_trim does.
 
 The macro has no DRC error in the kit's KLayout deck and in Magic's full rules, and its extraction matches spice/joilc_core.spice under the sign-off's LVS (``signoff run signoff/core.toml``). Its own rows hold the differential capacitance at the pins at 2.44 GHz with the pair off and the pins held at VDD: at most 2.059 pF at bank code 0 and at least 2.199 pF at bank code 15, the capacitances that put the 2 nH tank at 2.48 and 2.40 GHz.
 
@@ -181,7 +181,7 @@ Operating conditions
 Results
 -------
 
-Figures from the CI run of commit 7a299d2 (``.ci/run`` on a clean clone, ``signoff run signoff/joilc.toml``), which ended SIGNOFF OPEN with every row met and one planted fault in signoff/pending. Every bench simulates the six analog leaves as extracted from their layouts (capacitance only) and the drivers as schematics.
+Figures from the CI run of commit 9ced2f2 (``.ci/run`` on a clean clone, ``signoff run signoff/joilc.toml``), which ended SIGNOFF OPEN with every row met and one planted fault in signoff/pending. Every bench of the whole circuit simulates joilc_core as extracted in one piece (capacitance only) with the leads of spice/leads.spice, and reads the swing at the pins.
 
 .. list-table::
    :header-rows: 1
@@ -195,111 +195,117 @@ Figures from the CI run of commit 7a299d2 (``.ci/run`` on a clean clone, ``signo
      - Source
    * - Amplitude after the production trim, OUTP - OUTN
      - 0.68 to 0.92 Vpp
-     - 0.793
-     - 0.765
-     - 0.813
+     - 0.792
+     - 0.776
+     - 0.849
      - macro bench
    * - Amplitude after trim, 10 mismatch samples a corner
      - 0.68 to 0.92 Vpp
-     - 0.784 to 0.816
-     - 0.746 to 0.782
-     - 0.808 to 0.837
+     - 0.787 to 0.824
+     - 0.754 to 0.800
+     - 0.819 to 0.867
      - trim bench
    * - Amplitude at VTUNE = 0.3 V and VDD - 0.3 V, same samples
      - 0.68 to 0.92 Vpp
-     - 0.755 to 0.851
-     - 0.712 to 0.812
-     - 0.785 to 0.874
+     - 0.757 to 0.861
+     - 0.722 to 0.832
+     - 0.795 to 0.903
      - trim bench
    * - Band nearest 2.44 GHz at tail code 11000, VTUNE at the trim point
      - 2.40 to 2.48 GHz
-     - 2.442
-     - 2.454
-     - 2.434
+     - 2.448
+     - 2.433
+     - 2.437
      - tuning bench
    * - Frequency after the production sequence
      - 2.40 to 2.48 GHz
-     - 2.443
-     - 2.452
-     - 2.436
+     - 2.447
+     - 2.431
+     - 2.438
      - macro bench
    * - Bank code chosen, trimmed tail code
-     -
+     - 
      - 6, 23
-     - 2, 21
-     - 11, 25
+     - 3, 22
+     - 11, 26
      - trim bench
    * - Start-up margin m at the trimmed code
      - 1.3 to 3
-     - 1.97
-     - 2.14
-     - 1.79
+     - 1.98
+     - 2.16
+     - 1.84
      - trim bench
    * - m at both VTUNE ends, 10 mismatch samples a corner
      - 1.3 to 3
-     - 1.90 to 2.07
-     - 2.04 to 2.25
-     - 1.74 to 1.88
+     - 1.91 to 2.09
+     - 2.05 to 2.26
+     - 1.76 to 1.92
      - trim bench
    * - m over 40 mismatch samples
      - at least 1.15
-     -
-     - 2.08 to 2.18
-     -
+     - 
+     - 2.10 to 2.19
+     - 
      - trim bench
    * - Tail codes left above the trimmed code, 10 mismatch samples a corner
      - at least 3
      - 7 to 8
-     - 9 to 11
+     - 9 to 10
      - 5 to 6
      - trim bench
    * - Start-up time, EN to 90% of final amplitude
      - at most 200 ns
      - 7.9 ns
-     - 7.9 ns
-     - 8.7 ns
+     - 8.1 ns
+     - 8.1 ns
      - macro bench
    * - Supply current at the programmed code, IREF included
      - at most 5 mA
-     - 2.55 mA
-     -
-     -
+     - 2.56 mA
+     - 
+     - 
      - macro bench
    * - Phase noise at 1 MHz offset (stretch), Leeson estimate from .noise, VTUNE at the trim point
      - below -105 dBc/Hz
      - -116.7
-     - -117.4
+     - -117.5
      - -116.4
      - noise bench
+   * - Swing at the tank ports over the pins, against the leads' formula
+     - within 0.5%
+     - -0.008%
+     - -0.008%
+     - -0.008%
+     - trim bench
    * - Comparator trip against the balancing VREF
      - within 1 mV
-     - -0.002 mV
-     -
-     -
+     - -0.017 mV
+     - 
+     - 
      - detector_trip bench
    * - Detector ripple at 2f0 before the strobe
      - at most 1.2 mV
-     - 0.25 mV
      - 0.24 mV
-     - 0.28 mV
+     - 0.23 mV
+     - 0.27 mV
      - detector_trip bench
    * - Model against transistors, trimmed amplitude
      - within 10%
-     - 1.62%
-     - 0.38%
-     - 1.08%
+     - 0.20%
+     - 1.96%
+     - 4.97%
      - model bench
    * - Model law at the transistors' trimmed code
      - within 10%
-     - 2.08%
-     - 0.38%
-     - 3.17%
+     - 1.69%
+     - 0.23%
+     - 4.97%
      - model bench
    * - Model KVCO at the trim point against the transistors', tail code 23
      - within 10%
-     - 4.53%
-     - 6.57%
-     - 3.61%
+     - 2.98%
+     - 4.71%
+     - 1.73%
      - model bench
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
@@ -314,7 +320,7 @@ Figures from the CI run of commit 7a299d2 (``.ci/run`` on a clean clone, ``signo
      -
      - OpenROAD flow on sky130hd, flow bench
 
-The drawn leaves pass their own configuration (signoff/core.toml) in the same CI run: no DRC error in any of the six, an LVS match for five, and one row on each block alone. signoff's LVS then read the varactor's finger count from the netlist written for simulation. The LVS reference of every leaf is now xschem's LVS netlisting of its schematic, where the varactor's fingers are written as m, and signoff's LVS matches all six.
+The drawn cells pass their own configuration (signoff/core.toml) in the same CI run with SIGNOFF PASS: no DRC error and an LVS match in all eight (the six leaves, the driver row and joilc_core), the macro's LEF, and one row on each block alone.
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +332,9 @@ The drawn leaves pass their own configuration (signoff/core.toml) in the same CI
      - ff_hot
    * - Varactor swing a side, VTUNE 0.3 V to VDD - 0.3 V, 10 mismatch samples
      - at least 165 fF
-     - 203 to 211 fF
-     - 181 to 189 fF
-     - 211 to 218 fF
+     - 203 to 214 fF
+     - 180 to 193 fF
+     - 211 to 220 fF
    * - Detector DET - REF at a 0.8 Vpp tone, VREF at VDD + 77.5 mV, 10 mismatch samples
      - within 9.8 mV
      - -0.69 to 1.17 mV
@@ -336,16 +342,36 @@ The drawn leaves pass their own configuration (signoff/core.toml) in the same CI
      - -3.49 to -1.69 mV
    * - Comparator input offset at VDD - 0.82 V, 10 mismatch samples
      - within 5.1 mV
-     - -1.56 to 2.20 mV
-     - -1.40 to 2.28 mV
-     - -1.96 to 2.76 mV
+     - 0.12 to 1.24 mV
+     - -0.20 to 0.76 mV
+     - 0.12 to 1.48 mV
+   * - Comparator offset sigma, 30 mismatch samples
+     - at most 1.0 mV
+     - 0.62 mV
+     - 0.46 mV
+     - 0.69 mV
+   * - Comparator decision from the strobe, 1 mV past the flip, 10 mismatch samples
+     - at most 7.5 ns
+     - 2.50 to 2.72 ns
+     - 4.53 to 4.82 ns
+     - 1.82 to 2.00 ns
+   * - Macro's differential capacitance at 2.44 GHz, pair off, bank code 0
+     - at most 1985 fF
+     - 1765 fF
+     - 1908 fF
+     - 1630 fF
+   * - The same at bank code 15
+     - at least 2086 fF
+     - 2394 fF
+     - 2633 fF
+     - 2172 fF
 
 The detector's figure moves with the corner because VREF is held at tt's balance. At ss_cold it reads the amplitude 4.5% high against tt, inside the 5% that the amplitude budget gives the detector's gain over corners.
 
 Fine tuning
 ~~~~~~~~~~~
 
-A PLL holds the channel with VTUNE while the bank code stays where the band choice put it. The frequency rises with VTUNE. Figures from the same CI run, with every leaf extracted. The tuning bench reads every band at tail code 11000 with VTUNE at the trim point and at each end, and judges the bands whose trim-point frequency lies from 2.40 to 2.48 GHz. The noise bench reads KVCO from the oscillating frequency 0.1 V apart in its chosen band at tail code 10111.
+A PLL holds the channel with VTUNE while the bank code stays where the band choice put it. The frequency rises with VTUNE. Figures from the same CI run, on the extracted macro. The tuning bench reads every band at tail code 11000 with VTUNE at the trim point and at each end, and judges the bands whose trim-point frequency lies from 2.40 to 2.48 GHz. The noise bench reads KVCO from the oscillating frequency 0.1 V apart in its chosen band at tail code 10111. It reads them at 20 ps steps, where each frequency reads 0.57% low, which moves KVCO by the same share.
 
 .. list-table::
    :header-rows: 1
@@ -355,41 +381,41 @@ A PLL holds the channel with VTUNE while the bank code stays where the band choi
      - ss_cold
      - ff_hot
    * - Fine range of the bands from 2.40 to 2.48 GHz
-     - 61.2 to 65.0 MHz (codes 5 to 7)
-     - 55.2 to 57.2 MHz (codes 2 to 3)
-     - 62.8 to 67.9 MHz (codes 9 to 12)
+     - 62.2 to 66.2 MHz (codes 5 to 7)
+     - 54.2 to 58.5 MHz (codes 2 to 4)
+     - 63.6 to 68.8 MHz (codes 9 to 12)
    * - fine_overlap, range over the larger adjacent step (limit at least 1.5)
-     - 2.02
-     - 1.73
-     - 2.87
+     - 2.05
+     - 1.69
+     - 2.90
    * - Trim point's place in the fine range, 0 at VTUNE = 0.3 V
      - 0.48
      - 0.55
      - 0.42
    * - Amplitude from the trim point to the ends, at tail code 11000
-     - -3.8% to +4.4%
-     - -4.3% to +3.8%
-     - -3.1% to +4.6%
+     - -3.9% to +4.5%
+     - -4.3% to +3.9%
+     - -3.1% to +4.7%
    * - KVCO at 0.3 V, at the trim point and at VDD - 0.3 V
-     - 17.2, 53.2, 24.2 MHz/V
-     - 42.9, 60.3, 18.4 MHz/V
-     - 7.3, 61.6, 31.2 MHz/V
+     - 16.7, 52.8, 19.5 MHz/V
+     - 41.8, 58.4, 17.6 MHz/V
+     - 7.4, 61.1, 30.9 MHz/V
    * - Tuning noise at 1 MHz that the varactor sees, trim point
-     - 20.8 nV/rtHz
-     - 18.1 nV/rtHz
+     - 20.9 nV/rtHz
+     - 18.2 nV/rtHz
      - 22.8 nV/rtHz
    * - FM term at 1 MHz, KVCO^2 S_v / (2 f_m^2), at 0.3 V, trim point, VDD - 0.3 V
-     - -132.5, -122.1, -128.5 dBc/Hz
-     - -125.7, -122.2, -132.2 dBc/Hz
-     - -139.2, -120.1, -125.4 dBc/Hz
+     - -132.8, -122.2, -130.4 dBc/Hz
+     - -125.9, -122.5, -132.6 dBc/Hz
+     - -139.1, -120.1, -125.5 dBc/Hz
    * - Phase noise with the FM term at 0.3 V, trim point, VDD - 0.3 V
-     - -116.8, -115.6, -116.3 dBc/Hz
-     - -117.0, -116.2, -117.1 dBc/Hz
+     - -116.8, -115.6, -116.4 dBc/Hz
+     - -117.1, -116.3, -117.3 dBc/Hz
      - -116.5, -114.8, -115.7 dBc/Hz
 
 With the schematic varactor at commit 4f0f763 the tuning noise at tt and the trim point, 21.7 nV/rtHz, was 17.2 nV/rtHz from the bias divider, 11.3 from the loop filter's 10 kohm and 6.7 from the four gate resistors (the .noise summary of each device in the varactor's C-V deck, benches/varactor_cv.sp, at 0.9 V). The drawn varactor reads 20.8 nV/rtHz in the noise bench, with the same divider and resistors. A larger divider current is the lever for the FM term. The phase noise row keeps the Leeson estimate alone, and the FM term is printed beside it.
 
-The per-band trim at the edge channels, from the channels bench (band chosen with VTUNE at the trim point, search in that band, then the tank at both ends of VTUNE):
+The per-band trim at the edge channels, from the channels bench (band chosen with VTUNE at the trim point, search in that band, then the tank at both ends of VTUNE), ``signoff sim`` at each corner at commit 9ced2f2 with the ends read at 10 ps steps, as the channels bench now reads them:
 
 .. list-table::
    :header-rows: 1
@@ -402,40 +428,40 @@ The per-band trim at the edge channels, from the channels bench (band chosen wit
      - m at both ends
    * - 2.40 GHz, tt
      - 8, 25
-     - 2.361 to 2.420 GHz
-     - 0.67
-     - 0.781, 0.841 Vpp
-     - 1.91, 2.03
+     - 2.365 to 2.425 GHz
+     - 0.58
+     - 0.784, 0.845 Vpp
+     - 1.92, 2.04
    * - 2.48 GHz, tt
-     - 5, 22
-     - 2.434 to 2.499 GHz
-     - 0.70
-     - 0.746, 0.811 Vpp
-     - 1.90, 2.03
+     - 5, 23
+     - 2.441 to 2.507 GHz
+     - 0.59
+     - 0.789, 0.858 Vpp
+     - 1.97, 2.10
    * - 2.40 GHz, ss_cold
      - 4, 23
-     - 2.363 to 2.416 GHz
-     - 0.70
-     - 0.743, 0.800 Vpp
-     - 2.06, 2.18
+     - 2.370 to 2.424 GHz
+     - 0.55
+     - 0.749, 0.808 Vpp
+     - 2.07, 2.20
    * - 2.48 GHz, ss_cold
      - 1, 20
-     - 2.447 to 2.506 GHz
-     - 0.55
-     - 0.717, 0.783 Vpp
-     - 2.07, 2.22
+     - 2.456 to 2.517 GHz
+     - 0.40
+     - 0.724, 0.792 Vpp
+     - 2.09, 2.24
    * - 2.40 GHz, ff_hot
-     - 13, 26
-     - 2.368 to 2.430 GHz
-     - 0.52
-     - 0.785, 0.841 Vpp
-     - 1.73, 1.82
+     - 13, 27
+     - 2.371 to 2.433 GHz
+     - 0.47
+     - 0.822, 0.880 Vpp
+     - 1.78, 1.87
    * - 2.48 GHz, ff_hot
      - 9, 24
-     - 2.447 to 2.515 GHz
-     - 0.48
-     - 0.788, 0.851 Vpp
-     - 1.77, 1.87
+     - 2.450 to 2.519 GHz
+     - 0.43
+     - 0.789, 0.853 Vpp
+     - 1.77, 1.88
 
 KVCO falls at the ends of the span because each half's C-V flattens there, most at ff_hot's low end, where the low half is already in accumulation. A PLL's loop gain therefore moves about 8 to 1 across the span at ff_hot and about 3 to 1 at tt.
 
@@ -528,7 +554,7 @@ Drift and pushing at tt, bank code 6, tail code 23, VTUNE held at 0.9 V:
 
 The band drifts 4.0 MHz from -40 to 85 C, -13 ppm/C, which VTUNE takes up with about 0.07 V at 58 MHz/V. The inductor model is ideal with a fixed series resistance, so the drift is that of the transistors, varactor and MIMs alone, and the inductor's own drift on silicon comes on top. Pushing is -28 MHz/V with VTUNE held while the varactor's bias taps follow VDD. We have not split it between the taps and the pair. A PLL sees it as about 0.5 V of VTUNE for each volt of VDD.
 
-The real-number model carries VTUNE as an input and the frequency as an output, f = 1/(2 pi sqrt(L_d (C_d(bank) + C_v(VTUNE)))). L_d and C_d come from the port fit at the band in use, and C_v from the varactor alone driven by a sine at the band's frequency and 0.8 Vpp at nine VTUNE points, so that it carries the averaging of the swing. The row model_kvco holds the model's KVCO at the trim point within 10% of the transistors'. In the CI run of commit 7a299d2 the model read 55.4, 58.7 and 58.7 MHz/V against the transistors' 58.0, 62.9 and 60.9 MHz/V at tt, ss_cold and ff_hot, 3.6 to 6.6% low, both at tail code 23 one varactor point either side of the trim point. ``make model-sweeps`` writes the model's frequency against VTUNE for every band into build/model/tune_CORNER.txt.
+The real-number model carries VTUNE as an input and the frequency as an output, f = 1/(2 pi sqrt(L_d (C_d(bank) + C_v(VTUNE)))). L_d and C_d come from the port fit at the band in use, and C_v from the varactor alone driven by a sine at the band's frequency and 0.8 Vpp at nine VTUNE points, so that it carries the averaging of the swing. The row model_kvco holds the model's KVCO at the trim point within 10% of the transistors'. In the CI run of commit 9ced2f2 the model read 56.2, 57.8 and 59.3 MHz/V against the transistors' 57.9, 60.7 and 60.4 MHz/V at tt, ss_cold and ff_hot, 1.7 to 4.7% low, both at tail code 23 one varactor point either side of the trim point. The transistors' frequencies there are read at 20 ps steps, which reads each 0.57% low and their difference by the same share. ``make model-sweeps`` writes the model's frequency against VTUNE for every band into build/model/tune_CORNER.txt.
 
 
 Records of the model
@@ -623,7 +649,7 @@ Limits of the figures
 - The extracted macro carries capacitance only. The tank straps' resistance and inductance and the VDD route's resistance come from the formulas above at typical sheet resistance, at every corner, and no other wire has resistance, so the varactor's Q is somewhat high.
 - The kit models mismatch from device area and no gradient, so the drawn leaves' common-centroid and mirrored patterns show no gain in simulation. They are kept for the gradients of silicon.
 - Magic counts each MIM's plate-to-plate capacitance a second time, and we keep it in the extracted figures. With the bank alone drawn this put the bands about 1.6% low against silicon, and the varactor's four coupling MIMs (about 31 fF each) add to it. We have not measured how much.
-- The model's cubic law does not follow the current-limited pair far from the trimmed code. At code 10000 it is 24%, 22% and 27% above the transistors at tt, ss_cold and ff_hot (0.627 against 0.504, 0.682 against 0.559 and 0.546 against 0.431 Vpp, model bench in the CI run of commit 7a299d2), while at the transistors' trimmed code it is within 3.2%. Amplitudes of the model's records away from the trimmed codes carry that error, and they read high.
+- The model's cubic law does not follow the current-limited pair far from the trimmed code. At code 10000 it is 25%, 25% and 27% above the transistors at tt, ss_cold and ff_hot (0.631 against 0.505, 0.673 against 0.537 and 0.550 against 0.432 Vpp, model bench in the CI run of commit 9ced2f2), while at the transistors' trimmed code it is within 5%. Amplitudes of the model's records away from the trimmed codes carry that error, and they read high.
 - The model's start-up time is the envelope's growth from 1 mV with the small-signal m, so it leaves out the tail switch edge (0.3 to 0.6 ns in the macro bench).
 - Mismatch figures come from 10 fixed-seed samples a corner (40 for m at ss_cold), not from a yield estimate.
 - The crossings of the corners (slow_hot, fast_hot_low, fast_cold_high and the two passive crossings) run outside CI, and doc/crossings.rst records them.

@@ -722,3 +722,59 @@ Times of the CI run of commit 7a299d2 (``.ci/run`` on a clean clone under ``/usr
      - 411 s of wall time
 
 The six extracted leaves cost the benches nothing measurable: the trim bench's mean fell from 87.5 s to 84.3 s, within the spread between runs of a shared machine, and the macro bench from 453 s to 435 s. The spec check of signoff/joilc.toml took 1,111 s of wall time. On a 2-core machine kept busy the same work would take about 80 minutes of wall time.
+
+CPU record, assembled macro
+---------------------------
+
+Times of the CI run of commit 9ced2f2 (``.ci/run`` on a clean clone under ``/usr/bin/time``, 8 cores, nothing else running). The run took 10,475 CPU s (10,306 s user and 169 s system) and 31.4 minutes of wall time, against 9,489 CPU s at commit 7a299d2 and the 11,000 s that CI may spend. The first CI run on the assembled macro, at commit e62cdf9, took 11,712 CPU s, and the cuts that followed are in doc/failures.rst ("Benches slowed by the whole macro"). Bench times come from the commands' wall_s figures and from the run folders' file times, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - One run, commit 7a299d2
+     - One run now
+     - Total now
+   * - trim
+     - 63
+     - 77 to 96 s, mean 84.3 s
+     - 76 to 106 s, mean 88.3 s: band choice 13.4 s, search 51.5 s, I-V, AC and extraction 9.9 s, VTUNE ends 13.4 s
+     - 5,562 s
+   * - macro
+     - 3
+     - 432 to 439 s
+     - 396 to 416 s
+     - 1,211 s
+   * - model
+     - 3
+     - 142 to 150 s
+     - 138 to 147 s
+     - 428 s
+   * - channels
+     - 3
+     - 153 to 164 s
+     - 171 to 182 s, with its VTUNE ends at 20 ps steps, which it no longer uses
+     - 533 s
+   * - tuning
+     - 3
+     - 138 to 143 s
+     - 140 to 213 s
+     - 523 s
+   * - noise
+     - 3
+     - 33 to 35 s
+     - 43 to 52 s
+     - 139 s
+   * - detector_trip
+     - 3
+     - 15 to 16 s
+     - 17 to 18 s
+     - 53 s
+   * - faults of signoff/joilc.toml
+     - 5
+     - 411 s of wall time
+     - 595 s of wall time
+     -
+
+The trim bench's mean stays 4.7% above its last record, inside the plan's 10%. The channels bench has since gone back to 10 ps steps at its VTUNE ends, about 24 s a run more, because the datasheet places each channel in its band's fine range from the frequencies there. On a 2-core machine kept busy the same work would take about 90 minutes of wall time.

@@ -47,24 +47,24 @@ Pictures of the layouts are in doc/ (layout_joilc_core.png, layout_pair.png, lay
 
 ## Results
 
-The datasheet (doc/datasheet.rst) describes the pins, the production trim procedure, the fine tuning and its pages for a PLL, and the limits of the figures, with the plots of its main curves. The figures below come from the CI run of commit 7a299d2 (``.ci/run`` on a clean clone, 8 cores, signoff 1.6c). It ended SIGNOFF OPEN on signoff/core.toml and on signoff/joilc.toml, with every row met and two items in signoff/pending: the varactor's LVS, which signoff then read against the netlist written for simulation, and the schematic varactor fault that the drawn varactor no longer lets a bench reach. In signoff/joilc.toml every bench simulates all six leaves as extracted from their layouts by the project's own extraction (parallel fingers and resistor segments merged, all of Magic's capacitance kept), with the drivers as schematics. Rows of signoff/core.toml simulate each drawn leaf alone as the sign-off extracts it, one device a finger.
+The datasheet (doc/datasheet.rst) describes the pins, the hard macro and its leads, the production trim procedure, the fine tuning and its pages for a PLL, and the limits of the figures, with the plots of its main curves. The figures below come from the CI run of commit 9ced2f2 (``.ci/run`` on a clean clone, 8 cores, signoff 1.6c). signoff/core.toml ended SIGNOFF PASS and signoff/joilc.toml SIGNOFF OPEN, with every row met and one item in signoff/pending: the planted varactor fault that has no layout view. In signoff/joilc.toml every bench of the whole circuit simulates joilc_core as extracted in one piece by the project's own extraction (parallel fingers and resistor segments merged, all of Magic's capacitance kept), with the leads of spice/leads.spice, and reads the swing at the pins. Rows of signoff/core.toml simulate each drawn cell alone as the sign-off extracts it, one device a finger.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function_tt, amplitude after production trim | 0.68 to 0.92 V | 0.793 V | | | extracted |
-| function, amplitude after production trim | 0.68 to 0.92 V | 0.793 V | 0.765 V | 0.813 V | extracted |
-| frequency, code nearest 2.44 GHz | 2.40 to 2.48 GHz | 2.442 GHz | 2.454 GHz | 2.434 GHz | extracted |
-| production_frequency, macro after the production sequence | 2.40 to 2.48 GHz | 2.443 GHz | 2.452 GHz | 2.436 GHz | extracted |
-| margin, m at the trimmed code | 1.3 to 3 | 1.97 | 2.14 | 1.79 | extracted |
-| startup_time, t90 from EN | at most 200 ns | 7.9 ns | 7.9 ns | 8.7 ns | extracted |
-| amplitude, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.784 to 0.816 V | 0.746 to 0.782 V | 0.808 to 0.837 V | extracted |
-| mismatch_margin, 40 samples | at least 1.15 | | 2.08 to 2.18 | | extracted |
-| supply_current, programmed code | at most 5 mA | 2.55 mA | | | extracted |
-| model_agreement, trimmed amplitude, model against transistors | at most 10% | 1.62% | 0.38% | 1.08% | model against extracted |
-| model_law, model at the transistors' trimmed code | at most 10% | 2.08% | 0.38% | 3.17% | model against extracted |
-| phase_noise (stretch), Leeson estimate from .noise | at most -105 dBc/Hz | -116.7 | -117.4 | -116.4 | extracted |
-| detector_trip, trip against balance | within 1 mV | -0.002 mV | | | extracted |
-| detector_ripple | at most 1.2 mV | 0.25 mV | 0.24 mV | 0.28 mV | extracted |
+| function_tt, amplitude after production trim | 0.68 to 0.92 V | 0.792 V | | | extracted macro |
+| function, amplitude after production trim | 0.68 to 0.92 V | 0.792 V | 0.776 V | 0.849 V | extracted macro |
+| frequency, code nearest 2.44 GHz | 2.40 to 2.48 GHz | 2.448 GHz | 2.433 GHz | 2.437 GHz | extracted macro |
+| production_frequency, macro after the production sequence | 2.40 to 2.48 GHz | 2.447 GHz | 2.431 GHz | 2.438 GHz | extracted macro |
+| margin, m at the trimmed code | 1.3 to 3 | 1.98 | 2.16 | 1.84 | extracted macro |
+| startup_time, t90 from EN | at most 200 ns | 7.9 ns | 8.1 ns | 8.1 ns | extracted macro |
+| amplitude, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.787 to 0.824 V | 0.754 to 0.800 V | 0.819 to 0.867 V | extracted macro |
+| mismatch_margin, 40 samples | at least 1.15 | | 2.10 to 2.19 | | extracted macro |
+| supply_current, programmed code | at most 5 mA | 2.56 mA | | | extracted macro |
+| model_agreement, trimmed amplitude, model against transistors | at most 10% | 0.20% | 1.96% | 4.97% | model against extracted macro |
+| model_law, model at the transistors' trimmed code | at most 10% | 1.69% | 0.23% | 4.97% | model against extracted macro |
+| phase_noise (stretch), Leeson estimate from .noise | at most -105 dBc/Hz | -116.7 | -117.5 | -116.4 | extracted macro |
+| detector_trip, trip against balance | within 1 mV | -0.017 mV | | | detector and comparator alone |
+| detector_ripple | at most 1.2 mV | 0.24 mV | 0.23 mV | 0.27 mV | detector and comparator alone |
 | logic_bench, failures of the self-checking bench | 0 | 0 | | | RTL around the model, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL around the model, Icarus |
 | flow_routing, route violations | 0 | 0 | | | stock OpenROAD flow, sky130hd |
@@ -75,24 +75,33 @@ The datasheet (doc/datasheet.rst) describes the pins, the production trim proced
 | bank_step_min, smallest step in LSB | at least 0.5 | 0.91 | 0.91 | 0.90 | bank alone |
 | bank_step_max, largest step in LSB | at most 1.5 | 1.20 | 1.18 | 1.23 | bank alone |
 
-The rows past the specification are the project's own (signoff/joilc.toml and signoff/core.toml, not locked), from the same run:
+The rows past the specification are the project's own (signoff/joilc.toml and signoff/core.toml, not locked), from the same run except the two channels rows. Those come from ``signoff sim`` of the channels bench at each corner after that run, once the bench went back to reading its VTUNE ends at 10 ps steps:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| fine_overlap, smallest fine range over the larger adjacent band step, bands from 2.40 to 2.48 GHz | at least 1.5 | 2.02 | 1.73 | 2.87 | extracted |
-| amplitude_vtune, trimmed code at VTUNE = 0.3 V and VDD - 0.3 V, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.755 to 0.851 V | 0.712 to 0.812 V | 0.785 to 0.874 V | extracted |
-| margin_vtune, m at both VTUNE ends, 10 mismatch samples a corner | 1.3 to 3 | 1.90 to 2.07 | 2.04 to 2.25 | 1.74 to 1.88 | extracted |
-| amplitude_vtune_channels, both VTUNE ends in the bands of the 2.40 and 2.48 GHz channels | 0.68 to 0.92 V | 0.746 to 0.841 V | 0.717 to 0.800 V | 0.785 to 0.851 V | extracted |
-| margin_vtune_channels | 1.3 to 3 | 1.90 to 2.03 | 2.06 to 2.22 | 1.73 to 1.87 | extracted |
-| tail_headroom, 31 minus the trimmed code, 10 mismatch samples a corner | at least 3 | 7 to 8 | 9 to 11 | 5 to 6 | extracted |
-| model_kvco, model KVCO at the trim point against the transistors' | at most 10% | 4.53% | 6.57% | 3.61% | model against extracted |
-| varactor_swing, capacitance swing a side between the VTUNE ends, 10 mismatch samples a corner | at least 165 fF | 203 to 211 fF | 181 to 189 fF | 211 to 218 fF | varactor alone |
+| fine_overlap, smallest fine range over the larger adjacent band step, bands from 2.40 to 2.48 GHz | at least 1.5 | 2.05 | 1.69 | 2.90 | extracted macro |
+| amplitude_vtune, trimmed code at VTUNE = 0.3 V and VDD - 0.3 V, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.757 to 0.861 V | 0.722 to 0.832 V | 0.795 to 0.903 V | extracted macro |
+| margin_vtune, m at both VTUNE ends, 10 mismatch samples a corner | 1.3 to 3 | 1.91 to 2.09 | 2.05 to 2.26 | 1.76 to 1.92 | extracted macro |
+| amplitude_vtune_channels, both VTUNE ends in the bands of the 2.40 and 2.48 GHz channels | 0.68 to 0.92 V | 0.784 to 0.858 V | 0.724 to 0.808 V | 0.789 to 0.880 V | extracted macro, ``signoff sim`` |
+| margin_vtune_channels | 1.3 to 3 | 1.92 to 2.10 | 2.07 to 2.24 | 1.77 to 1.88 | extracted macro, ``signoff sim`` |
+| tail_headroom, 31 minus the trimmed code, 10 mismatch samples a corner | at least 3 | 7 to 8 | 9 to 10 | 5 to 6 | extracted macro |
+| lead_ratio, swing at the tank ports over the pins against the leads' formula | within 0.5% | -0.008% | -0.008% | -0.008% | extracted macro and leads |
+| model_kvco, model KVCO at the trim point against the transistors' | at most 10% | 2.98% | 4.71% | 1.73% | model against extracted macro |
+| varactor_swing, capacitance swing a side between the VTUNE ends, 10 mismatch samples a corner | at least 165 fF | 203 to 214 fF | 180 to 193 fF | 211 to 220 fF | varactor alone |
 | detector_offset, DET - REF at a fixed 0.8 Vpp tone, 10 mismatch samples a corner | within 9.8 mV | -0.69 to 1.17 mV | 4.26 to 6.18 mV | -3.49 to -1.69 mV | detector alone |
-| comparator_offset, input offset, 10 mismatch samples a corner | within 5.1 mV | -1.56 to 2.20 mV | -1.40 to 2.28 mV | -1.96 to 2.76 mV | comparator alone |
-| core_cap_top, differential capacitance at the pins at 2.44 GHz, bank code 0, pair off | at most 2059 fF | 1800.7 fF | | | joilc_core alone, ``signoff sim`` at tt at commit 08001f1 |
-| core_cap_bottom, the same at bank code 15 | at least 2199 fF | 2429.9 fF | | | joilc_core alone, the same run |
+| comparator_offset, input offset, 10 mismatch samples a corner | within 5.1 mV | 0.12 to 1.24 mV | -0.20 to 0.76 mV | 0.12 to 1.48 mV | comparator alone |
+| comparator_offset_sigma, 30 mismatch samples a corner | at most 1.0 mV | 0.62 mV | 0.46 mV | 0.69 mV | comparator alone |
+| comparator_delay, decision from the strobe 1 mV past the flip, 10 mismatch samples a corner | at most 7.5 ns | 2.50 to 2.72 ns | 4.53 to 4.82 ns | 1.82 to 2.00 ns | comparator alone |
+| core_cap_top, differential capacitance at the pins, 2.44 GHz, bank code 0, pair off | at most 1985 fF | 1765 fF | 1908 fF | 1630 fF | joilc_core alone |
+| core_cap_bottom, the same at bank code 15 | at least 2086 fF | 2394 fF | 2633 fF | 2172 fF | joilc_core alone |
 
-Of the seven planted faults, six are caught in the same run. The tail DAC's switch bits in reverse order fail frequency at every corner, one DAC finger on the wrong group fails LVS of tail_dac, and one detector follower's source on the replica's filter fails LVS of the detector. DET and REF exchanged at the comparator fail model_agreement at every corner, the trial bit cleared on a low decision fails logic_bench, and the varactor's VTUNE and VDD pins exchanged in the core fail fine_overlap at every corner. The varactors' gates and n-wells exchanged in the schematic are no longer caught by fine_overlap: the benches simulate the drawn varactor, whose extraction no longer matches the patched schematic, so signoff gives the row no value, and the fault stands in signoff/pending. All six leaves have no DRC error, and five match their schematics under signoff's LVS. The leaves' LVS reference is now xschem's LVS netlisting of each schematic (build/lvs/, built by `make all`), where the kit writes the varactor's fingers as m, and `signoff extract signoff/core.toml` matches all six, the varactor included. At commit d8b5510 the varactor's gate resistors and divider moved from res_high_po at W 1, which the kit does not characterise, to res_high_po_0p69 at the same values, in the same outline and ports. After it, at tt, ``signoff sim`` read varactor_swing at 202.8 to 214.0 fF (10 samples), fine_overlap at 2.02 and the frequency row at 2.442 GHz. The other corners and the rest of CI have not been run on it. The search ends on tail code 23 at tt (bank code 6), 21 at ss_cold (bank code 2) and 25 at ff_hot (bank code 11). The crossings of the corners (``make crossings`` at commit 4f0f763, doc/crossings.rst) were run with the varactor, detector and comparator as schematics and have not been run again. The whole CI run took 9,489 CPU s and 26.7 minutes on 8 cores. The design notes are in doc/design_review.rst and doc/failures.rst.
+The search ends on tail code 23 at tt (bank code 6), 22 at ss_cold (bank code 3) and 26 at ff_hot (bank code 11), in the trim bench and in the macro bench's 5 MHz production sequence alike. The trim bench strobes each 50 ns bit 35 ns in, which leaves a 15 ns low phase for the comparator's decision.
+
+All eight drawn cells have no DRC error in the kit's KLayout deck and Magic's full rules and match their schematics under signoff's LVS. The leaves' LVS reference is xschem's LVS netlisting of each schematic (build/lvs/, built by `make all`), where the kit writes the varactor's fingers as m, while every simulation keeps vm. joilc_core's LEF (``make lef``) passes the sign-off's LEF check.
+
+Of the eight planted faults, seven are caught in the same run. In the macro, each circuit fault is one slip made in both its schematic and its layout, so the extraction still matches: the tail DAC's switch bits in reverse order fail frequency, DET and REF exchanged at the comparator fail model_agreement, and the varactor's VTUNE and VDD pins exchanged fail fine_overlap, each at every corner. The layout slips fail LVS: one DAC finger on the wrong group (tail_dac), one detector follower's source on the replica's filter (detector), and the switch lines of tail bits 3 and 4 exchanged in the macro alone (joilc_core). The trial bit cleared on a low decision fails logic_bench. The varactors' gates and n-wells exchanged in the varactor's schematic alone give fine_overlap no value, because the macro's extraction no longer matches, and that fault stands in signoff/pending.
+
+The crossings of the corners (``make crossings`` at commit 4f0f763, doc/crossings.rst) were run with the varactor, detector and comparator as schematics and have not been run on the assembled macro. The whole CI run took 10,475 CPU s (10,306 s user and 169 s system) and 31.4 minutes on 8 cores, against the 11,000 CPU s that CI may spend. The design notes are in doc/design_review.rst and doc/failures.rst.
 
 ## Commands
 
