@@ -98,7 +98,7 @@ Findings
    * - C1
      - Frequency and amplitude rows are judged on schematics and can lose all wire loads once a leaf is extracted
      - serious
-     - Every bench of signoff/joilc.toml takes pair, tail_dac and bank extracted in the same CI run (``make merged``, which ``make test`` builds), and the estimated wiring between the leaves (subcircuit wires_between in spice/core.spice). The leaves' own wire estimates are deleted. A missing or portless extraction stops the build
+     - Every bench of signoff/joilc.toml takes pair, tail_dac and bank extracted in the same CI run (``make merged``, which ``make test`` builds), and the estimated wiring between the leaves (subcircuit wires_between in spice/core.spice). The leaves' own wire estimates are deleted. A missing or portless extraction stops the build. Since the macro was assembled, every bench of the whole circuit takes joilc_core extracted in one piece instead, and the estimate and spice/core.spice are gone
      - Frequency and amplitude rows on the extracted core, above
    * - D1
      - A configuration of kind analog with no locked limits file was thought to fail the lock
