@@ -47,7 +47,7 @@ Pictures of the layouts are in doc/ (layout_joilc_core.png, layout_pair.png, lay
 
 ## Results
 
-The datasheet (doc/datasheet.rst) describes the pins, the hard macro and its leads, the production trim procedure, the fine tuning and its pages for a PLL, and the limits of the figures, with the plots of its main curves. The figures below come from the CI run of commit 9ced2f2 (``.ci/run`` on a clean clone, 8 cores, signoff 1.6c). signoff/core.toml ended SIGNOFF PASS and signoff/joilc.toml SIGNOFF OPEN, with every row met and one item in signoff/pending: the planted varactor fault that has no layout view. In signoff/joilc.toml every bench of the whole circuit simulates joilc_core as extracted in one piece by the project's own extraction (parallel fingers and resistor segments merged, all of Magic's capacitance kept), with the leads of spice/leads.spice, and reads the swing at the pins. Rows of signoff/core.toml simulate each drawn cell alone as the sign-off extracts it, one device a finger.
+The datasheet (doc/datasheet.rst) describes the pins, the hard macro and its leads, the production trim procedure, the fine tuning and its pages for a PLL, and the limits of the figures, with the plots of its main curves. The figures below come from the CI run of commit 9ced2f2 (``.ci/run`` on a clean clone, 8 cores, signoff 1.6c). signoff/core.toml ended SIGNOFF PASS and signoff/joilc.toml SIGNOFF OPEN, with every row met and one item in signoff/pending: the planted varactor fault that then had no layout view. In signoff/joilc.toml every bench of the whole circuit simulates joilc_core as extracted in one piece by the project's own extraction (parallel fingers and resistor segments merged, all of Magic's capacitance kept), with the leads of spice/leads.spice, and reads the swing at the pins. Rows of signoff/core.toml simulate each drawn cell alone as the sign-off extracts it, one device a finger.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The search ends on tail code 23 at tt (bank code 6), 22 at ss_cold (bank code 3)
 
 All eight drawn cells have no DRC error in the kit's KLayout deck and Magic's full rules and match their schematics under signoff's LVS. The leaves' LVS reference is xschem's LVS netlisting of each schematic (build/lvs/, built by `make all`), where the kit writes the varactor's fingers as m, while every simulation keeps vm. joilc_core's LEF (``make lef``) passes the sign-off's LEF check.
 
-Of the eight planted faults, seven are caught in the same run. In the macro, each circuit fault is one slip made in both its schematic and its layout, so the extraction still matches: the tail DAC's switch bits in reverse order fail frequency, DET and REF exchanged at the comparator fail model_agreement, and the varactor's VTUNE and VDD pins exchanged fail fine_overlap, each at every corner. The layout slips fail LVS: one DAC finger on the wrong group (tail_dac), one detector follower's source on the replica's filter (detector), and the switch lines of tail bits 3 and 4 exchanged in the macro alone (joilc_core). The trial bit cleared on a low decision fails logic_bench. The varactors' gates and n-wells exchanged in the varactor's schematic alone give fine_overlap no value, because the macro's extraction no longer matches, and that fault stands in signoff/pending.
+Of the eight planted faults, seven are caught in that run. In the macro, each circuit fault is one slip made in both its schematic and its layout, so the extraction still matches: the tail DAC's switch bits in reverse order fail frequency, DET and REF exchanged at the comparator fail model_agreement, and the varactor's VTUNE and VDD pins exchanged fail fine_overlap, each at every corner. The layout slips fail LVS: one DAC finger on the wrong group (tail_dac), one detector follower's source on the replica's filter (detector), and the switch lines of tail bits 3 and 4 exchanged in the macro alone (joilc_core). The trial bit cleared on a low decision fails logic_bench. The varactors' gates and n-wells exchanged in the varactor's schematic alone gave fine_overlap no value there, because the macro's extraction no longer matched. After that run the same slip was planted in the varactor's layout too, where the gate buses reach the VTUNE spine on the axis and the VTUNE straps reach the gate spines. The patched copy had no Magic DRC error, its varactor and joilc_core matched their schematics under ``signoff extract``, and ``signoff sim`` of the tuning bench at tt read fine_overlap at -1.43, so signoff/pending is now empty.
 
 The crossings of the corners (``make crossings`` at commit 4f0f763, doc/crossings.rst) were run with the varactor, detector and comparator as schematics and have not been run on the assembled macro. The whole CI run took 10,475 CPU s (10,306 s user and 169 s system) and 31.4 minutes on 8 cores, against the 11,000 CPU s that CI may spend. The design notes are in doc/design_review.rst and doc/failures.rst.
 
