@@ -224,7 +224,7 @@ Findings
      - Once joilc_core is extracted as one, a circuit fault that patches its schematic netlist alone meets the match of extraction against schematic, not a bench
      - serious
      - Each circuit fault inside the macro is one slip in both views, built by make layout merged
-     - circuit_dac_bit_order, circuit_model_det_ref and circuit_varactor_pins each patch spice/joilc_core.spice and layout/joilc_core.tcl and build with make layout merged. On copies at commit e62cdf9 each built layout had no Magic DRC error and matched its schematic under ``signoff extract``, and the layout-only slip layout_core_switch_order failed it. The CI run of commit 9ced2f2 caught all three. circuit_varactor_gate_well then patched the varactor's schematic alone and was not caught. It now patches xschem/varactor.sch and layout/varactor.tcl and builds with make netlists layout merged, and on a patched copy the varactor and joilc_core matched under ``signoff extract`` and the tuning bench at tt read fine_overlap at -1.43
+     - circuit_dac_bit_order, circuit_model_det_ref and circuit_varactor_pins each patch spice/joilc_core.spice and layout/joilc_core.tcl and build with make layout merged. On copies at commit e62cdf9 each built layout had no Magic DRC error and matched its schematic under ``signoff extract``, and the layout-only slip layout_core_switch_order failed it. The CI run of commit 9ced2f2 caught all three. circuit_varactor_gate_well then patched the varactor's schematic alone and was not caught. It now patches xschem/varactor.sch and layout/varactor.tcl and builds with make netlists layout merged, and on a patched copy the varactor and joilc_core matched under ``signoff extract`` and the tuning bench at tt read fine_overlap at -1.43. circuit_varactor_pins, which had stood in for it on the same row, then went, because its three tuning runs would have taken CI past 11,000 CPU s
    * - F2
      - The trimmed swing is the capacitor end's, not the pins'
      - serious

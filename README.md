@@ -99,7 +99,7 @@ The search ends on tail code 23 at tt (bank code 6), 22 at ss_cold (bank code 3)
 
 All eight drawn cells have no DRC error in the kit's KLayout deck and Magic's full rules and match their schematics under signoff's LVS. The leaves' LVS reference is xschem's LVS netlisting of each schematic (build/lvs/, built by `make all`), where the kit writes the varactor's fingers as m, while every simulation keeps vm. joilc_core's LEF (``make lef``) passes the sign-off's LEF check.
 
-Of the eight planted faults, seven are caught in that run. In the macro, each circuit fault is one slip made in both its schematic and its layout, so the extraction still matches: the tail DAC's switch bits in reverse order fail frequency, DET and REF exchanged at the comparator fail model_agreement, and the varactor's VTUNE and VDD pins exchanged fail fine_overlap, each at every corner. The layout slips fail LVS: one DAC finger on the wrong group (tail_dac), one detector follower's source on the replica's filter (detector), and the switch lines of tail bits 3 and 4 exchanged in the macro alone (joilc_core). The trial bit cleared on a low decision fails logic_bench. The varactors' gates and n-wells exchanged in the varactor's schematic alone gave fine_overlap no value there, because the macro's extraction no longer matched. After that run the same slip was planted in the varactor's layout too, where the gate buses reach the VTUNE spine on the axis and the VTUNE straps reach the gate spines. The patched copy had no Magic DRC error, its varactor and joilc_core matched their schematics under ``signoff extract``, and ``signoff sim`` of the tuning bench at tt read fine_overlap at -1.43, so signoff/pending is now empty.
+Of the eight planted faults, seven are caught in that run. In the macro, each circuit fault is one slip made in both its schematic and its layout, so the extraction still matches: the tail DAC's switch bits in reverse order fail frequency, DET and REF exchanged at the comparator fail model_agreement, and the varactor's VTUNE and VDD pins exchanged fail fine_overlap, each at every corner. The layout slips fail LVS: one DAC finger on the wrong group (tail_dac), one detector follower's source on the replica's filter (detector), and the switch lines of tail bits 3 and 4 exchanged in the macro alone (joilc_core). The trial bit cleared on a low decision fails logic_bench. The varactors' gates and n-wells exchanged in the varactor's schematic alone gave fine_overlap no value there, because the macro's extraction no longer matched. After that run the same slip was planted in the varactor's layout too, where the gate buses reach the VTUNE spine on the axis and the VTUNE straps reach the gate spines. The patched copy had no Magic DRC error, its varactor and joilc_core matched their schematics under ``signoff extract``, and ``signoff sim`` of the tuning bench at tt read fine_overlap at -1.43, so signoff/pending is now empty. The fault of the varactor's VTUNE and VDD pins, which had stood in for it on fine_overlap, was then removed, because its three tuning runs would have taken CI past 11,000 CPU s.
 
 The crossings of the corners (``make crossings`` at commit 4f0f763, doc/crossings.rst) were run with the varactor, detector and comparator as schematics and have not been run on the assembled macro. The whole CI run took 10,475 CPU s (10,306 s user and 169 s system) and 31.4 minutes on 8 cores, against the 11,000 CPU s that CI may spend. The design notes are in doc/design_review.rst and doc/failures.rst.
 
