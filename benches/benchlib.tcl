@@ -488,8 +488,8 @@ proc bench::band_choice {setup tick {target 2.44}} {
 
 # The core at tail code 11000 through a list of bank codes: the first gets the start-up, then
 # each holds for one window and is judged on its last 10.5 ns, as in the tuning bench. The
-# start-up takes 40 ns, where the frequency read of its code was within 0.15 MHz of a 60 ns
-# start at each corner. A window stays at 27 ns: at 20 ns the tuning bench read the code after
+# start-up takes 40 ns: at each corner the VTUNE-ends deck, at the trimmed code, read the
+# frequency at 40 ns within 0.15 MHz of its read at 60 ns. A window stays at 27 ns: at 20 ns the tuning bench read the code after
 # an all-bits change 1.2 MHz low.
 proc bench::band_transient {setup codes} {
     set first 40.0
@@ -709,8 +709,8 @@ proc bench::tank_swings_with {setup bank code settings name {step 10p}} {
 # The logic is reset and loaded with 10000 before the enable edge, so the tank starts from
 # the edge with its tail on. TRIM rises 60 ns after EN, 40 ns sooner than the production
 # sequence asks, which at tt, ss_cold and ff_hot left the trimmed codes, swings and m of the
-# assembled macro unchanged and moved the threshold by at most 1.5 mVpp, for 11% less CPU in
-# the search. A 50 ns bit is strobed 35 ns in.
+# assembled macro unchanged and moved the threshold by at most 1.5 mVpp, and cuts 11% of the
+# search's simulated time. A 50 ns bit is strobed 35 ns in.
 # The 15 ns low phase is at least twice the comparator's slowest decision, which its own row
 # holds to 7.5 ns, and 35 ns is over seven time constants of the detector's filter. Times in
 # ns. DONE and the code stand 5 ns after the last edge, and the final swing settles by stop.

@@ -52,7 +52,7 @@ set kvco_code 23
 set tunes [model::varactor_points $vdd]
 set kvco_low [lindex $tunes 3]
 set kvco_high [lindex $tunes 5]
-# At 20 ps steps every frequency reads 0.57% low, which moves a difference of two by 0.57%.
+# At 20 ps steps a frequency read 0.57% low at tt, which moves a difference of two by as much.
 set swings [bench::tank_swings $setup $bank $kvco_code [dict create below $kvco_low above $kvco_high] kvco 20p]
 set transistor_kvco [expr {([dict get $swings f_above_ghz] - [dict get $swings f_below_ghz]) * 1e3
     / ($kvco_high - $kvco_low)}]

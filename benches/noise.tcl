@@ -12,8 +12,8 @@ set bank [dict get $band bank_code]
 
 # KVCO
 # From the oscillating frequency 0.1 V apart at each point, inside the span, at the deck's tail
-# code. A small-signal C-V would read it high where the C-V is steep. At 20 ps steps every
-# frequency reads 0.57% low, which moves a difference of two by 0.57%.
+# code. A small-signal C-V would read it high where the C-V is steep. At 20 ps steps a
+# frequency read 0.57% low at tt, which moves a difference of two by as much.
 set tunes [bench::tune_points [dict get $setup vdd]]
 dict with tunes {}
 set swings [bench::tank_swings $setup $bank 23 [dict create low_a $low low_b [expr {$low + 0.1}] \

@@ -157,7 +157,7 @@ Magic extracts capacitance only, so the resistance and inductance of the tank st
      - 1.60 ohm
      - left channel (metal 4 under metal 5, 296 by 8 um) and the metal 4 bar above the bank (80 by 4 um)
 
-Because the bank sits at the pins, 85% of the tank current never reaches the long straps, and both figures stay far under the plan's budget of 0.08 ohm and 0.05 nH a side. The pins are the leads' outer node: the inductor and the LO load attach there, and the amplitude, frequency and start-up time are read there. The swing at the cell's tank ports, where the detector taps the tank, is larger by |r + R + jw(L + L_lead)| / |r + jwL|, 1.009 at 2.45 GHz, and the trim bench holds its measured ratio to that formula (row lead_ratio, within 0.5%). The tank's DC current through the VDD route puts the centre tap about 3.7 mV below the VDD pin at tt, and VREF (VDD + 76 mV) is centred with that drop in place. The supply should therefore be brought to the bottom-left VDD pin, where the benches connect it.
+Because the bank sits at the pins, about 80% of the tank current never reaches the long straps, and both figures stay far under the plan's budget of 0.08 ohm and 0.05 nH a side. The pins are the leads' outer node: the inductor and the LO load attach there, and the amplitude, frequency and start-up time are read there. The swing at the cell's tank ports, where the detector taps the tank, is larger by |r + R + jw(L + L_lead)| / |r + jwL|, 1.009 at 2.45 GHz, and the trim bench holds its measured ratio to that formula (row lead_ratio, within 0.5%). The tank's DC current through the VDD route puts the centre tap about 3.7 mV below the VDD pin at tt, and VREF (VDD + 76 mV) is centred with that drop in place. The supply should therefore be brought to the bottom-left VDD pin, where the benches connect it.
 
 Operating conditions
 --------------------

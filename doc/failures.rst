@@ -390,7 +390,7 @@ Benches slowed by the whole macro
 - Cause: the band choice, the VTUNE ends, the tuning sweep and the I-V decks had held the tank and the detector alone. They now hold the comparator and the 13 driver cells too, about 125 MOS devices against 50, and the model's 32 DC sweeps of the pair went through the whole macro.
 - First fixes: the tuning bench reads the ends of the span only up to the last band that fine_overlap judges (the same figures, 144 to 170 s), the trim bench reads its VTUNE ends at 20 ps steps (swing 0.15% high, 95 s a run), and the model reads the pair's DC I-V on the pair and the tail DAC alone, where nothing else of the macro draws current (154 s).
 - Tried and dropped: device bypass (``.options bypass=1``) cut the tank decks by 9%, but in the search it moved the comparator's decisions and the trim at tt ended on code 24 instead of 23. Windows of 20 ns in the tuning bench read the code after an all-bits change (0111 to 1000) 1.2 MHz low and moved fine_overlap at tt from 2.05 to 1.97. Starting the VTUNE ends at 40 ns read the swing up to 0.5% high, still settling.
-- Second fixes: the band choice reads two codes, the pick and its neighbour on the channel's side, after a 40 ns start instead of three after 60 ns (the start's frequency within 0.15 MHz at each corner), the trim bench raises TRIM 60 ns after EN instead of 100 ns (codes, swings and m unchanged at the three corners, threshold within 1.5 mVpp), and the KVCO reads of the noise and model benches run at 20 ps steps, where only frequency differences are read. The channels bench keeps 10 ps, because the datasheet places each channel in its band's fine range from the frequencies at the ends.
+- Second fixes: the band choice reads two codes, the pick and its neighbour on the channel's side, after a 40 ns start instead of three after 60 ns (at each corner the VTUNE-ends deck read the frequency at 40 ns within 0.15 MHz of its read at 60 ns), the trim bench raises TRIM 60 ns after EN instead of 100 ns (codes, swings and m unchanged at the three corners, threshold within 1.5 mVpp), and the KVCO reads of the noise and model benches run at 20 ps steps, where only frequency differences are read. The channels bench keeps 10 ps, because the datasheet places each channel in its band's fine range from the frequencies at the ends.
 - A slip on the way: the model's own search kept its first clock pulse falling at 73 ns, after the new first edge at 70 ns, so its DONE never rose. The pulse now falls at 33 ns, as in the transistor bench.
 
 Capacitance row of the macro without its loads
