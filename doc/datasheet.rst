@@ -253,7 +253,7 @@ Figures from the CI run of commit 9ced2f2 (``.ci/run`` on a clean clone, ``signo
      - 9 to 10
      - 5 to 6
      - trim bench
-   * - Start-up time, EN to 90% of final amplitude
+   * - Start-up time, EN to 90% of final amplitude, from a 1 mV differential start
      - at most 200 ns
      - 7.9 ns
      - 8.1 ns
@@ -606,7 +606,7 @@ We made these plots with ``make plots`` at commit 05f27d9, with all six leaves e
 
 .. figure:: plot_startup.png
 
-   Start-up from the enable edge at tt, tail code 23, bank code 6. Extracted core, standalone transistor run of scripts/startup_wave.tcl, made by ``make plots``.
+   Start-up from the enable edge and a 1 mV differential start at tt, tail code 23, bank code 6. Extracted core, standalone transistor run of scripts/startup_wave.tcl, made by ``make plots``.
 
 .. figure:: layout_tail_dac.png
 
@@ -628,7 +628,7 @@ The tester trims each die once for each channel that the radio uses (2.40, 2.44 
 #. Set CODE_IN to 10000 and, at the first falling edge at least 100 ns after the last change of EN or BANK, raise TRIM. The tank then settles before the first strobe.
 #. The search takes six rising edges (1.2 us at 5 MHz). DONE rises with the last one.
 #. On the falling edge after DONE rises, read CODE_OUT and store it with the bank code, then lower TRIM. For the next channel, set CODE_IN to 11000 and go back to the band choice with EN high.
-#. To run, write the stored tail code of the band in use to CODE_IN with its bank code on BANK, hold EN low for at least 50 ns (the bench uses 60 ns) and raise it again. The tank starts from the enable edge at the programmed code, with t90 under 9 ns at every corner, and the PLL takes VTUNE.
+#. To run, write the stored tail code of the band in use to CODE_IN with its bank code on BANK, hold EN low for at least 50 ns (the bench uses 60 ns) and raise it again. The tank starts from the enable edge at the programmed code, with t90 under 9 ns at every corner from a 1 mV differential start on the tank. From the enable edge alone, with no such start, it takes longer than 9 ns at ff_hot. The PLL then takes VTUNE.
 
 In the macro bench the sequence for one channel, band choice aside, takes 1.8 us of simulated time.
 
@@ -650,6 +650,7 @@ Limits of the figures
 - The kit models mismatch from device area and no gradient, so the drawn leaves' common-centroid and mirrored patterns show no gain in simulation. They are kept for the gradients of silicon.
 - Magic counts each MIM's plate-to-plate capacitance a second time, and we keep it in the extracted figures. With the bank alone drawn this put the bands about 1.6% low against silicon, and the varactor's four coupling MIMs (about 31 fF each) add to it. We have not measured how much.
 - The model's cubic law does not follow the current-limited pair far from the trimmed code. At code 10000 it is 25%, 25% and 27% above the transistors at tt, ss_cold and ff_hot (0.631 against 0.505, 0.673 against 0.537 and 0.550 against 0.432 Vpp, model bench in the CI run of commit 9ced2f2), while at the transistors' trimmed code it is within 5%. Amplitudes of the model's records away from the trimmed codes carry that error, and they read high.
+- Every start-up time counts from a charge of C_d times 1 mV put on the tank at the enable edge. A tank that starts from noise alone takes longer.
 - The model's start-up time is the envelope's growth from 1 mV with the small-signal m, so it leaves out the tail switch edge (0.3 to 0.6 ns in the macro bench).
 - Mismatch figures come from 10 fixed-seed samples a corner (40 for m at ss_cold), not from a yield estimate.
 - The crossings of the corners (slow_hot, fast_hot_low, fast_cold_high and the two passive crossings) run outside CI, and doc/crossings.rst records them.

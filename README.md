@@ -56,7 +56,7 @@ The datasheet (doc/datasheet.rst) describes the pins, the hard macro and its lea
 | frequency, code nearest 2.44 GHz | 2.40 to 2.48 GHz | 2.448 GHz | 2.433 GHz | 2.437 GHz | extracted macro |
 | production_frequency, macro after the production sequence | 2.40 to 2.48 GHz | 2.447 GHz | 2.431 GHz | 2.438 GHz | extracted macro |
 | margin, m at the trimmed code | 1.3 to 3 | 1.98 | 2.16 | 1.84 | extracted macro |
-| startup_time, t90 from EN | at most 200 ns | 7.9 ns | 8.1 ns | 8.1 ns | extracted macro |
+| startup_time, t90 from EN, 1 mV start | at most 200 ns | 7.9 ns | 8.1 ns | 8.1 ns | extracted macro |
 | amplitude, 10 mismatch samples a corner | 0.68 to 0.92 V | 0.787 to 0.824 V | 0.754 to 0.800 V | 0.819 to 0.867 V | extracted macro |
 | mismatch_margin, 40 samples | at least 1.15 | | 2.10 to 2.19 | | extracted macro |
 | supply_current, programmed code | at most 5 mA | 2.56 mA | | | extracted macro |
