@@ -628,7 +628,7 @@ The tester trims each die once for each channel that the radio uses (2.40, 2.44 
 #. Set CODE_IN to 10000 and, at the first falling edge at least 100 ns after the last change of EN or BANK, raise TRIM. The tank then settles before the first strobe.
 #. The search takes six rising edges (1.2 us at 5 MHz). DONE rises with the last one.
 #. On the falling edge after DONE rises, read CODE_OUT and store it with the bank code, then lower TRIM. For the next channel, set CODE_IN to 11000 and go back to the band choice with EN high.
-#. To run, write the stored tail code of the band in use to CODE_IN with its bank code on BANK, hold EN low for at least 50 ns (the bench uses 60 ns) and raise it again. The tank starts from the enable edge at the programmed code, with t90 under 9 ns at every corner from a 1 mV differential start on the tank. From the enable edge alone, with no such start, it takes longer than 9 ns at ff_hot. The PLL then takes VTUNE.
+#. To run, write the stored tail code of the band in use to CODE_IN with its bank code on BANK, hold EN low for at least 50 ns (the bench uses 60 ns) and raise it again. The tank starts from the enable edge at the programmed code, with t90 under 9 ns at every corner of the sign-off from a 1 mV differential start on the tank. From the enable edge alone, with no such start, it takes longer than 9 ns at ff_hot. The slow_hot and fast_hot_low crossings took 9.1 to 9.7 ns from the same start in their run at commit 4f0f763 (doc/crossings.rst). The PLL then takes VTUNE.
 
 In the macro bench the sequence for one channel, band choice aside, takes 1.8 us of simulated time.
 

@@ -101,7 +101,7 @@ Findings
      - Every bench of signoff/joilc.toml takes pair, tail_dac and bank extracted in the same CI run (``make merged``, which ``make test`` builds), and the estimated wiring between the leaves (subcircuit wires_between in spice/core.spice). The leaves' own wire estimates are deleted. A missing or portless extraction stops the build. Since the macro was assembled, every bench of the whole circuit takes joilc_core extracted in one piece instead, and the estimate and spice/core.spice are gone
      - Frequency and amplitude rows on the extracted core, above
    * - C2
-     - Start-up times were stated without the 1 mV start that every bench gives the tank
+     - Start-up times were stated without the 1 mV start that the tank's benches give it
      - minor
      - Datasheet and README name that start. From the enable edge alone t90 exceeds 9 ns at ff_hot
      - Row startup_time, from the 1 mV start
@@ -561,7 +561,7 @@ One trim run at tt before the cut, from the CI run of commit 48ddcd0: 136 s mean
      - 54.1 s
      - every strobe's swing within 0.3%, the frequency read 9 MHz low, so the search no longer reports one
 
-The band choice went from the 16-code transient (25 s) to the small-signal resonance of all 16 codes and a transient of the pick and its neighbours, 5.2 s at tt. The 50 ns bit leaves 45 ns between a trial code and its strobe, against a t90 of 8 to 9 ns from the enable edge and the 1 mV start and a detector time constant near 4 ns.
+The band choice went from the 16-code transient (25 s) to the small-signal resonance of all 16 codes and a transient of the pick and its neighbours, 5.2 s at tt. The 50 ns bit leaves 45 ns between a trial code and its strobe, against a detector time constant near 4 ns and a t90 of 8 to 9 ns from the enable edge with the 1 mV start.
 
 Codes and row figures after the cut, at commit cb4ea02 before the varactor (standalone trim runs; slow_hot through the same bench with that crossing's corner), against the recorded runs (CI run of commit 48ddcd0, and the extracted crossings of doc/crossings.rst at commit a4b9d76 for slow_hot):
 
